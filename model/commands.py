@@ -1,0 +1,114 @@
+# ============================================================================
+# commands.py  make adc and make opamp
+# ============================================================================
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/adc.toml"
+LIMITS = ROOT / "signoff" / "adc.limits.toml"
+RANGES = {"fine": 0, "coarse": 1}
+
+
+class UsageError(Exception):
+    pass
+
+
+def corners():
+    """Corner name to VDDA, from the locked limits."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: float(corner["vdd"]) for corner in table["corner"]}
+
+
+def check_corner(name):
+    known = corners()
+    if name not in known:
+        raise UsageError(f"CORNER={name!r} is unknown; use one of {', '.join(known)}")
+    return known[name]
+
+
+def check_range(name):
+    if name not in RANGES:
+        raise UsageError(f"RANGE={name!r} is unknown; use fine (0.6 to 1.1 V) or coarse (0.6 to 1.6 V)")
+    return RANGES[name]
+
+
+def check_vin(word, vdda):
+    try:
+        volts = float(word)
+    except ValueError:
+        raise UsageError(f"VIN={word!r} is not a number of volts") from None
+    if not 0 <= volts <= vdda:
+        raise UsageError(f"VIN={volts:g} V is outside 0 V to VDDA ({vdda:g} V at this corner)")
+    return volts
+
+
+def simulate(bench, corner, settings=()):
+    """Run one bench at one corner through signoff sim; return its figures and the netlists used."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    for name, value in settings:
+        command += ["--at", f"{name}={value}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    line = next((line for line in text.splitlines() if line.startswith(f"{bench} ")), "")
+    figures = dict(re.findall(r"(\w+)=(\S+)", line.partition(": ")[2]))
+    source = re.search(r"(?m)^Not a sign-off\. (.*?);", text)
+    if done.returncode or not figures or not source:
+        sys.stderr.write(text)
+        raise RuntimeError(f"the {bench} bench did not finish at {corner}")
+    return figures, source[1]
+
+
+def netlist_of(cell, source):
+    """Whether signoff simulated the cell's schematic or an extracted layout."""
+    plain = source.startswith("Schematic of ") and re.search(rf"\b{cell}\b", source)
+    return "schematic" if plain else "extracted layout"
+
+
+def run_adc(arguments):
+    vdda = check_corner(arguments.corner)
+    coarse = check_range(arguments.range)
+    vin = check_vin(arguments.vin, vdda)
+    figures, source = simulate("adc", arguments.corner, [("vin", vin), ("coarse", coarse)])
+    print(f"code {figures['code']} (trip code {figures['trip_code']}) for VIN {vin:g} V, "
+          f"{arguments.range} range, corner {arguments.corner}")
+    print(f"source: transistor-level {netlist_of('opamp', source)} netlists ({source})")
+
+
+def run_opamp(arguments):
+    check_corner(arguments.corner)
+    figures, source = simulate("opamp", arguments.corner)
+    print(f"integrator amplifier at corner {arguments.corner}, from the {netlist_of('opamp', source)}:")
+    for name, label, unit in (("gain_db", "gain", "dB"), ("pm_deg", "phase margin as a follower", "deg"),
+                              ("psrr_1k_db", "PSRR from VDDA at 1 kHz", "dB"), ("ugf_mhz", "unity-gain frequency", "MHz")):
+        print(f"  {label:28} {figures.get(name, 'none'):>10} {unit}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.commands")
+    sub = parser.add_subparsers(dest="command", required=True)
+    adc = sub.add_parser("adc")
+    adc.add_argument("--range", default="fine")
+    adc.add_argument("--vin", default="0.85")
+    adc.add_argument("--corner", default="tt")
+    opamp = sub.add_parser("opamp")
+    opamp.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+    try:
+        {"adc": run_adc, "opamp": run_opamp}[arguments.command](arguments)
+    except UsageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except RuntimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

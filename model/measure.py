@@ -1,0 +1,342 @@
+# ============================================================================
+# measure.py  figures of the converter benches from ngspice output
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+CLOCK_PERIOD = 10e-9
+SPAN_VOLTS = {0: 0.5, 1: 1.0}
+RAMP_OVER_RANGE = 1.2
+CODES = 256
+TEST_INPUTS = (0.65, 0.85, 1.05)
+
+
+class MeasureError(Exception):
+    """The output of a run can't give the figure."""
+
+
+def lsb_volts(coarse):
+    """Typical-corner step of the converter in volts."""
+    if coarse not in SPAN_VOLTS:
+        raise MeasureError(f"coarse must be 0 or 1, not {coarse!r}")
+    return RAMP_OVER_RANGE * SPAN_VOLTS[coarse] / CODES
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice output
+# ----------------------------------------------------------------------------
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = [re.sub(r"[^\w.]", "_", name.lower()).strip("_") for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} column names")
+    return dict(zip(names, rows.T))
+
+
+def read_values(path):
+    """Values printed as 'name = number' in an ngspice log; the last one of each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", path.read_text(errors="replace")):
+        try:
+            found[name.lower()] = float(word.rstrip(","))
+        except ValueError:
+            continue
+    return found
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key == name or key.endswith("." + name) or key.endswith("_" + name):
+            return values
+    raise MeasureError(f"no column {name} (only {', '.join(table)})")
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+def crossings(time, signal, level, rising=True):
+    """Interpolated times at which the signal passes the level in one direction."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = signal[index], signal[index + 1]
+    share = (level - start) / (stop - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def midway(signal):
+    return 0.5 * (float(np.min(signal)) + float(np.max(signal)))
+
+
+def value_at(time, signal, moment):
+    return float(np.interp(moment, time, signal))
+
+
+# ----------------------------------------------------------------------------
+# Conversions
+# ----------------------------------------------------------------------------
+def conversions(table, bits=8):
+    """Code and fractional trip code of every finished conversion in a run.
+
+    A conversion starts where RESET falls. Its trip code is the first rising edge of
+    COMP before RESET rises again, in clock periods after the start (nan where none
+    comes). Its code is read from the bus half a period after the next VALID strobe.
+    """
+    time = column(table, "time")
+    reset, comp, valid = column(table, "reset"), column(table, "comp"), column(table, "valid")
+    level = midway(reset)
+    starts = crossings(time, reset, level, rising=False)
+    ends = crossings(time, reset, level, rising=True)
+    comp_rises = crossings(time, comp, midway(comp), rising=True)
+    strobes = crossings(time, valid, 0.5 * float(np.max(valid)), rising=True)
+    found = []
+    for start in starts:
+        end = next((moment for moment in ends if moment > start), time[-1])
+        strobe = next((moment for moment in strobes if moment > start), None)
+        if strobe is None:
+            continue
+        trip = next((moment for moment in comp_rises if start < moment < end), None)
+        sample = strobe + CLOCK_PERIOD / 2
+        code = sum((value_at(time, column(table, f"code{bit}"), sample) > 0.5) << bit for bit in range(bits))
+        found.append({"start": start, "code": code,
+                      "trip_code": (trip - start) / CLOCK_PERIOD if trip is not None else math.nan})
+    return found
+
+
+def convert_figures(codes, trips, coarse):
+    """Gain, headroom and mid-point figures of three conversions at 0.65, 0.85 and 1.05 V."""
+    if len(codes) != 3 or len(trips) != 3:
+        raise MeasureError(f"three conversions are needed, not {len(codes)}")
+    low, middle, high = codes
+    if high <= low:
+        raise MeasureError(f"codes {codes} do not rise with the input")
+    lsb = lsb_volts(coarse)
+    span_volts = TEST_INPUTS[2] - TEST_INPUTS[0]
+    volts_per_code = span_volts / (high - low)
+    figures = {
+        "span_error_pct": ((high - low) * lsb / span_volts - 1) * 100,
+        "headroom_lsb": min(low, CODES - 1 - high),
+        "mid_error_lsb": abs(middle - (low + high) / 2) * volts_per_code / lsb,
+    }
+    if all(math.isfinite(trip) for trip in trips):
+        trip_low, trip_middle, trip_high = trips
+        trip_volts = span_volts / (trip_high - trip_low)
+        figures["mid_error_frac_lsb"] = abs(trip_middle - (trip_low + trip_high) / 2) * trip_volts / lsb
+    return figures
+
+
+def step_figures(before, after, volts_per_code, coarse=0):
+    """Shift of the trip code between two conversions of one input, in typical LSB."""
+    if not (math.isfinite(before["trip_code"]) and math.isfinite(after["trip_code"])):
+        raise MeasureError("a conversion of the pair never tripped")
+    if volts_per_code <= 0:
+        raise MeasureError("the ramp does not rise")
+    lsb = lsb_volts(coarse)
+    return {
+        "code_shift_lsb": abs(after["trip_code"] - before["trip_code"]) * volts_per_code / lsb,
+        "code_shift_codes": abs(after["code"] - before["code"]),
+        "code_before": before["code"],
+        "code_after": after["code"],
+    }
+
+
+def ramp_slope(time, ramp, start, low, high):
+    """Volts per second of a rising ramp between two levels, from the first crossings after start."""
+    later = time >= start
+    first = crossings(time[later], ramp[later], low)
+    second = crossings(time[later], ramp[later], high)
+    if not len(first) or not len(second) or second[0] <= first[0]:
+        raise MeasureError(f"the ramp after {start:.4g} s does not pass {low} V and then {high} V")
+    return (high - low) / (second[0] - first[0])
+
+
+# ----------------------------------------------------------------------------
+# Amplifier
+# ----------------------------------------------------------------------------
+def loop_figures(frequency, loop):
+    """DC gain, unity-gain frequency and phase margin of a complex loop gain."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise MeasureError("the loop gain never falls below one")
+    index = below[0]
+    phase = np.unwrap(np.angle(loop))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("the loop gain is negative at the lowest frequency, so the feedback is positive")
+    share = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
+    unity = np.exp(np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1])))
+    phase_at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return {
+        "gain_db": 20 * math.log10(magnitude[0]),
+        "ugf_mhz": unity / 1e6,
+        "pm_deg": 180 + math.degrees(phase_at_unity),
+    }
+
+
+def rejection_db(frequency, response, at):
+    """Supply rejection at one frequency from the supply-to-output response."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at} Hz is outside the sweep")
+    magnitude = np.exp(np.interp(math.log(at), np.log(frequency), np.log(np.abs(response))))
+    return -20 * math.log10(magnitude)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+def settle_time(time, signal, start, tolerance):
+    """Time after start until the signal stays within a share of its final value."""
+    final = signal[-1]
+    if final == 0:
+        raise MeasureError("the signal ends at zero, so it never started")
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("the signal is still moving at the end of the run")
+    return max(0.0, time[last + 1] - start)
+
+
+# ----------------------------------------------------------------------------
+# Bench entries
+# ----------------------------------------------------------------------------
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _coarse():
+    word = os.environ.get("SIGNOFF_COARSE", "0")
+    try:
+        return int(float(word))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_COARSE is {word!r}") from None
+
+
+def bench_adc(folder):
+    done = conversions(read_table(folder / "adc.dat"))
+    if not done:
+        raise MeasureError("no conversion finished")
+    return {"code": done[-1]["code"], "trip_code": done[-1]["trip_code"]}
+
+
+def bench_convert(folder):
+    done = conversions(read_table(folder / "convert.dat"))
+    if len(done) < 3:
+        raise MeasureError(f"{len(done)} conversions finished, not 3")
+    done = done[-3:]
+    figures = convert_figures([one["code"] for one in done], [one["trip_code"] for one in done], _coarse())
+    for index, one in enumerate(done, 1):
+        figures[f"code_{index}"], figures[f"trip_code_{index}"] = one["code"], one["trip_code"]
+    return figures
+
+
+def bench_supply_step(folder):
+    table = read_table(folder / "supply_step.dat")
+    done = conversions(table)
+    if len(done) < 2:
+        raise MeasureError(f"{len(done)} conversions finished, not 2")
+    before, after = done[-2], done[-1]
+    slope = ramp_slope(column(table, "time"), column(table, "ramp"), before["start"], 0.65, 0.80)
+    figures = step_figures(before, after, slope * CLOCK_PERIOD)
+    figures["trip_shift_codes"] = after["trip_code"] - before["trip_code"]
+    return figures
+
+
+def bench_slope(folder):
+    table = read_table(folder / "slope.dat")
+    time, ramp, coarse = column(table, "time"), column(table, "ramp"), column(table, "coarse")
+    starts = crossings(time, column(table, "reset"), midway(column(table, "reset")), rising=False)
+    if len(starts) < 2:
+        raise MeasureError(f"{len(starts)} ramps started, not 2")
+    slopes = {}
+    for start in starts[:2]:
+        mode = int(value_at(time, coarse, start) > midway(coarse))
+        slopes[mode] = ramp_slope(time, ramp, start, 0.7, 1.0)
+    if set(slopes) != {0, 1}:
+        raise MeasureError("the run holds no fine and coarse ramp pair")
+    return {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6}
+
+
+def bench_opamp(folder):
+    loop = read_table(folder / "loop.dat")
+    frequency = column(loop, "frequency")
+    gain = -(column(loop, "n_re") + 1j * column(loop, "n_im")) / (column(loop, "inn_re") + 1j * column(loop, "inn_im"))
+    figures = loop_figures(frequency, gain)
+    supply = read_table(folder / "supply.dat")
+    response = (column(supply, "out_re") + 1j * column(supply, "out_im")) / (column(supply, "vdda_re") + 1j * column(supply, "vdda_im"))
+    figures["psrr_1k_db"] = rejection_db(column(supply, "frequency"), response, 1e3)
+    return figures
+
+
+def bench_startup(folder):
+    table = read_table(folder / "startup.dat")
+    time, supply = column(table, "time"), column(table, "vdda")
+    top = crossings(time, supply, 0.999 * supply[-1])
+    if not len(top):
+        raise MeasureError("VDDA never reaches its final value")
+    current = settle_time(time, np.abs(column(table, "ibias")), top[0], 0.01)
+    output = settle_time(time, column(table, "out"), top[0], 0.01)
+    return {"settle_us": max(current, output) * 1e6, "bias_settle_us": current * 1e6, "out_settle_us": output * 1e6}
+
+
+def bench_power(folder):
+    values = read_values(folder / "run.log")
+    missing = [name for name in ("ivdda_avg", "ivdd_avg", "vdda_avg", "vdd_avg") if name not in values]
+    if missing:
+        raise MeasureError(f"run.log lacks {', '.join(missing)}")
+    watts = abs(values["ivdda_avg"]) * values["vdda_avg"] + abs(values["ivdd_avg"]) * values["vdd_avg"]
+    return {"power_mw": watts * 1e3}
+
+
+BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](Path(args.folder) if args.folder else _folder())
+    except MeasureError as error:
+        print(f"Error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {====================================================
+integrator.sch  Miller integrator passives and switches
+====================================================} -620 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -380 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -350 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=VREF}
+C {opin.sym} -600 -290 0 0 {name=p4 lab=VSTART}
+C {iopin.sym} -600 -260 0 0 {name=p5 lab=N}
+C {iopin.sym} -600 -230 0 0 {name=p6 lab=OUT}
+C {ipin.sym} -600 -200 0 0 {name=p7 lab=RESET}
+C {ipin.sym} -600 -170 0 0 {name=p8 lab=RESET_B}
+C {ipin.sym} -600 -140 0 0 {name=p9 lab=COARSE}
+C {ipin.sym} -600 -110 0 0 {name=p10 lab=COARSE_B}
+
+T {VSTART divider} -380 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -360 -340 0 0 {name=RTOP1 w=1e-6 l=72.96e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} -360 -370 0 0 {name=l1 lab=VREF}
+C {lab_pin.sym} -360 -310 0 0 {name=l2 lab=DIV_TOP}
+C {sg13g2_pr/rppd.sym} -360 -240 0 0 {name=RTOP2 w=1e-6 l=72.96e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} -360 -270 0 0 {name=l3 lab=DIV_TOP}
+C {lab_pin.sym} -360 -210 0 0 {name=l4 lab=VSTART}
+C {sg13g2_pr/rppd.sym} -360 -140 0 0 {name=RBOT1 w=1e-6 l=70.54e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} -360 -170 0 0 {name=l5 lab=VSTART}
+C {lab_pin.sym} -360 -110 0 0 {name=l6 lab=DIV_BOT}
+C {sg13g2_pr/rppd.sym} -360 -40 0 0 {name=RBOT2 w=1e-6 l=70.54e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} -360 -70 0 0 {name=l7 lab=DIV_BOT}
+C {lab_pin.sym} -360 -10 0 0 {name=l8 lab=VSS}
+T {300 kOhm in all, 4 uA from VREF} -330 -330 0 0 0.2 0.2 {}
+T {same unit shape above and below, VSTART 0.590 V} -330 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -240 -40 0 0 {name=CSTART model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -240 -70 0 0 {name=l9 lab=VSTART}
+C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
+T {2 pF, 150 ns with the divider, filters VREF noise} -220 -30 0 0 0.2 0.2 {}
+
+T {Ramp resistor} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=N}
+C {lab_pin.sym} 20 -310 0 0 {name=l12 lab=R1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=R1}
+C {lab_pin.sym} 20 -210 0 0 {name=l14 lab=R2}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=R2}
+C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
+C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=RRET}
+T {4 x 62.0 kOhm, VSTART/R = 2.36 uA} 50 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MRET l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=l19 lab=RRET}
+C {lab_pin.sym} -20 80 0 0 {name=l20 lab=RESET_B}
+C {lab_pin.sym} 20 110 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 20 80 0 0 {name=l22 lab=VSS}
+T {opens R_int in reset, 0.3 kOhm is 0.1% of R_int} 50 90 0 0 0.2 0.2 {}
+
+T {Integration capacitors} 300 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -340 0 0 {name=C1A model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 -370 0 0 {name=l23 lab=N}
+C {lab_pin.sym} 320 -310 0 0 {name=l24 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 420 -340 0 0 {name=C1B model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -370 0 0 {name=l25 lab=N}
+C {lab_pin.sym} 420 -310 0 0 {name=l26 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 520 -340 0 0 {name=C1C model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -370 0 0 {name=l27 lab=N}
+C {lab_pin.sym} 520 -310 0 0 {name=l28 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 620 -340 0 0 {name=C1D model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 0 {name=l29 lab=N}
+C {lab_pin.sym} 620 -310 0 0 {name=l30 lab=OUT}
+T {C1, 4 x 1.25 pF, top plates on N} 340 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=C2A model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l31 lab=N}
+C {lab_pin.sym} 320 -170 0 0 {name=l32 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 420 -200 0 0 {name=C2B model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l33 lab=N}
+C {lab_pin.sym} 420 -170 0 0 {name=l34 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=C2C model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 0 {name=l35 lab=N}
+C {lab_pin.sym} 520 -170 0 0 {name=l36 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=C2D model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l37 lab=N}
+C {lab_pin.sym} 620 -170 0 0 {name=l38 lab=X}
+T {C2, same units as C1 for a ratio of 2} 340 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 0 {name=l65 lab=N}
+C {lab_pin.sym} 720 -170 0 0 {name=l66 lab=X}
+T {72 fF, 1.45% of C1. N sags by slope/(2 pi GBW), which
+takes more current from the faster coarse ramp, and this
+extra share of C2 restores the ratio of 2.} 740 -200 0 0 0.2 0.2 {}
+
+T {Reset switch and half-size dummy} 300 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=MRST l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 0 {name=l39 lab=OUT}
+C {lab_pin.sym} 300 0 0 0 {name=l40 lab=RESET}
+C {lab_pin.sym} 340 30 0 0 {name=l41 lab=N}
+C {lab_pin.sym} 340 0 0 0 {name=l42 lab=VSS}
+T {carries no DC current, small for low charge} 360 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 120 0 0 {name=MRSTD l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 90 0 0 {name=l43 lab=N}
+C {lab_pin.sym} 300 120 0 0 {name=l44 lab=RESET_B}
+C {lab_pin.sym} 340 150 0 0 {name=l45 lab=N}
+C {lab_pin.sym} 340 120 0 0 {name=l46 lab=VSS}
+T {half width, takes back the charge left on N} 360 130 0 0 0.2 0.2 {}
+
+T {Range switches} 700 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MFINEN l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l47 lab=OUT}
+C {lab_pin.sym} 700 0 0 0 {name=l48 lab=COARSE_B}
+C {lab_pin.sym} 740 30 0 0 {name=l49 lab=X}
+C {lab_pin.sym} 740 0 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=MFINEP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l51 lab=X}
+C {lab_pin.sym} 860 0 0 0 {name=l52 lab=COARSE}
+C {lab_pin.sym} 900 30 0 0 {name=l53 lab=OUT}
+C {lab_pin.sym} 900 0 0 0 {name=l54 lab=VDDA}
+T {gate pair X to OUT in fine, flat Ron up to 1.4 V} 760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 140 0 0 {name=MTIE l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 110 0 0 {name=l55 lab=X}
+C {lab_pin.sym} 700 140 0 0 {name=l56 lab=COARSE}
+C {lab_pin.sym} 740 170 0 0 {name=l57 lab=N}
+C {lab_pin.sym} 740 140 0 0 {name=l58 lab=VSS}
+T {shorts C2 in coarse, both ends at VSTART} 760 150 0 0 0.2 0.2 {}
+
+T {Wire and bottom-plate loads} 1000 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 -340 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1020 -370 0 0 {name=l59 lab=N}
+C {lab_pin.sym} 1020 -310 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1120 -340 0 0 {name=CWOUT model=cparasitic C=45f spiceprefix=X}
+C {lab_pin.sym} 1120 -370 0 0 {name=l61 lab=OUT}
+C {lab_pin.sym} 1120 -310 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1220 -340 0 0 {name=CWX model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1220 -370 0 0 {name=l63 lab=X}
+C {lab_pin.sym} 1220 -310 0 0 {name=l64 lab=VSS}
+T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}

@@ -1,0 +1,6 @@
+# ============================================================================
+# xschemrc  kit symbols and netlist settings for tumble-ramp
+# ============================================================================
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice
