@@ -3,15 +3,16 @@
 * ============================================================================
 .param vdd=3.3 vdd_logic=1.2 vin=0.85
 
-* Supplies ramp up, then RST_N is released
+* Supplies ramp up, then RST_N is released. The clock starts with the release,
+* since every edge costs time steps in the 1,800 logic transistors.
 vdda    vdda 0 pwl(0 0 200n {vdd})
 vlogic  vdd  0 pwl(0 0 200n {vdd_logic})
 vref    vref_source 0 1.2
 rref    vref_source vref 100
 vin     vin_source 0 {vin}
 rin     vin_source vin 500
-vclock  clk    0 pulse(0 {vdd_logic} 5n 200p 200p 4.8n 10n)
-vrst    rst_n  0 pwl(0 0 1u 0 1.0002u {vdd_logic})
+vclock  clk    0 pulse(0 {vdd_logic} 505n 200p 200p 4.8n 10n)
+vrst    rst_n  0 pwl(0 0 500n 0 500.2n {vdd_logic})
 venable enable 0 pwl(0 0 200n {vdd_logic})
 vrange  range  0 0
 
@@ -29,11 +30,10 @@ xbuf_coarse coarse coarse_l vdd 0 sg13g2_buf_1
 xdut vdda vdd 0 vin vref sample reset coarse comp tumble_ramp
 .include ../spice/tumble_ramp.spice
 
-* One whole conversion, which starts at 1.045 us
-.tran 1n 4.3u
-.meas tran ivdda_avg avg i(vdda) from=1.2u to=4.2u
-.meas tran ivdd_avg  avg i(vlogic) from=1.2u to=4.2u
-.meas tran vdda_avg  avg v(vdda) from=1.2u to=4.2u
-.meas tran vdd_avg   avg v(vdd) from=1.2u to=4.2u
-.meas tran code_bit6 find v(code_6) at=4.2u
+* One whole conversion, which starts at 0.545 us
+.tran 1n 3.65u
+.meas tran ivdda_avg avg i(vdda)   from=0.6u to=3.6u
+.meas tran ivdd_avg  avg i(vlogic) from=0.6u to=3.6u
+.meas tran vdda_avg  avg v(vdda)   from=0.6u to=3.6u
+.meas tran vdd_avg   avg v(vdd)    from=0.6u to=3.6u
 .end

@@ -12,7 +12,7 @@ Each note below records one failure met while the blocks were designed, its caus
 =====================
 
 1.1 Follower oscillated despite a clean loop-gain plot
-   The loop broken at the inverting input showed 96 degrees of phase margin, yet a transient step grew into a 1.6 V limit cycle near 200 MHz. The compensation capacitor into the folding node closes a local loop (OUT, CC, folding node, M6, node 3, M16, M15) that was not seen from the inverting input. M5 and M6 were widened so that their gm is about three times that of the input pair, M15 was given L = 1 um, 1.5 pF (C3) was added from node 3 to VDDA, and CC was set to 2.5 pF. That local loop is now checked by breaking it at the gate of M15 and by transient steps.
+   The loop broken at the inverting input showed 96 degrees of phase margin, yet a transient step grew into a 1.6 V limit cycle near 200 MHz. The compensation capacitor into the folding node closes a local loop (OUT, CC, folding node, M6, node 3, M16, M15) that was not seen from the inverting input. M5 and M6 were widened so that their gm is about three times that of the input pair, M15 was given L = 1 um, a capacitor (C3) was added from node 3 to VDDA, and CC was set to 2.5 pF (C3 and CC were later changed, see 1.7). That local loop is now checked by breaking it at the gate of M15 and by transient steps.
 
 1.2 Output stage latched off at power-up
    The gate of the PMOS cascode M14 was first biased from a mirror of the dummy output current. With M14a off there was no dummy current, so the gate stayed at VDDA. It is now fed from an NB unit (M20, M21) through R19 and a copy of M14a.
@@ -24,13 +24,28 @@ Each note below records one failure met while the blocks were designed, its caus
    The NB units under the folding nodes have about twice the gm of the input pair, so their mismatch dominated. The folding sources are now copies of the bias cell's degenerated 4-unit device with its resistor, which gives 1.65 mV offset sigma over 20 mismatch seeds at tt.
 
 1.5 Supply gain of 30 mV/V at 5 MHz
-   VDDA reached NC, a node of about 60 kOhm inside the bias, and moved the folding nodes. 4 pF from NC to VSS and 2 pF from PB to VDDA bring it to 4.9 mV/V at tt. The goal of 3.2 mV/V over 1 to 5 MHz is still missed (4.4 to 14.1 mV/V, worst at slow).
+   VDDA reached NC, a node of about 60 kOhm inside the bias, and moved the folding nodes. 4 pF from NC to VSS and 2 pF from PB to VDDA bring it to 4.9 mV/V at tt, but 14 mV/V remained at slow (see 1.7).
 
 1.6 Output floor of 0.53 V at slow
    With the first sizes M12 and M13 left saturation above the ramp start. They were widened and R18 reduced, so every output device stays saturated from 0.43 V to 2.03 V at VDDA 3.0 V.
+
+1.7 Code moved by 1.02 LSB when VDDA stepped across the trip at slow
+   The first whole sign-off run gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gives 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns).
 
 2. Integrator
 =============
 
 2.1 Slope ratio of 1.983 with the real amplifier
-   With equal C1 and C2 the coarse-to-fine ratio was 1.9833 at tt, against 1.9996 with an ideal amplifier. The summing node N sags below VSTART by the slope divided by the amplifier's unity-gain angular frequency (about 5 mV fine and 10 mV coarse), so the faster coarse ramp draws 0.85% less current. C2 was given a fifth, small unit of 72 fF (1.45% of C1), which brings the ratio to 1.997 at tt and leaves about 0.25% of spread as the unity-gain frequency and the RC product move over the corners. R_int was shortened to 4 x 60.7 kOhm to put the fine slope back at 0.2343 V/us.
+   With equal C1 and C2 the coarse-to-fine ratio was 1.9833 at tt, against 1.9996 with an ideal amplifier. The summing node N sags below VSTART by the slope divided by the amplifier's unity-gain angular frequency (about 5 mV fine and 10 mV coarse), so the faster coarse ramp draws 0.85% less current. C2 was given a fifth, small unit (C2E) that makes up for the sag. After the amplifier change of 1.7 lowered its unity-gain frequency, C2E is 96 fF (1.9% of C1), and the slope bench gives ratios of 1.9989 to 2.0006 over the four corners without mismatch. R_int (4 x 61.7 kOhm) puts the fine slope at 0.2345 V/us at tt.
+
+2.2 Zero point 10 mV below its target
+   The first conversions at tt read code 120 for 0.85 V, so Vz was 0.568 V against the 0.58 V target, and the code for 1.05 V at slow would have left only 2 codes of headroom. N sits about 5 mV below VSTART during the fine ramp (2.1), and the comparator trips about 1 mV early. The VSTART divider was moved from 0.577 V to 0.590 V and R_int lengthened to keep the slope, which gives codes 30, 115 and 201 for 0.65, 0.85 and 1.05 V at tt (bench convert).
+
+3. Converter benches
+====================
+
+3.1 Operating point failed with the logic in d_cosim
+   ngspice could not find the operating point of the whole converter. d_cosim presents its outputs as 0 during the operating point, so RESET was low and the integrator had no DC feedback, and the kit buffer on COMP made the remaining solve fail as well. The converter benches now ramp VDDA and the logic rail from 0 V over 200 ns and release RST_N at 1 us, which is also the real power-up order, so the operating point is the trivial one at 0 V.
+
+3.2 Power bench too slow for 20 minutes
+   The synthesised ramp_ctrl has 138 cells and about 1,800 transistors, and every clock edge costs time steps in all of them. The first power run did not finish in 20 minutes. The clock now starts with the release of RST_N at 0.5 us, the run stops after one whole conversion, and the bench is allowed 50 minutes.

@@ -39,19 +39,19 @@ C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
 T {2 pF, 150 ns with the divider, filters VREF noise} -220 -30 0 0 0.2 0.2 {}
 
 T {Ramp resistor} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=N}
 C {lab_pin.sym} 20 -310 0 0 {name=l12 lab=R1}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=R1}
 C {lab_pin.sym} 20 -210 0 0 {name=l14 lab=R2}
-C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=R2}
 C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=59.3e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
 C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=RRET}
-T {4 x 62.0 kOhm, VSTART/R = 2.36 uA} 50 -330 0 0 0.2 0.2 {}
+T {4 x 61.7 kOhm, VSTART/R = 2.37 uA} 50 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MRET l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l19 lab=RRET}
 C {lab_pin.sym} -20 80 0 0 {name=l20 lab=RESET_B}
@@ -86,10 +86,10 @@ C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=C2D model=cap_cmim w=28.8e-6 l=28.
 C {lab_pin.sym} 620 -230 0 0 {name=l37 lab=N}
 C {lab_pin.sym} 620 -170 0 0 {name=l38 lab=X}
 T {C2, same units as C1 for a ratio of 2} 340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=7.95e-6 l=7.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l65 lab=N}
 C {lab_pin.sym} 720 -170 0 0 {name=l66 lab=X}
-T {72 fF, 1.45% of C1. N sags by slope/(2 pi GBW), which
+T {96 fF, 1.9% of C1. N sags by slope/(2 pi GBW), which
 takes more current from the faster coarse ramp, and this
 extra share of C2 restores the ratio of 2.} 740 -200 0 0 0.2 0.2 {}
 

@@ -103,10 +103,10 @@ C {lab_pin.sym} 1340 -1010 0 0 {name=l50 lab=n4}
 C {lab_pin.sym} 1380 -1040 0 1 {name=l51 lab=x3}
 C {lab_pin.sym} 1380 -1010 0 1 {name=l52 lab=x3}
 T {matches M9, drain is node 3} 1330 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 -820 0 0 {name=C3 model=cap_cmim w=31.62u l=31.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -820 0 0 {name=C3 model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -850 0 1 {name=l53 lab=VDDA}
 C {lab_pin.sym} 1360 -790 0 1 {name=l54 lab=n3}
-T {1.5 pF, node 3 follows VDDA and the Cc loop is damped} 1330 -778 0 0 0.2 0.2 {}
+T {8 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped} 1330 -778 0 0 0.2 0.2 {}
 T {level shifters
 ----------------------------------------} 1920 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -1200 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -219,10 +219,10 @@ C {lab_pin.sym} 4480 -630 0 1 {name=l122 lab=VSS}
 T {load, 4 x M12a} 4430 -588 0 0 0.2 0.2 {}
 T {compensation and wire loads
 ----------------------------------------} 5020 -1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=40.82u l=40.82u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=44.72u l=44.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -1230 0 1 {name=l123 lab=OUT}
 C {lab_pin.sym} 5080 -1170 0 1 {name=l124 lab=f3}
-T {2.5 pF into the folding node} 5050 -1158 0 0 0.2 0.2 {}
+T {3 pF into the folding node} 5050 -1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5080 -1010 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 5080 -1040 0 1 {name=l125 lab=n3}
 C {lab_pin.sym} 5080 -980 0 1 {name=l126 lab=VSS}

@@ -50,7 +50,7 @@ pmos("M7", 2, 0, "VDDA", "x4", "x4", "VDDA", 20, 2, 2, "25 uA diode, sets the du
 pmos("M9", 2, 1, "x4", "n4", "n4", "x4", 20, 1, 2, "diode, node 4, well on source for headroom")
 pmos("M8", 3, 0, "VDDA", "x4", "x3", "VDDA", 20, 2, 2, "matches M7")
 pmos("M10", 3, 1, "x3", "n4", "n3", "x3", 20, 1, 2, "matches M9, drain is node 3")
-cap("C3", 3, 2, "VDDA", "n3", 1.5, "1.5 pF, node 3 follows VDDA and the Cc loop is damped")
+cap("C3", 3, 2, "VDDA", "n3", 8.0, "8 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped")
 
 # level shifters
 sheet.title("level shifters", 4)
@@ -81,7 +81,7 @@ nmos("M12", 8, 3, "o12", "vg12", "VSS", "VSS", 160, 2, 8, "load, 4 x M12a")
 
 # compensation and wire loads
 sheet.title("compensation and wire loads", 9)
-cap("CC", 9, 0, "OUT", "f3", 2.5, "2.5 pF into the folding node")
+cap("CC", 9, 0, "OUT", "f3", 3.0, "3 pF into the folding node")
 for index, net in enumerate(("n3", "n4", "f3", "f4", "n5", "n5a", "tail", "vg12", "OUT")):
     load = "10f" if net in ("vg12", "OUT") else "5f"
     sheet.device("cpara", f"CW{index + 1}", 9, 1 + index // 3, {"c0": net, "c1": "VSS"}, {"C": load}, shift=160 * (index % 3))
