@@ -30,7 +30,7 @@ Each note below records one failure met while the blocks were designed, its caus
    With the first sizes M12 and M13 left saturation above the ramp start. They were widened and R18 reduced, so every output device stays saturated from 0.43 V to 2.03 V at VDDA 3.0 V.
 
 1.7 Code moved by 1.02 LSB when VDDA stepped across the trip at slow
-   The first whole sign-off run gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gives 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns).
+   The first whole sign-off run gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gave 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns) in single runs, and its worst over every corner and step time is 0.42 LSB (slow, 1420 ns) in the sign-off run on commit 95f2d36.
 
 2. Integrator
 =============
@@ -41,11 +41,44 @@ Each note below records one failure met while the blocks were designed, its caus
 2.2 Zero point 10 mV below its target
    The first conversions at tt read code 120 for 0.85 V, so Vz was 0.568 V against the 0.58 V target, and the code for 1.05 V at slow would have left only 2 codes of headroom. N sits about 5 mV below VSTART during the fine ramp (2.1), and the comparator trips about 1 mV early. The VSTART divider was moved from 0.577 V to 0.590 V and R_int lengthened to keep the slope, which gives codes 30, 115 and 201 for 0.65, 0.85 and 1.05 V at tt (bench convert).
 
-3. Converter benches
+3. Front end and comparator
+===========================
+
+3.1 level_up too slow at slow_cold
+   The first level shifter hung 6 um and 3 um output inverters straight on its cross-coupled nodes, with 1 um PMOS loads. It took 11.6 to 16.6 ns at slow_cold and did not switch at 3.6 V, because the pull-downs could not beat the PMOS at VDD 1.08 V. Weak 0.5/0.7 um loads, 8 um pull-downs and a small inverter ahead of each output inverter bring the worst delay to 3.06 ns and its change from VDDA 3.0 to 3.6 V to 0.18 ns (scratch deck, 100 fF loads).
+
+3.2 Sample switch with its PMOS wells on VDDA
+   Ron reached 3.74 kOhm at 1.6 V at slow, because the PMOS with 1.4 V of back bias barely conducted, and its well junctions coupled 0.38 to 0.50 mV of a VDDA step into VHOLD. The PMOS switch and its dummy now have their wells on VIN, and the NMOS is 1.5 um wide, which gives 2.64 kOhm and at most 0.26 mV of coupling.
+
+3.3 Single-stage comparator too slow
+   With hysteresis made in the load of one stage, the delay was 21 to 22 ns at tt, and the 1.04 load ratio needed for 3 mV was smaller than the output-conductance error of the holding device, so the trip wandered by several mV. A resistor-loaded preamp now feeds a separate cross-coupled decision stage with a 1.12 ratio, which gives 6 to 9 ns and 2.8 to 3.0 mV of hysteresis over the corners.
+
+3.4 Kickback into VHOLD
+   The drain swing of the INN device made the VHOLD shift non-linear, with a 0.16 mV residual at INN 0.6 V. PMOS cascodes with their gates on VSS hold the pair drains still and cut it to 0.02 mV.
+
+3.5 Hysteresis spread under mismatch
+   A 1.12 latch ratio on 0.75 um2 NMOS gave 0.6 to 5 mV of hysteresis over ten seeds. 1 x 0.7 um devices give 1.05 to 4.08 mV. The low end is still below 2 mV, as is 1.80 mV at fast and hot at 3.0 V.
+
+3.6 Device length rule
+   M13 of the comparator first had L = 0.5 um although its drain swings to VDDA. It is now 0.6 um.
+
+4. Control logic
+================
+
+4.1 RESET came through an inverter
+   The kit's only set flip-flop is marked do-not-use, so Yosys put RESET on a reset flip-flop followed by an inverter. Set flip-flops are now mapped onto sg13g2_dfrbp_1 first, and RESET comes straight from its Q_N pin.
+
+4.2 Every flop clocked twice in d_cosim
+   An adc_bridge with in_low below in_high passes each clock edge as 0, x, 1, and Verilog takes both steps as rising edges. The wrapper holds each input's last known level through x, and the benches set in_low equal to in_high.
+
+4.3 $isunknown in Icarus 13
+   $isunknown on a concatenation of wires returned 1 with every bit known. Checks for unknown outputs use (^{...}) === 1'bx instead, which the reset test will need.
+
+5. Converter benches
 ====================
 
-3.1 Operating point failed with the logic in d_cosim
+5.1 Operating point failed with the logic in d_cosim
    ngspice could not find the operating point of the whole converter. d_cosim presents its outputs as 0 during the operating point, so RESET was low and the integrator had no DC feedback, and the kit buffer on COMP made the remaining solve fail as well. The converter benches now ramp VDDA and the logic rail from 0 V over 200 ns and release RST_N at 1 us, which is also the real power-up order, so the operating point is the trivial one at 0 V.
 
-3.2 Power bench too slow for 20 minutes
-   The synthesised ramp_ctrl has 138 cells and about 1,800 transistors, and every clock edge costs time steps in all of them. The first power run did not finish in 20 minutes. The clock now starts with the release of RST_N at 0.5 us, the run stops after one whole conversion, and the bench is allowed 50 minutes.
+5.2 Power bench too slow for 20 minutes
+   The synthesised ramp_ctrl has 138 cells and about 1,800 transistors, and every clock edge costs time steps in all of them. The first power run did not finish in 20 minutes. The clock now starts with the release of RST_N at 0.5 us, the run stops after one whole conversion, and the bench is allowed 50 minutes. It then took 28.5 CPU minutes in the sign-off run on commit 95f2d36.

@@ -2,13 +2,6 @@
 # ============================================================================
 # spice_netlist.py  gate-level Verilog to a kit-cell SPICE subcircuit
 # ============================================================================
-"""Write a synthesised Verilog netlist as a SPICE subcircuit of kit cells.
-
-Usage: spice_netlist.py NETLIST.v OUTPUT.spice [--cells FILE] [--top NAME]
-
-Bus bits are named NAME_INDEX (CODE[7] becomes CODE_7). The deck must include
-the kit cell file, since no cell definition is copied in.
-"""
 
 import argparse
 import os
@@ -459,7 +452,7 @@ def convert(verilog_text, cells, top=None):
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    arguments = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    arguments = argparse.ArgumentParser(description="Write a synthesised Verilog netlist as a SPICE subcircuit of kit cells")
     arguments.add_argument("netlist", help="synthesised Verilog")
     arguments.add_argument("output", help="SPICE subcircuit to write")
     arguments.add_argument("--cells", help="kit cell SPICE file (default: from $PDK_ROOT)")

@@ -1,0 +1,113 @@
+# tumble-ramp
+
+tumble-ramp is an 8-bit single-slope ADC that reads a processor's supply rail for on-die telemetry, on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp crosses the held input. One conversion takes 300 clock cycles (3.00 us). A range pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing: a scaled dummy output stage and a dummy level shifter, driven from the diode-connected half of the input stage, set the cascode and load gates of the real output stage, so the ramp holds still when processor activity disturbs the shared 3.3 V rail.
+
+This is the first cut of the whole converter on transistors. The slope trim, the drawn amplifier, the Python model, the logic's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists each of them.
+
+## 1. Block diagram
+
+```
+            VREF 1.2 V                                    VDDA 3.0-3.6 V
+               |                                               |
+          [rppd divider]--VSTART--+                    [bias: constant-gm,
+               |                  |                     wide-swing, start-up]
+               |              +---+----------------+          | NB NC PB PC
+  VIN --[sample_hold]--VHOLD  |  integrator        |          v
+          TG + 8 pF      |    |  R_int to VSS, opened in reset
+                         |    |  C1 N-OUT, C2 N-X, range and reset switches
+                         |    +--[opamp: mirror-biased two-stage cascode]--RAMP
+                         |                                                  |
+                         +-----------------------------[comparator: preamp, latch,
+                                                         last inverter on VDD]
+                                                                            |
+  SAMPLE RESET COARSE <--[3 x level_up 1.2 V to VDDA]<--+                 COMP
+                                                        |                   |
+                             [ramp_ctrl: SystemVerilog on sg13g2_stdcell, VDD 1.2 V]
+                              CLK 100 MHz, RST_N, ENABLE, RANGE -> CODE[7:0], VALID, OVER
+```
+
+The analog macro `tumble_ramp` has the ports below. Every logic signal is a 1.2 V level at its edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V analog rail |
+| VDD | supply | 1.08 to 1.32 V logic rail |
+| VSS | ground | one ground for the whole IP |
+| VIN | in | rail under test |
+| VREF | in | 1.20 V reference, 4 uA |
+| SAMPLE, RESET, COARSE | in | from ramp_ctrl, lifted to VDDA inside |
+| COMP | out | high once the ramp passes the held input |
+
+## 2. Results
+
+Every figure below comes from one whole `signoff run signoff/adc.toml` on commit 95f2d36, made on 2026-12-25 with the same command as CI. Each is the worst over the corners and samples that the row names, simulated on transistors from the schematic netlists (no layout is drawn yet). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). The verdict of that run was SIGNOFF OPEN, and the rows marked open stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| function_typ: code span 0.65 to 1.05 V | within 3% | -0.39% (fine: 0.20%) | tt, coarse | convert | met |
+| function: headroom of the fine codes | at least 4 codes | 9 codes | slow | convert | met |
+| linearity_typ: 0.85 V code from the line | at most 1 LSB | 0.50 LSB | tt, coarse | convert | met |
+| linearity: same, fine range | at most 2 LSB | 0.50 LSB | tt | convert | met |
+| slope_ratio, 10 mismatch samples | 1.98 to 2.02 | 1.9980 to 2.0014 | slow | slope | met |
+| supply_step: VDDA 3.0 to 3.6 V, five step times | at most 1 LSB | 0.42 LSB | slow, 1420 ns | supply_step | met |
+| psrr at 1 kHz, 10 mismatch samples | at least 60 dB | 93.4 dB | slow | opamp | met |
+| power while converting | at most 3 mW | 1.02 mW | tt | power | met |
+| follower_pm in ramp reset | at least 60 deg | 69.2 deg | fast | opamp | met |
+| startup after a VDDA ramp of 1 and 100 us | at most 5 us | 0.91 us | slow, 1 us | startup | met |
+| inl_model, agreement | at most 1 LSB | | | (model) | open, not built |
+| logic_bench, logic_reset | 0 | | | (logic) | open, not built |
+| flow_routed, flow_setup, flow_hold | 0, at least 0 ns | | | (flow) | open, not built |
+| offset_sigma, stretch | at most 2 LSB | 1.12 LSB | tt, 10 samples | adc | met |
+| noise, opamp_area, stretch | | | | | not built |
+
+At tt the fine codes for 0.65, 0.85 and 1.05 V are 30, 115 and 201 (fractional trip codes 30.35, 115.36 and 201.02), and an input at 0.58 V reads 0 (signoff sim of the adc bench). The amplifier has 146 dB of gain and 8.2 MHz unity-gain frequency at tt, and the converter draws 284 uA from VDDA and 72 uA from the 1.2 V rail (power bench).
+
+## 3. Running a conversion
+
+One conversion of one input at one corner runs the whole converter on transistors, with ramp_ctrl in Icarus through ngspice's d_cosim, and prints the code with the netlist it came from:
+
+```
+make adc RANGE=fine VIN=0.85 CORNER=slow
+make opamp CORNER=fast
+```
+
+RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make opamp` prints the integrator amplifier's gain, phase margin as a follower in ramp reset, and PSRR from VDDA at 1 kHz.
+
+## 4. Testing
+
+The test command, which CI runs in a fresh clone, is:
+
+```
+make test
+```
+
+It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl, runs the Python tests, and then runs `signoff run signoff/adc.toml` whole. `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The sign-off run above took 36 minutes on 8 cores and about 105 CPU minutes. Its longest bench is power, which runs ramp_ctrl as 138 kit cells on transistors and takes 28.5 CPU minutes.
+
+## 5. Tools
+
+The project needs the tools below on the PATH, and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the Debian packages and the Python packages it uses.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of the specification table |
+| ngspice 45 with XSPICE and OSDI | every bench |
+| xschem | netlists of the leaf cells |
+| Icarus Verilog 13 | ramp_ctrl in d_cosim |
+| Yosys with read_slang | gate netlist of ramp_ctrl for the power bench |
+| Python 3.11 with numpy and pytest | bench measurements and tests |
+
+## 6. Layout of the repository
+
+The repository is laid out by view.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, the xschemrc, and generate/ with the scripts that typed out five of the sheets |
+| spice/ | hand-written upper levels, ramp_gen and tumble_ramp |
+| rtl/ | ramp_ctrl and its d_cosim wrapper |
+| flow/ | synthesis script and the gate-netlist writer for the power bench |
+| benches/ | ngspice decks, one a bench |
+| model/ | measurements that read ngspice output, and the make commands |
+| signoff/ | adc.toml, the locked adc.limits.toml, and pending |
+| tests/ | tests of the Python code |
+| doc/ | design review table and design notes |
