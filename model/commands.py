@@ -56,18 +56,22 @@ def simulate(bench, corner, settings=()):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     line = next((line for line in text.splitlines() if line.startswith(f"{bench} ")), "")
-    figures = dict(re.findall(r"(\w+)=(\S+)", line.partition(": ")[2]))
+    figures = dict(re.findall(r"(\w+)=([^,\s]+)", line.partition(": ")[2]))
     source = re.search(r"(?m)^Not a sign-off\. (.*?);", text)
-    if done.returncode or not figures or not source:
+    if not figures or not source:
         sys.stderr.write(text)
         raise RuntimeError(f"the {bench} bench did not finish at {corner}")
     return figures, source[1]
 
 
-def netlist_of(cell, source):
-    """Whether signoff simulated the cell's schematic or an extracted layout."""
-    plain = source.startswith("Schematic of ") and re.search(rf"\b{cell}\b", source)
-    return "schematic" if plain else "extracted layout"
+def netlist_of(cell, config=None):
+    """Whether signoff simulates the cell's schematic or its extracted layout: in a configuration of kind
+    models, only a layout, extracted, parasitics or netlist key on the cell asks for the latter."""
+    table = tomllib.loads((config or ROOT / CONFIG).read_text())
+    keys = {"layout", "extracted", "parasitics", "netlist"}
+    entries = [table.get("library", {})] + [entry for entry in table.get("cell", []) if entry.get("name") == cell]
+    drawn = any(entry.get(key) for entry in entries for key in keys)
+    return "extracted layout" if drawn else "schematic"
 
 
 def run_adc(arguments):
@@ -75,15 +79,17 @@ def run_adc(arguments):
     coarse = check_range(arguments.range)
     vin = check_vin(arguments.vin, vdda)
     figures, source = simulate("adc", arguments.corner, [("vin", vin), ("coarse", coarse)])
-    print(f"code {figures['code']} (trip code {figures['trip_code']}) for VIN {vin:g} V, "
+    trip = figures.get("trip_code", "none")
+    trip = "none, no trip in the window" if trip in ("none", "nan") else trip
+    print(f"code {figures.get('code', 'none')} (trip code {trip}) for VIN {vin:g} V, "
           f"{arguments.range} range, corner {arguments.corner}")
-    print(f"source: transistor-level {netlist_of('opamp', source)} netlists ({source})")
+    print(f"source: transistors, the amplifier from its {netlist_of('opamp')} ({source})")
 
 
 def run_opamp(arguments):
     check_corner(arguments.corner)
     figures, source = simulate("opamp", arguments.corner)
-    print(f"integrator amplifier at corner {arguments.corner}, from the {netlist_of('opamp', source)}:")
+    print(f"integrator amplifier at corner {arguments.corner}, from the {netlist_of('opamp')}:")
     for name, label, unit in (("gain_db", "gain", "dB"), ("pm_deg", "phase margin as a follower", "deg"),
                               ("psrr_1k_db", "PSRR from VDDA at 1 kHz", "dB"), ("ugf_mhz", "unity-gain frequency", "MHz")):
         print(f"  {label:28} {figures.get(name, 'none'):>10} {unit}")

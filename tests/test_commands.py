@@ -29,6 +29,20 @@ def test_vin_at_the_rail_is_allowed():
     assert commands.check_vin("3.6", 3.6) == 3.6
 
 
-def test_source_names_the_netlist():
-    assert commands.netlist_of("opamp", "Schematic of bias, opamp, integrator") == "schematic"
-    assert commands.netlist_of("opamp", "Schematic of bias, integrator") == "extracted layout"
+def test_source_follows_the_configuration(tmp_path):
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["opamp", "bias"]\nschematic = "build/xschem/{cell}.spice"\n')
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text(plain.read_text() + '[[cell]]\nname = "opamp"\nlayout = "build/gds/opamp.gds"\n')
+    assert commands.netlist_of("opamp", plain) == "schematic"
+    assert commands.netlist_of("opamp", drawn) == "extracted layout"
+    assert commands.netlist_of("bias", drawn) == "schematic"
+    assert commands.netlist_of("opamp") == "schematic"
+
+
+def test_figures_drop_the_separators(monkeypatch):
+    printed = "opamp fast: gain_db=146.42, pm_deg=69.243, psrr_1k_db=120.59\nNot a sign-off. Schematic of bias; runs in x\n"
+    monkeypatch.setattr(commands.subprocess, "run", lambda *args, **keys: type("Done", (), {"returncode": 0, "stdout": printed, "stderr": ""})())
+    figures, source = commands.simulate("opamp", "fast")
+    assert figures == {"gain_db": "146.42", "pm_deg": "69.243", "psrr_1k_db": "120.59"}
+    assert source == "Schematic of bias"
