@@ -30,13 +30,13 @@ Each note below records one failure met while the blocks were designed, its caus
    With the first sizes M12 and M13 left saturation above the ramp start. They were widened and R18 reduced, so every output device stays saturated from 0.43 V to 2.03 V at VDDA 3.0 V.
 
 1.7 Code moved by 1.02 LSB when VDDA stepped across the trip at slow
-   The first whole sign-off run gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gave 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns) in single runs, and its worst over every corner and step time is 0.42 LSB (slow, 1420 ns) in the sign-off run on commit 95f2d36.
+   The first whole sign-off run (commit a5010e0, schematic netlists) gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gave 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns) in single runs, and its worst over every corner and step time is 0.42 LSB (slow, 1420 ns) in the sign-off run on commit 95f2d36.
 
 2. Integrator
 =============
 
 2.1 Slope ratio of 1.983 with the real amplifier
-   With equal C1 and C2 the coarse-to-fine ratio was 1.9833 at tt, against 1.9996 with an ideal amplifier. The summing node N sags below VSTART by the slope divided by the amplifier's unity-gain angular frequency (about 5 mV fine and 10 mV coarse), so the faster coarse ramp draws 0.85% less current. C2 was given a fifth, small unit (C2E) that makes up for the sag. After the amplifier change of 1.7 lowered its unity-gain frequency, C2E is 96 fF (1.9% of C1), and the slope bench gives ratios of 1.9989 to 2.0006 over the four corners without mismatch. R_int (4 x 61.7 kOhm) puts the fine slope at 0.2345 V/us at tt.
+   With equal C1 and C2 the coarse-to-fine ratio was 1.9833 at tt, against 1.9996 with an ideal amplifier. The summing node N sags below VSTART by the slope divided by the amplifier's unity-gain angular frequency (about 5 mV fine and 10 mV coarse), so the faster coarse ramp draws 0.85% less current. C2 was given a fifth, small unit (C2E) that makes up for the sag. After the amplifier change of 1.7 lowered its unity-gain frequency, C2E is 96 fF (1.9% of C1), and signoff sim of the slope bench (schematic netlists, one run a corner, before the last R_int change) gave ratios of 1.9989 to 2.0006 over the four corners without mismatch. The sign-off run on commit 95f2d36 gives 1.9980 to 2.0014 with ten mismatch samples a corner. R_int (4 x 61.7 kOhm) puts the fine slope at 0.2345 V/us at tt.
 
 2.2 Zero point 10 mV below its target
    The first conversions at tt read code 120 for 0.85 V, so Vz was 0.568 V against the 0.58 V target, and the code for 1.05 V at slow would have left only 2 codes of headroom. N sits about 5 mV below VSTART during the fine ramp (2.1), and the comparator trips about 1 mV early. The VSTART divider was moved from 0.577 V to 0.590 V and R_int lengthened to keep the slope, which gives codes 30, 115 and 201 for 0.65, 0.85 and 1.05 V at tt (bench convert).

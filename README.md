@@ -62,7 +62,7 @@ Every figure below comes from one whole `signoff run signoff/adc.toml` on commit
 
 The schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and the estimated wire loads are the kit's cap_cpara. Each block is loaded by its next stage in every bench.
 
-At tt the fine codes for 0.65, 0.85 and 1.05 V are 30, 115 and 201 (fractional trip codes 30.35, 115.36 and 201.02), and an input at 0.58 V reads 0 (signoff sim of the adc bench). The amplifier has 146 dB of gain and 8.2 MHz unity-gain frequency at tt, and the converter draws 284 uA from VDDA and 72 uA from the 1.2 V rail (power bench).
+At tt the fine codes for 0.65, 0.85 and 1.05 V are 30, 115 and 201 (fractional trip codes 30.35, 115.36 and 201.02), and an input at 0.58 V reads 0 (signoff sim of the adc bench). The amplifier has 146 dB of gain and 8.2 MHz unity-gain frequency at tt (opamp bench), and the converter draws 284 uA from VDDA and 72 uA from the 1.2 V rail (power bench).
 
 ## 3. Running a conversion
 
