@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/ramp_ctrl/ramp_ctrl_cosim.vvp
 GATES    := build/ramp_ctrl/ramp_ctrl.spice
 
-.PHONY: all venv schematics netlists rtl adc opamp test pytest signoff clean
+.PHONY: all venv netlists rtl adc opamp test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: venv netlists rtl
@@ -31,13 +31,8 @@ venv: .venv/ready
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Schematics: typed out by their generators, then netlisted to SPICE
+# Schematics netlisted to SPICE
 # ----------------------------------------------------------------------------
-GENERATED := bias opamp level_up sample_hold comparator
-
-schematics:
-	cd xschem/generate && for cell in $(GENERATED); do python3 $$cell.py ../$$cell.sch; done
-
 # xschem keeps its history under HOME, which may be empty in CI.
 netlists: $(NETLISTS)
 
@@ -72,6 +67,38 @@ adc: all
 
 opamp: all
 	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
+
+# ----------------------------------------------------------------------------
+# Latch-up and wide-metal rules on the drawn amplifier
+# ----------------------------------------------------------------------------
+.PHONY: rules
+
+rules: venv
+	@test -f build/layout/opamp.gds || { echo "rules: build/layout/opamp.gds is missing, the amplifier is not drawn yet" >&2; exit 1; }
+	$(PYTHON) layout/rules.py build/layout/opamp.gds
+
+# ----------------------------------------------------------------------------
+# Runs outside CI: device voltages and corner crossings
+# ----------------------------------------------------------------------------
+.PHONY: voltages crossings
+
+EXTRA     := benches/crossings.toml
+CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
+CROSSED   := signoff sim $(EXTRA) --corner $(CROSSINGS) --samples 0 -j 3
+
+voltages: all
+	signoff sim $(EXTRA) voltages --corner "$(CORNER)" --samples 0 --out build/signoff/voltages.$(CORNER) -j 1
+	$(PYTHON) -m model.voltages build/signoff/voltages.$(CORNER)/spec/voltages/$(CORNER)
+
+# A crossing where a block fails must still reach the table, so each run's
+# exit status is left to the gatherer, which fails on any missing figure.
+crossings: all
+	rm -rf build/crossings
+	$(PYTHON) -m model.crossings stamp build/crossings
+	-$(CROSSED) startup opamp slope --out build/signoff/crossings.blocks > build/crossings/blocks.log 2>&1
+	-$(CROSSED) adc --at vin=0.85 --at coarse=0 --out build/signoff/crossings.fine > build/crossings/fine.log 2>&1
+	-$(CROSSED) adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.coarse > build/crossings/coarse.log 2>&1
+	$(PYTHON) -m model.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -30,7 +30,10 @@ xbuf_coarse coarse coarse_l vdd 0 sg13g2_buf_1
 xdut vdda vdd 0 vin vref sample reset coarse comp tumble_ramp
 .include ../spice/tumble_ramp.spice
 
-* One whole conversion, which starts at 0.545 us
+* One whole conversion, which starts at 0.545 us. A 1% average needs no more
+* than reltol=1e-3, which takes two thirds off the run with 1,800 logic devices.
+.options reltol=1e-3
+.save i(vdda) i(vlogic) v(vdda) v(vdd)
 .tran 1n 3.65u
 .meas tran ivdda_avg avg i(vdda)   from=0.6u to=3.6u
 .meas tran ivdd_avg  avg i(vlogic) from=0.6u to=3.6u

@@ -29,7 +29,7 @@ vhold   vhold 0 1.6
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(reset_l) v(coarse_l)
-tran 2n 7u
+tran 2n 8u
 let reset = v(reset_l)
 let coarse = v(coarse_l)
 wrdata slope.dat v(ramp) reset coarse

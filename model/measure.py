@@ -16,6 +16,7 @@ import numpy as np
 # ----------------------------------------------------------------------------
 CLOCK_PERIOD = 10e-9
 SPAN_VOLTS = {0: 0.5, 1: 1.0}
+RANGE_BOTTOM = 0.6
 RAMP_OVER_RANGE = 1.2
 CODES = 256
 TEST_INPUTS = (0.65, 0.85, 1.05)
@@ -41,7 +42,7 @@ def read_table(path):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    if len(lines) < 2:
         raise MeasureError(f"{path} holds no data")
     names = [re.sub(r"[^\w.]", "_", name.lower()).strip("_") for name in lines[0]]
     try:
@@ -201,6 +202,60 @@ def loop_figures(frequency, loop):
     }
 
 
+def tian_loop_gain(before, after, probe_current):
+    """Loop gain at a cut from a voltage and a current injection run (Middlebrook's double injection).
+
+    The voltage run gives the node voltages on the driving side (before) and the loaded
+    side (after) of a unit source placed across the cut. The current run injects a unit
+    current into the driving side, and probe_current is the branch current of the same
+    source, taken from the loaded side to the driving side as ngspice reports it.
+    """
+    voltage_ratio = -before / after
+    into_load = -probe_current
+    current_ratio = (1 - into_load) / into_load
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def least_phase_margin(frequency, loop):
+    """Least phase margin over every frequency at which the loop gain falls through one."""
+    magnitude = np.abs(loop)
+    phase = np.unwrap(np.angle(loop))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("the loop gain is negative at the lowest frequency, so the feedback is positive")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not len(falls):
+        raise MeasureError("the loop gain never falls below one")
+    found = []
+    for index in falls:
+        share = -np.log(magnitude[index]) / (np.log(magnitude[index + 1]) - np.log(magnitude[index]))
+        found.append(180 + math.degrees(phase[index] + share * (phase[index + 1] - phase[index])))
+    return min(found)
+
+
+def step_overshoot(time, signal, moments, settle=20e-9):
+    """Worst overshoot in percent of the step, over steps applied at the given moments.
+
+    Each step runs from the level just before its moment to the level just before the
+    next moment (or the end of the run), each taken as the mean over the settle time.
+    """
+    ends = list(moments[1:]) + [time[-1]]
+    worst = None
+    for moment, end in zip(moments, ends):
+        before = np.mean(signal[(time > moment - settle) & (time <= moment)])
+        window = (time > moment) & (time <= end)
+        after = np.mean(signal[(time > end - settle) & (time <= end)])
+        size = after - before
+        if not np.any(window) or not np.isfinite(size) or abs(size) < 1e-9:
+            raise MeasureError(f"no step at {moment:.4g} s")
+        excess = max(0.0, float(np.max((signal[window] - after) * np.sign(size))))
+        percent = 100 * excess / abs(size)
+        worst = percent if worst is None else max(worst, percent)
+    return worst
+
+
 def rejection_db(frequency, response, at):
     """Supply rejection at one frequency from the supply-to-output response."""
     if not frequency[0] <= at <= frequency[-1]:
@@ -274,30 +329,42 @@ def bench_supply_step(folder):
     return figures
 
 
+def ramp_deviation(time, ramp, start, bottom, top, fit_from):
+    """Worst distance in volts of a ramp from its straight line, between its first
+    crossings of bottom and top after start. The line is fitted from fit_from to top."""
+    later = time >= start
+    time, ramp = time[later], ramp[later]
+    begin, end, fit = (crossings(time, ramp, level) for level in (bottom, top, fit_from))
+    if not len(begin) or not len(end) or not len(fit) or end[0] <= fit[0]:
+        raise MeasureError(f"the ramp after {start:.4g} s does not pass {bottom} V, {fit_from} V and then {top} V")
+    fitted = (time >= fit[0]) & (time <= end[0])
+    slope, intercept = np.polyfit(time[fitted], ramp[fitted], 1)
+    span = (time >= begin[0]) & (time <= end[0])
+    return float(np.max(np.abs(ramp[span] - (slope * time[span] + intercept))))
+
+
 def bench_slope(folder):
     table = read_table(folder / "slope.dat")
     time, ramp, coarse = column(table, "time"), column(table, "ramp"), column(table, "coarse")
     starts = crossings(time, column(table, "reset"), midway(column(table, "reset")), rising=False)
     if len(starts) < 2:
         raise MeasureError(f"{len(starts)} ramps started, not 2")
-    slopes = {}
+    slopes, deviations = {}, {}
     for start in starts[:2]:
         mode = int(value_at(time, coarse, start) > midway(coarse))
         slopes[mode] = ramp_slope(time, ramp, start, 0.7, 1.0)
+        top = RANGE_BOTTOM + SPAN_VOLTS[mode]
+        deviations[mode] = ramp_deviation(time, ramp, start, RANGE_BOTTOM, top, 0.7) / lsb_volts(mode)
     if set(slopes) != {0, 1}:
         raise MeasureError("the run holds no fine and coarse ramp pair")
-    return {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6}
+    return {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6,
+            "fine_deviation_lsb": deviations[0], "coarse_deviation_lsb": deviations[1]}
 
 
-def bench_opamp(folder):
-    loop = read_table(folder / "loop.dat")
-    frequency = column(loop, "frequency")
-    gain = -(column(loop, "n_re") + 1j * column(loop, "n_im")) / (column(loop, "inn_re") + 1j * column(loop, "inn_im"))
-    figures = loop_figures(frequency, gain)
+def bench_amplifier(folder):
     supply = read_table(folder / "supply.dat")
     response = (column(supply, "out_re") + 1j * column(supply, "out_im")) / (column(supply, "vdda_re") + 1j * column(supply, "vdda_im"))
-    figures["psrr_1k_db"] = rejection_db(column(supply, "frequency"), response, 1e3)
-    return figures
+    return {"psrr_1k_db": rejection_db(column(supply, "frequency"), response, 1e3)}
 
 
 def bench_startup(folder):
@@ -307,8 +374,10 @@ def bench_startup(folder):
     if not len(top):
         raise MeasureError("VDDA never reaches its final value")
     current = settle_time(time, np.abs(column(table, "ibias")), top[0], 0.01)
+    amplifier = settle_time(time, np.abs(column(table, "iamp")), top[0], 0.01)
     output = settle_time(time, column(table, "out"), top[0], 0.01)
-    return {"settle_us": max(current, output) * 1e6, "bias_settle_us": current * 1e6, "out_settle_us": output * 1e6}
+    return {"settle_us": max(current, amplifier, output) * 1e6, "bias_settle_us": current * 1e6,
+            "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6}
 
 
 def bench_power(folder):

@@ -200,6 +200,64 @@ def test_rejection_at_one_kilohertz():
         measure.rejection_db(frequency, response, 1e7)
 
 
+def probe_runs(frequency, gain=200.0, pole=1e6, load_farads=1e-12, source_ohms=10e3):
+    """Voltage and current injection runs across a cut between a driver (output resistance,
+    gain to its own node) and a capacitive load, with the loop gain that they imply."""
+    s = 2j * math.pi * frequency
+    forward = gain / (1 + 1j * frequency / pole)
+    load = 1 / (s * load_farads)
+    through = 1 / (load + source_ohms + forward * load)
+    before, after = -source_ohms * through - forward * load * through, load * through
+    into_load = 1 / (1 + load * (1 + forward) / source_ohms)
+    expected = forward * load / (load + source_ohms)
+    return before, after, -into_load, expected
+
+
+def test_double_injection_gives_the_loop_gain():
+    frequency = np.logspace(3, 9, 61)
+    before, after, probe_current, expected = probe_runs(frequency)
+    assert np.allclose(measure.tian_loop_gain(before, after, probe_current), expected, rtol=1e-9)
+    assert not np.allclose(measure.tian_loop_gain(before, after, -probe_current), expected, rtol=0.1)
+    assert not np.allclose(measure.tian_loop_gain(after, before, probe_current), expected, rtol=0.1)
+
+
+def test_least_phase_margin_of_one_crossing():
+    frequency = np.logspace(-2, 9, 1101)
+    unity = math.sqrt((-1 + math.sqrt(1 + 4 * (1e6 / 2e6) ** 2)) / 2) * 2e6
+    expected = 180 - math.degrees(math.atan(unity / 10) + math.atan(unity / 2e6))
+    assert measure.least_phase_margin(frequency, two_pole_loop(frequency)) == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 60.0), (60.0, 30.0)])
+def test_least_phase_margin_takes_the_worst_crossing(first, second):
+    frequency = np.array([1e3, 2e3, 3e3, 4e3, 5e3, 6e3])
+    magnitude = np.array([10.0, 1.0, 0.5, 2.0, 1.0, 0.2])
+    phase = np.radians([-10.0, first - 180, -120.0, -100.0, second - 180, -170.0])
+    assert measure.least_phase_margin(frequency, magnitude * np.exp(1j * phase)) == pytest.approx(30.0, abs=1e-6)
+
+
+def second_order_step(time, moment, size, damping, natural=2 * math.pi * 20e6):
+    later = np.maximum(time - moment, 0)
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    envelope = np.exp(-damping * natural * later)
+    shape = 1 - envelope * (np.cos(ringing * later) + damping / math.sqrt(1 - damping ** 2) * np.sin(ringing * later))
+    return size * np.where(time > moment, shape, 0)
+
+
+@pytest.mark.parametrize("damping_up, damping_down", [(0.5, 0.7), (0.7, 0.5)])
+def test_step_overshoot_takes_the_worse_edge(damping_up, damping_down):
+    time = np.arange(0, 1.1e-6, 0.2e-9)
+    signal = 0.6 + second_order_step(time, 100e-9, 0.02, damping_up) + second_order_step(time, 601e-9, -0.02, damping_down)
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))
+    assert measure.step_overshoot(time, signal, (100e-9, 601e-9)) == pytest.approx(expected, rel=0.02)
+
+
+def test_step_overshoot_of_a_missing_step_fails():
+    time = np.arange(0, 1.1e-6, 0.2e-9)
+    with pytest.raises(MeasureError):
+        measure.step_overshoot(time, np.full_like(time, 0.6), (100e-9, 601e-9))
+
+
 def test_settle_time():
     time = np.linspace(0, 10e-6, 10001)
     signal = 1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.5e-6)

@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 bias.sch  constant-gm bias with wide-swing cascodes
-(typed out by xschem/generate/bias.py)
 ============================================================} -1000 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -940 -1100 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -940 -1060 0 0 {name=p2 lab=VSS}
@@ -153,9 +152,9 @@ T {pulls PC down so the cascodes conduct} 1950 -198 0 0 0.2 0.2 {}
 T {decoupling and wire loads
 ----------------------------------------} 2540 -1150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 -1000 0 0 {name=CPB model=cap_cmim w=36.51u l=36.51u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -1030 0 1 {name=l83 lab=VDDA}
-C {lab_pin.sym} 2600 -970 0 1 {name=l84 lab=PB}
-T {2 pF, PB follows VDDA at high frequency} 2570 -958 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 -1030 0 1 {name=l83 lab=PB}
+C {lab_pin.sym} 2600 -970 0 1 {name=l84 lab=VDDA}
+T {2 pF, PB follows VDDA at high frequency, bottom plate on VDDA} 2570 -958 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 -810 0 0 {name=CNC model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -840 0 1 {name=l85 lab=NC}
 C {lab_pin.sym} 2600 -780 0 1 {name=l86 lab=VSS}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 comparator.sch  continuous-time ramp comparator
-(typed out by xschem/generate/comparator.py)
 ============================================================} -1000 -1200 0 0 0.4 0.4 {}
 C {iopin.sym} -940 -900 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -940 -860 0 0 {name=p2 lab=VDD}

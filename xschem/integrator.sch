@@ -137,3 +137,34 @@ C {sg13g2_pr/cap_cpara.sym} 1220 -340 0 0 {name=CWX model=cparasitic C=40f spice
 C {lab_pin.sym} 1220 -370 0 0 {name=l63 lab=X}
 C {lab_pin.sym} 1220 -310 0 0 {name=l64 lab=VSS}
 T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}
+
+T {Reset pre-bias} 1380 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1400 -370 0 0 {name=l300 lab=OUT}
+C {lab_pin.sym} 1400 -310 0 0 {name=l301 lab=P1}
+C {sg13g2_pr/rppd.sym} 1400 -240 0 0 {name=RPRE2 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1400 -270 0 0 {name=l302 lab=P1}
+C {lab_pin.sym} 1400 -210 0 0 {name=l303 lab=P2}
+C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RPRE3 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1400 -170 0 0 {name=l304 lab=P2}
+C {lab_pin.sym} 1400 -110 0 0 {name=l305 lab=P3}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RPRE4 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1400 -70 0 0 {name=l306 lab=P3}
+C {lab_pin.sym} 1400 -10 0 0 {name=l307 lab=P4}
+C {sg13g2_pr/rppd.sym} 1600 -340 0 0 {name=RPRE5 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1600 -370 0 0 {name=l308 lab=P4}
+C {lab_pin.sym} 1600 -310 0 0 {name=l309 lab=P5}
+C {sg13g2_pr/rppd.sym} 1600 -240 0 0 {name=RPRE6 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1600 -270 0 0 {name=l310 lab=P5}
+C {lab_pin.sym} 1600 -210 0 0 {name=l311 lab=P6}
+C {sg13g2_pr/rppd.sym} 1600 -140 0 0 {name=RPRE7 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1600 -170 0 0 {name=l312 lab=P6}
+C {lab_pin.sym} 1600 -110 0 0 {name=l313 lab=PRET}
+T {7 units of R_int, 4/7 of the ramp current drawn
+from OUT in reset} 1630 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 80 0 0 {name=MPRE l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 50 0 1 {name=l314 lab=PRET}
+C {lab_pin.sym} 1560 80 0 0 {name=l315 lab=RESET}
+C {lab_pin.sym} 1600 110 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 1600 80 0 1 {name=l317 lab=VSS}
+T {closed in reset, copy of MRET} 1630 90 0 0 0.2 0.2 {}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 opamp.sch  mirror-biased two-stage cascode integrator amplifier
-(typed out by xschem/generate/opamp.py)
 ============================================================} -1000 -1600 0 0 0.4 0.4 {}
 C {iopin.sym} -940 -1300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -940 -1260 0 0 {name=p2 lab=VSS}
@@ -104,9 +103,10 @@ C {lab_pin.sym} 1380 -1040 0 1 {name=l51 lab=x3}
 C {lab_pin.sym} 1380 -1010 0 1 {name=l52 lab=x3}
 T {matches M9, drain is node 3} 1330 -968 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 -820 0 0 {name=C3 model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 -850 0 1 {name=l53 lab=VDDA}
-C {lab_pin.sym} 1360 -790 0 1 {name=l54 lab=n3}
-T {8 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped} 1330 -778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1360 -850 0 1 {name=l53 lab=n3}
+C {lab_pin.sym} 1360 -790 0 1 {name=l54 lab=VDDA}
+T {8 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped
+bottom plate on VDDA, so its parasitic stays off node 3} 1330 -778 0 0 0.2 0.2 {}
 T {level shifters
 ----------------------------------------} 1920 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -1200 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -169,28 +169,32 @@ C {lab_pin.sym} 3200 -630 0 0 {name=l90 lab=vg12}
 C {lab_pin.sym} 3240 -600 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3240 -630 0 1 {name=l92 lab=VSS}
 T {quarter of M12, diode through M13a} 3190 -588 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3840 -1200 0 0 {name=R19 w=1u l=200u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3840 -1200 0 0 {name=R19 w=1u l=360u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3840 -1230 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 3840 -1170 0 1 {name=l94 lab=s19}
-T {52 kOhm, M15 drain 0.2 V over Vdsat} 3810 -1158 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -1010 0 0 {name=M19 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {47 kOhm at the dummy current, M15 drain 0.2 V over Vdsat} 3810 -1158 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -1010 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 -980 0 1 {name=l95 lab=vc14}
 C {lab_pin.sym} 3820 -1010 0 0 {name=l96 lab=vc14}
 C {lab_pin.sym} 3860 -1040 0 1 {name=l97 lab=s19}
 C {lab_pin.sym} 3860 -1010 0 1 {name=l98 lab=s19}
 T {copy of M14a, sets vc14} 3810 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -820 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -820 0 0 {name=M21 l=1u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -850 0 1 {name=l99 lab=vc14}
-C {lab_pin.sym} 3820 -820 0 0 {name=l100 lab=NC}
+C {lab_pin.sym} 3820 -820 0 0 {name=l100 lab=vc13}
 C {lab_pin.sym} 3860 -790 0 1 {name=l101 lab=s20}
 C {lab_pin.sym} 3860 -820 0 1 {name=l102 lab=VSS}
-T {NMOS cascode unit} 3810 -778 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -630 0 0 {name=M20 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of M13a} 3810 -778 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -630 0 0 {name=M20 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -660 0 1 {name=l103 lab=s20}
-C {lab_pin.sym} 3820 -630 0 0 {name=l104 lab=NB}
+C {lab_pin.sym} 3820 -630 0 0 {name=l104 lab=vg12}
 C {lab_pin.sym} 3860 -600 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 3860 -630 0 1 {name=l106 lab=VSS}
-T {NB unit, so vc14 exists before the dummy conducts} 3810 -588 0 0 0.2 0.2 {}
+T {copy of M12a, so the dummy current sets vc14} 3810 -588 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4150 -1010 0 0 {name=C14 model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 4150 -1040 0 1 {name=l216 lab=vc14}
+C {lab_pin.sym} 4150 -980 0 1 {name=l217 lab=VDDA}
+T {1 pF, vc14 follows VDDA above the dummy loop's band} 4120 -968 0 0 0.2 0.2 {}
 T {output stage
 ----------------------------------------} 4400 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1200 0 0 {name=M15 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -217,36 +221,35 @@ C {lab_pin.sym} 4440 -630 0 0 {name=l120 lab=vg12}
 C {lab_pin.sym} 4480 -600 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 4480 -630 0 1 {name=l122 lab=VSS}
 T {load, 4 x M12a} 4430 -588 0 0 0.2 0.2 {}
-T {compensation and wire loads
+T {dummy stage start-up
+----------------------------------------} 5640 -1350 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -1200 0 0 {name=MK1 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5720 -1230 0 1 {name=l200 lab=VDDA}
+C {lab_pin.sym} 5680 -1200 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 5720 -1170 0 1 {name=l202 lab=st14}
+C {lab_pin.sym} 5720 -1200 0 1 {name=l203 lab=VDDA}
+T {weak pull-up, under 0.1 uA} 5670 -1158 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -1010 0 0 {name=MK2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -1040 0 1 {name=l204 lab=st14}
+C {lab_pin.sym} 5680 -1010 0 0 {name=l205 lab=vg12}
+C {lab_pin.sym} 5720 -980 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 5720 -1010 0 1 {name=l207 lab=VSS}
+T {sense, pulls st14 down once the dummy conducts} 5670 -968 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -820 0 0 {name=MK3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -850 0 1 {name=l208 lab=vc14}
+C {lab_pin.sym} 5680 -820 0 0 {name=l209 lab=st14}
+C {lab_pin.sym} 5720 -790 0 1 {name=l210 lab=k14}
+C {lab_pin.sym} 5720 -820 0 1 {name=l211 lab=VSS}
+T {kick switch} 5670 -778 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -630 0 0 {name=MK4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -660 0 1 {name=l212 lab=k14}
+C {lab_pin.sym} 5680 -630 0 0 {name=l213 lab=NB}
+C {lab_pin.sym} 5720 -600 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 5720 -630 0 1 {name=l215 lab=VSS}
+T {NB unit, 10 uA into vc14 while vg12 is low} 5670 -588 0 0 0.2 0.2 {}
+T {compensation
 ----------------------------------------} 5020 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=44.72u l=44.72u m=1 spiceprefix=X}
-C {lab_pin.sym} 5080 -1230 0 1 {name=l123 lab=OUT}
-C {lab_pin.sym} 5080 -1170 0 1 {name=l124 lab=f3}
-T {3 pF into the folding node} 5050 -1158 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5080 -1010 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5080 -1040 0 1 {name=l125 lab=n3}
-C {lab_pin.sym} 5080 -980 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5240 -1010 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5240 -1040 0 1 {name=l127 lab=n4}
-C {lab_pin.sym} 5240 -980 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 -1010 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5400 -1040 0 1 {name=l129 lab=f3}
-C {lab_pin.sym} 5400 -980 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5080 -820 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5080 -850 0 1 {name=l131 lab=f4}
-C {lab_pin.sym} 5080 -790 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5240 -820 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5240 -850 0 1 {name=l133 lab=n5}
-C {lab_pin.sym} 5240 -790 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 -820 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5400 -850 0 1 {name=l135 lab=n5a}
-C {lab_pin.sym} 5400 -790 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5080 -630 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5080 -660 0 1 {name=l137 lab=tail}
-C {lab_pin.sym} 5080 -600 0 1 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5240 -630 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5240 -660 0 1 {name=l139 lab=vg12}
-C {lab_pin.sym} 5240 -600 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 -630 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5400 -660 0 1 {name=l141 lab=OUT}
-C {lab_pin.sym} 5400 -600 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 5080 -1230 0 1 {name=l123 lab=f3}
+C {lab_pin.sym} 5080 -1170 0 1 {name=l124 lab=OUT}
+T {3 pF into the folding node, bottom plate on OUT} 5050 -1158 0 0 0.2 0.2 {}

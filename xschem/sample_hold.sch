@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 sample_hold.sch  input switch and hold capacitor
-(typed out by xschem/generate/sample_hold.py)
 ============================================================} -1000 -1000 0 0 0.4 0.4 {}
 C {iopin.sym} -940 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -940 -660 0 0 {name=p2 lab=VSS}

@@ -104,7 +104,7 @@ The repository is laid out by view.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, the xschemrc, and generate/ with the scripts that typed out five of the sheets |
+| xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written upper levels, ramp_gen and tumble_ramp |
 | rtl/ | ramp_ctrl and its d_cosim wrapper |
 | flow/ | synthesis script and the gate-netlist writer for the power bench |
