@@ -91,8 +91,11 @@ def run_opamp(arguments):
     figures, source = simulate("opamp", arguments.corner)
     print(f"integrator amplifier at corner {arguments.corner}, from the {netlist_of('opamp')}:")
     for name, label, unit in (("gain_db", "gain", "dB"), ("pm_deg", "phase margin as a follower", "deg"),
-                              ("psrr_1k_db", "PSRR from VDDA at 1 kHz", "dB"), ("ugf_mhz", "unity-gain frequency", "MHz")):
-        print(f"  {label:28} {figures.get(name, 'none'):>10} {unit}")
+                              ("psrr_1k_db", "PSRR from VDDA at 1 kHz", "dB"), ("ugf_mhz", "unity-gain frequency", "MHz"),
+                              ("local_pm_deg", "phase margin at the M15 gate", "deg"),
+                              ("overshoot_pct", "follower step overshoot", "%"),
+                              ("supply_gain_3m5_mv_per_v", "supply gain at 3.5 MHz, ramping", "mV/V")):
+        print(f"  {label:34} {figures.get(name, 'none'):>10} {unit}")
 
 
 def main(argv=None):

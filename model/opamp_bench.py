@@ -16,13 +16,13 @@ from model.measure import MeasureError, column, read_table
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "opamp.sp"
 
-# Output devices by their terminals (drain, gate, source), so that the
-# extracted netlist's renumbered devices are found too
+# Output devices by gate and channel nets, so that the extracted netlist's
+# renumbered units are found too. Extraction may swap drain and source.
 OUTPUT_DEVICES = {
-    "m15": ("pmos", {"d": "o15", "g": "n5"}),
-    "m14": ("pmos", {"d": "out", "g": "vc14", "s": "o15"}),
-    "m13": ("nmos", {"d": "out", "g": "vc13"}),
-    "m12": ("nmos", {"d": "o12", "g": "vg12"}),
+    "m15": ("pmos", "n5", {"o15", "vdda"}),
+    "m14": ("pmos", "vc14", {"out", "o15"}),
+    "m13": ("nmos", "vc13", {"out", "o12"}),
+    "m12": ("nmos", "vg12", {"o12", "vss"}),
 }
 PROBE = ("vtian n5g n5 dc 0 ac {tian_v}", "itian 0 n5 dc 0 ac {tian_i}")
 RAMP_TOP_CYCLES = 266
@@ -62,9 +62,9 @@ def probe_amplifier(text):
         model = next((word.lower() for word in words[5:] if word.lower().startswith("sg13_hv_")), None)
         if model is None:
             continue
-        terminals = dict(zip("dgsb", (word.lower() for word in words[1:5])))
-        for name, (kind, pins) in OUTPUT_DEVICES.items():
-            if model.endswith(kind) and all(terminals[pin] == net for pin, net in pins.items()):
+        drain, gate, source = (word.lower() for word in words[1:4])
+        for name, (kind, gate_net, channel) in OUTPUT_DEVICES.items():
+            if model.endswith(kind) and gate == gate_net and {drain, source} == channel:
                 units[name].append((words[0].lower(), kind))
                 if name == "m15":
                     words[2] = "n5g"

@@ -37,7 +37,7 @@ def test_source_follows_the_configuration(tmp_path):
     assert commands.netlist_of("opamp", plain) == "schematic"
     assert commands.netlist_of("opamp", drawn) == "extracted layout"
     assert commands.netlist_of("bias", drawn) == "schematic"
-    assert commands.netlist_of("opamp") == "schematic"
+    assert commands.netlist_of("opamp") == "extracted layout"
 
 
 def test_figures_drop_the_separators(monkeypatch):

@@ -16,7 +16,7 @@ XM1 NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 XM16 VSS n3 n5 n5 sg13_hv_pmos w=8u l=1u ng=1 m=1
 X7 o15 n5 VDDA VDDA sg13_hv_pmos w=8u l=1u
 + ng=2 m=1
-X8 o15 n5 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 m=1
+X8 VDDA n5 o15 VDDA sg13_hv_pmos w=8u l=1u ng=2 m=1
 XM14 OUT vc14 o15 o15 sg13_hv_pmos w=32u l=1u ng=4 m=1
 XM13 OUT vc13 o12 VSS sg13_hv_nmos w=240u l=1u ng=8 m=1
 XM12 o12 vg12 VSS VSS sg13_hv_nmos w=160u l=2u ng=8 m=1
@@ -30,7 +30,7 @@ def test_probe_cuts_every_unit_of_m15():
     assert units["m15"] == [("x7", "pmos"), ("x8", "pmos")]
     assert units["m12"] == [("xm12", "nmos")]
     assert "X7 o15 n5g VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 m=1" in text
-    assert "X8 o15 n5g VDDA" in text
+    assert "X8 VDDA n5g o15" in text
     assert "XM16 VSS n3 n5 n5" in text and "C1 n5 VSS 2f" in text
     probe = text.index("vtian n5g n5")
     assert text.index(".subckt opamp") < probe < text.index(".ends", text.index(".subckt opamp"))
