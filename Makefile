@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 PYTHON  := .venv/bin/python
 CELLS   := bias opamp integrator sample_hold comparator level_up
-CONFIG  := signoff/adc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RANGE   ?= fine
 VIN     ?= 0.85
@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/ramp_ctrl/ramp_ctrl_cosim.vvp
 GATES    := build/ramp_ctrl/ramp_ctrl.spice
 
-.PHONY: all venv netlists rtl adc opamp test pytest signoff clean
+.PHONY: all venv netlists rtl adc opamp extract test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: venv netlists rtl
@@ -62,10 +62,10 @@ $(GATES): build/ramp_ctrl/ramp_ctrl_synth.v flow/spice_netlist.py
 # ----------------------------------------------------------------------------
 # User commands
 # ----------------------------------------------------------------------------
-adc: all
+adc: all layout
 	@$(PYTHON) -m model.commands adc --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
 
-opamp: all
+opamp: all layout
 	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
@@ -73,8 +73,7 @@ opamp: all
 # ----------------------------------------------------------------------------
 .PHONY: rules
 
-rules: venv
-	@test -f build/layout/opamp.gds || { echo "rules: build/layout/opamp.gds is missing, the amplifier is not drawn yet" >&2; exit 1; }
+rules: venv layout
 	$(PYTHON) layout/rules.py build/layout/opamp.gds
 
 # ----------------------------------------------------------------------------
@@ -82,34 +81,58 @@ rules: venv
 # ----------------------------------------------------------------------------
 .PHONY: voltages crossings
 
-EXTRA     := benches/crossings.toml
+EXTRA     := benches/review.toml
 CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
-CROSSED   := signoff sim $(EXTRA) --corner $(CROSSINGS) --samples 0 -j 3
+COMMA     := ,
+CROSSED   := signoff sim $(EXTRA) --samples 0 -j 3
 
-voltages: all
+voltages: all layout
 	signoff sim $(EXTRA) voltages --corner "$(CORNER)" --samples 0 --out build/signoff/voltages.$(CORNER) -j 1
 	$(PYTHON) -m model.voltages build/signoff/voltages.$(CORNER)/spec/voltages/$(CORNER)
 
-# A crossing where a block fails must still reach the table, so each run's
-# exit status is left to the gatherer, which fails on any missing figure.
-crossings: all
+# One crossing a run, so that signoff's row lines speak of that crossing. A
+# crossing where a block fails must still reach the table, so each run's exit
+# status is left to the gatherer, which fails on a missing log or run.
+crossings: all layout
 	rm -rf build/crossings
 	$(PYTHON) -m model.crossings stamp build/crossings
-	-$(CROSSED) startup opamp slope --out build/signoff/crossings.blocks > build/crossings/blocks.log 2>&1
-	-$(CROSSED) adc --at vin=0.85 --at coarse=0 --out build/signoff/crossings.fine > build/crossings/fine.log 2>&1
-	-$(CROSSED) adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.coarse > build/crossings/coarse.log 2>&1
+	for crossing in $(subst $(COMMA), ,$(CROSSINGS)); do \
+	    $(CROSSED) --corner $$crossing startup opamp slope --out build/signoff/crossings.$$crossing > build/crossings/$$crossing.blocks.log 2>&1; \
+	    $(CROSSED) --corner $$crossing adc --at vin=0.85 --at coarse=0 --out build/signoff/crossings.$$crossing.fine > build/crossings/$$crossing.fine.log 2>&1; \
+	    $(CROSSED) --corner $$crossing adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.$$crossing.coarse > build/crossings/$$crossing.coarse.log 2>&1; \
+	done; true
 	$(PYTHON) -m model.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Drawn amplifier and its picture
+# ----------------------------------------------------------------------------
+.PHONY: layout layout_png
+
+layout: build/layout/opamp.gds
+
+build/layout/opamp.gds build/layout/opamp.png &: layout/opamp.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py
+
+layout_png: build/layout/opamp.png
+	cp build/layout/opamp.png doc/opamp_layout.png
+
+# DRC, LVS and extraction of the drawn cell, then its figures at CORNER
+extract: all layout
+	signoff run signoff/opamp.toml --only drc,lvs,pex
+	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Every configuration runs whole, and a failed one does not stop the next.
+signoff: all layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ Each note below records one failure met while the blocks were designed, its caus
    The loop broken at the inverting input showed 96 degrees of phase margin, yet a transient step grew into a 1.6 V limit cycle near 200 MHz. The compensation capacitor into the folding node closes a local loop (OUT, CC, folding node, M6, node 3, M16, M15) that was not seen from the inverting input. M5 and M6 were widened so that their gm is about three times that of the input pair, M15 was given L = 1 um, a capacitor (C3) was added from node 3 to VDDA, and CC was set to 2.5 pF (C3 and CC were later changed, see 1.7). That local loop is now checked by breaking it at the gate of M15 and by transient steps.
 
 1.2 Output stage latched off at power-up
-   The gate of the PMOS cascode M14 was first biased from a mirror of the dummy output current. With M14a off there was no dummy current, so the gate stayed at VDDA. It is now fed from an NB unit (M20, M21) through R19 and a copy of M14a.
+   The gate of the PMOS cascode M14 was first biased from a mirror of the dummy output current. With M14a off there was no dummy current, so the gate stayed at VDDA. It was then fed from an NB unit (M20, M21) through R19 and a copy of M14a, which 1.8 replaces.
 
 1.3 Bias start-up released with zero current
    After 4 pF was added on NC, NB floated up through MPC1 while NC was still low, so a start-up sense that watched NB alone turned the injectors off too early. A cascode (MS5) on NC was added in the sense path, so the start-up releases only when both NB and NC are up.
@@ -32,6 +32,60 @@ Each note below records one failure met while the blocks were designed, its caus
 1.7 Code moved by 1.02 LSB when VDDA stepped across the trip at slow
    The first whole sign-off run (commit a5010e0, schematic netlists) gave code_shift_lsb = 1.022 at slow with the step at 1650 ns, 0.73 at slow_cold and 0.67 at tt (bench supply_step). The ramp jumped by 2.5 mV during the 100 ns edge and decayed over about 100 ns. An AC run of ramp_gen in its integrating connection put the supply gain at 13.4 mV/V at 3.5 MHz at slow, and showed that the summing node moved with OUT, so the error was the amplifier's own input-referred supply gain. Larger decoupling on NB, NC, PB and PC changed it by less than 15%. Node 3 did not follow VDDA closely enough at MHz, so M16 and M15 saw part of the edge. C3 was raised from 1.5 pF to 8 pF and CC from 2.5 pF to 3 pF, which keeps the follower step free of overshoot at fast. The supply gain at 3.5 MHz fell to 3.6 mV/V at slow, the follower phase margin is 69 to 78 degrees over the corners, and supply_step gave 0.10 LSB at slow (1650 ns), 0.02 LSB at tt (1420 ns) and 0.002 LSB at slow_cold (1650 ns) in single runs, and its worst over every corner and step time is 0.42 LSB (slow, 1420 ns) in the sign-off run on commit 95f2d36.
 
+1.8 Mirror biasing of M14 cost follower phase margin
+   M14's gate (vc14) moved from the NB-fed branch to the dummy stage. M20 and M21 now copy M12a and M13a, so the dummy current sets vc14 through M19 and R19, and a start-up branch (MK1 to MK4) pulls vc14 down from an NB unit until vg12 rises. With full-size copies of M12a and M13a the follower phase margin fell from 69.2 to 64.5 degrees at fast, because their gates load vg12 and vc13, which carry signal in a mirror-biased stage. Half-size copies, R19 doubled to 94 kOhm and 1 pF (C14) from vc14 to VDDA brought it back to 67.1 degrees (opamp bench, schematic, before the pre-bias of 2.3).
+
+1.9 Dummy start-up kick left half on at fast
+   At VDDA 3.6 V and -20 C the kick gate st14 sat at 0.56 V, since the long pull-up MK1 nearly matched the 2 um sense device MK2 at vg12 = 0.67 V. MK2 is now 8 um wide, and st14 stays below 0.02 V at every corner (dummy_start bench, operating point).
+
+1.10 VDDA edge reached the ramp through the drawn amplifier
+   The first drawn amplifier gave 11 mV/V of supply gain at 3.5 MHz in the integrating connection at tt against 2.0 mV/V on its schematic, and the supply_step bench gave 1.23 LSB at slow with the step at 1650 ns. Removing the coupling capacitors one net at a time in the extracted netlist showed no single cause. Charge from nets that follow VDDA (n3, n4, x4, tailc, vc14, st14) into the folding nodes and the tail added most of it, and f3 took 5 fF more of it than f4. The Metal3 spines were reordered so that f3, f4, INN and INP lie between quiet nets in mirror order, the input pair, M11C and the M9/M10 mirror got rows of their own, and the four tracks of the folding row run as n3, f3, f4, n4. The supply gain at 3.5 MHz fell to 1.0 (slow), 4.9 (tt) and 4.2 mV/V (fast), and supply_step to 0.36 LSB at slow, 1650 ns (signoff sim on the extracted layout of the final script). The area grew from 31,622 to 41,841 um2.
+
+1.11 Follower phase margin of the drawn amplifier
+   Extraction took the follower phase margin at fast from 68.4 degrees (schematic) to 61.6 degrees, mostly through 19 fF between n5 and n5a and 18 fF between n3 and n4 on neighbouring spines. The layout changes of 1.10 and a separate M15a unit bring it to 63.1 degrees. The margin is met with 3 degrees to spare, so any later change to the amplifier's layout must be followed by the opamp bench at fast.
+
+1.12 Supply rejection before and after the mirror biasing of M14
+   The table below gives PSRR at 1 kHz (opamp bench, no mismatch) and the worst supply_step over its five step times at each corner. Before is commit 7e4c967 on schematics, with the vc14 branch fed from NB. After is the final layout of this change, extracted. The supply_step bench changed in between (5.4), so it is given before with both benches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - PSRR before (dB)
+        - PSRR after (dB)
+        - supply_step before, first bench (LSB)
+        - supply_step before, settled reference (LSB)
+        - supply_step after (LSB)
+      * - tt
+        - 118.6
+        - 115.5
+        - 0.37 (1250 ns)
+        - 0.22 (1250 ns)
+        - 0.33 (1250 ns)
+      * - slow
+        - 104.5
+        - 96.9
+        - 0.42 (1420 ns)
+        - 0.18 (1650 ns)
+        - 0.36 (1650 ns)
+      * - slow_cold
+        - 115.7
+        - 112.6
+        - 0.35 (1420 ns)
+        - 0.20 (1420 ns)
+        - 0.30 (1650 ns)
+      * - fast
+        - 120.6
+        - 117.3
+        - 0.40 (1250 ns)
+        - 0.35 (1250 ns)
+        - 0.48 (1250 ns)
+
+   On schematics, the mirror biasing of M14 alone left PSRR at slow at 104.5 dB, and it fell to 96.8 dB when the reset pre-bias of 2.3, which loads OUT with 430 kOhm in reset, came in together with the removal of the estimated wire loads. The larger step response after the change comes from the drawn layout (1.10), since the same tree on schematics gives 0.04 LSB at slow, 1650 ns.
+
+1.13 Folding cascodes out of saturation at ss with bcs passives
+   At the crossing of ss transistors, 110 C and 3.0 V with bcs passives (make crossings), M5 and M6 leave saturation by 0.19 V and the follower phase margin falls to 51.5 degrees with 78 dB of gain. The constant-gm bias runs 1.5 times its typical current there, so the two diode drops of the PMOS mirror take node 4 down to 0.78 V while NC rises to 1.76 V. Widening the mirror raised node 4 by 0.32 V but starved the output stage, since M15's gate sits two mirror drops below VDDA less one level-shifter drop. The case is open and stands in signoff/pending (crossing_ss_bcs).
+
 2. Integrator
 =============
 
@@ -40,6 +94,9 @@ Each note below records one failure met while the blocks were designed, its caus
 
 2.2 Zero point 10 mV below its target
    The first conversions at tt read code 120 for 0.85 V, so Vz was 0.568 V against the 0.58 V target, and the code for 1.05 V at slow would have left only 2 codes of headroom. N sits about 5 mV below VSTART during the fine ramp (2.1), and the comparator trips about 1 mV early. The VSTART divider was moved from 0.577 V to 0.590 V and R_int lengthened to keep the slope, which gives codes 30, 115 and 201 for 0.65, 0.85 and 1.05 V at tt (bench convert).
+
+2.3 Ramp lagged its line by 1.3 LSB at 0.60 V
+   When RESET fell, N dipped 13 mV and recovered with a 100 ns tail, so the fine ramp lagged its line by 2.8 mV at 0.60 V (tt) and 3.2 mV (slow). The tail is the pole gm15 CC / (C3 (C + CC)) near 2 MHz, which appears only in the integrating connection, where the 10 pF integrating capacitor loads the output: node 3 carries 8 pF and must move about 10 mV before the output stage sources the ramp current. Halving C3 cured the lag but doubled the supply gain at 3.5 MHz, and doubling the output stage cured it but left 56 degrees of follower margin at fast and a 4.7 mV lead on the coarse ramp. The integrator now draws part of the ramp current from OUT in reset, through seven R_int units (RPRE1 to RPRE7) and a switch closed by RESET, so the output stage starts near its ramping state. 4/7 of the current balances the opposite transient of the compensation current at both slopes. The slope bench now gives 0.21 to 0.26 LSB of worst deviation (fine) and 0.17 to 0.20 LSB (coarse) from the 0.60 V crossing to the top of the range at the four corners, on the schematic of commit c8f1a81. The slope ratio moved from 1.9998 to 1.9971 at tt, because the coarse ramp's start now ends a little later.
 
 3. Front end and comparator
 ===========================
@@ -62,6 +119,9 @@ Each note below records one failure met while the blocks were designed, its caus
 3.6 Device length rule
    M13 of the comparator first had L = 0.5 um although its drain swings to VDDA. It is now 0.6 um.
 
+3.7 level_up drove X_B 0.45 V below VSS at fast
+   One conversion at fast with every node saved (voltages bench) put 4.07 V from gate to drain on M5 and M6 of the sample and reset shifters. IN falls in about 90 ps from the kit buffer, M3 turned off before M4 had pulled X down, and X_B floated with both M3 and M5 off while M3's channel charge took it to -0.37 V. Two cross-coupled NMOS keepers (M15, M16, 2/0.6 um) now hold the low side while its pull-down turns off, and M2 is 1 um wide so that IN_B falls more slowly. X_B stays within 0.08 V of VSS, and the worst level_up device sees 3.71 V for about 0.1 ns as IN rises, through M3's gate-drain capacitance. A scratch deck with 100 fF loads gives 3.64 ns of worst delay at ss, -20 C, VDD 1.08 V, and 0.36 ns of delay change from VDDA 3.0 to 3.6 V.
+
 4. Control logic
 ================
 
@@ -82,3 +142,10 @@ Each note below records one failure met while the blocks were designed, its caus
 
 5.2 Power bench too slow for 20 minutes
    The synthesised ramp_ctrl has 138 cells and about 1,800 transistors, and every clock edge costs time steps in all of them. The first power run did not finish in 20 minutes. The clock now starts with the release of RST_N at 0.5 us, the run stops after one whole conversion, and the bench is allowed 50 minutes. It then took 28.5 CPU minutes in the sign-off run on commit 95f2d36.
+
+5.4 supply_step compared a conversion that was still settling
+   The reference conversion came right after the first sampling of VHOLD from 0 V, whose edge disturbs the shared bias lines, and its ramp started 3.4 mV low and recovered with a 700 ns tail. That offset partly cancelled the response to the step, so the first drawn amplifier read 1.00 LSB at slow, 1650 ns, where a settled reference gives 1.23 LSB. ENABLE now drops during the first sampling phase and rises again 1 us later, so both conversions follow a sample of the same input and a 1 us pause. The run grows from 8.4 to 9.6 us.
+
+5.5 Inductor servo stopped the ramp transient
+   The opamp bench holds OUT near 0.85 V in the integrating connection with a 1 GH inductor from OUT to N. A transient with the bare inductor stopped at its first step with "timestep too small" on N. A series resistor set to 1 Ohm for the AC run and to 1e15 Ohm elsewhere takes the servo out of every other analysis.
+

@@ -29,7 +29,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - tt, VIN at or below the zero point: COMP is still high from the last conversion, so no edge comes and the code reads 255.
      - Serious
      - RESET clears the comparator, the counter starts L cycles after RESET falls, a COMP already high gives code 0, and Vz is 0.58 V.
-     - adc at 0.58 V and 0.60 V, fine range, tt and fast: codes 0 and 10 at tt and 0 and 8 at fast, with fractional trip codes 0.84, 10.43, 0.63 and 7.90, so an input at the zero point reads 0 and never wraps to 255. The ten mismatch samples at 0.60 V are not run yet.
+     - adc at 0.58 V and 0.60 V, fine range, tt and fast: codes 0 and 10 at tt and 0 and 8 at fast, with fractional trip codes 0.84, 10.43, 0.63 and 7.90, so an input at the zero point reads 0 and never wraps to 255. adc at 0.60 V with the ten mismatch samples (schematic amplifier, before the level_up change of design note 3.7): codes 8 to 11 at tt and 6 to 9 at fast, trip-code sigma 1.23 and 1.02, and no sample reads 255.
    * - R3
      - supply_step at slow_cold: the ramp current flows through the reset switch, so the ramp start moves with its VDDA-dependent Ron.
      - Serious
@@ -49,7 +49,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Without the swing device M18, M13's gate puts the output floor near 1.0 V.
      - Minor
      - M18 lowers M13's gate so OUT stays saturated from 0.45 V.
-     - A scratch deck of the amplifier alone found M12 to M15 saturated for OUT from 0.43 V to 2.03 V at VDDA 3.0 V at every corner, the least margin being 0.04 V (M13, slow, OUT 0.45 V). The opamp bench does not print these margins yet.
+     - CI: the opamp bench prints |Vds| - |Vdsat| of M12 to M15 at OUT = 0.58 V and at the top of a coarse ramp, at every corner on the extracted amplifier. The least is 0.06 V (M12, slow_cold, 0.58 V) and every margin is positive at the four corners. At the crossing ss with bcs passives M14 leaves saturation by 0.03 V at a 2.07 V ramp top (doc/crossings.rst).
    * - M2
      - At power-up with OUT and N at 0 V the diode-connected half of the input stage can starve.
      - Minor
@@ -64,7 +64,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Devices rated 3.3 V see 3.6 V at the fast corner.
      - Minor
      - Devices that see the whole of VDDA use L of 0.6 um or more (NMOS) and 0.5 um or more (PMOS).
-     - Not run yet. The operating-point listing at fast comes with the corner work.
+     - make voltages CORNER=fast prints the worst |Vds|, |Vgs| and |Vgd| of every hv device over one conversion from a transient. After the level_up change (design note 3.7) the worst device sees 3.71 V for about 0.1 ns on a logic edge, 0.11 V above VDDA, and comparator edges reach 3.70 V. These overshoots stand in signoff/pending (device_voltage).
    * - M5
      - RST_N's release is not synchronised.
      - Minor
@@ -75,3 +75,44 @@ The plan was reviewed against the specification by working concrete cases throug
      - Minor
      - The power bench gets 20 minutes, and planted faults aim at short rows.
      - Run on commit 95f2d36, timed from the run folders: one conversion (adc) 74 to 83 s, convert 146 to 164 s, supply_step 118 to 149 s, power 1708 s. The power bench needed more than its planned 20 minutes, so it has 50. The whole signoff run took 36 minutes on 8 cores and about 105 CPU minutes.
+   * - R6
+     - M14's gate came from an NB-fed replica, so the output stage was only partly mirror-biased, and a vc14 taken from the dummy stage has a zero-current state.
+     - Serious
+     - M20 and M21 copy M12a and M13a, so the dummy current sets vc14 through M19 and R19. MK1 to MK4 kick vc14 from an NB unit until the sense device MK2 sees vg12 rise.
+     - CI: startup also requires the amplifier's own supply current to settle within 1%, which holds the dummy current within about 4%. dummy_start (benches/review.toml, extracted amplifier, final layout) from .nodeset v(vc14) = VDDA and v(vg12) = 0: vg12 settles to 0.677, 0.656, 0.742 and 0.666 V at tt, slow, slow_cold and fast, the kick gate stays below 0.018 V, and after VDDA dips from 3.0 V to 1.0 V and back the amplifier current and vg12 return to their values before the dip. PSRR and supply_step before and after are in design note 1.12.
+   * - R7
+     - C3's bottom plate on node 3 takes about 90 fF that only extraction adds.
+     - Serious
+     - C3, C14 and CPB have their bottom plates on VDDA, and CC on OUT.
+     - CI: LVS on the drawn amplifier (the planted fault c3_plates_swapped must fail it), and the opamp bench prints supply_gain_3m5_mv_per_v on the extracted amplifier at every corner.
+   * - R8
+     - The follower phase margin at INN cannot see the local loop through CC.
+     - Serious
+     - The opamp bench cuts the gate of M15 from node 5 in its own copy of the netlist and measures the loop there by voltage and current injection, and runs a 20 mV follower step.
+     - CI: local_pm_deg and overshoot_pct at every corner on the extracted amplifier, 99 to 102 degrees and at most 1.8% (fast).
+   * - R9
+     - The model's zero point leaves out the ramp-start terms.
+     - Serious
+     - The model takes the ramp's intercept from the slope bench's line and the comparator's trip against common mode at that corner.
+     - Not run yet. The model is not built and stands in signoff/pending (model).
+   * - R10
+     - CI misses 30 minutes once the layout lands, with power as its critical path.
+     - Serious
+     - power saves only its supply currents and voltages and takes reltol 1e-3, and the supply_step reference conversion is set after one warm-up sample (design note 5.4).
+     - Design note 5.3 gives the old and the new power figure and CPU time on one tree. The CI wall time is in README section 4.
+   * - R11
+     - The ramp lags its line by about 1.3 LSB at 0.60 V after RESET falls.
+     - Serious
+     - The output stage carries 4/7 of the ramp current into a replica of R_int during reset (design note 2.3).
+     - CI: the slope bench prints fine_deviation_lsb and coarse_deviation_lsb, the worst distance from the line between 0.60 V and the top of the range, at every corner with mismatch.
+   * - M7
+     - X_B of level_up dips 0.44 V below VSS at fast.
+     - Minor
+     - Cross-coupled NMOS keepers on X and X_B, and a narrower M2 (design note 3.7).
+     - make voltages CORNER=fast: level_up's worst device now sees 3.71 V, from 4.07 V.
+   * - M8
+     - Trim switches at the slow corners add resistance that moves the slope.
+     - Minor
+     - Switches of 55 um or more, the largest segment next to R_int.
+     - Not run yet. The trim is not built and stands in signoff/pending (trim).
+

@@ -85,13 +85,15 @@ PORTS = "VDDA VSS INP INN OUT NB NC PB PC".split()
 # T is a substrate tie in an NMOS row and T:net an n-well tie in a PMOS row.
 # Left rows end at the spine column, right rows start at it.
 LEFT = [
-    "T M12/M12a T M20 T",
+    "T M12/M12a T M20 T MK2 MK3 T",
     "T M13a M13 -M13a T M18 M21 T",
     "T M3 M4 T -M4 -M3 T",
     "T MK4 T M4 M3 T -M3 -M4 T",
-    "T M5 M6 -M6 -M5 T MK2 MK3 T",
-    "T:VDDA M11 M7/M8 M17/M17a T:VDDA T:tail M1/M2 T:tail",
-    "T:VDDA M11C T:VDDA T:x4 M9 M10 T:x3 -M10 -M9 T:x4",
+    "T M5 M6 -M6 -M5 T",
+    "T:tail M1/M2 T:tail",
+    "T:VDDA M11 M7/M8 M17/M17a T:VDDA",
+    "T:VDDA M11C T:VDDA",
+    "T:x4 M9 M10 T:x3 -M10 -M9 T:x4",
     "T:VDDA M15a T:VDDA M15 T:VDDA M14a T:o15a T:o15 M14 T:o15 M16 T:n5 T:VDDA M16a T:n5a M19 T:s19",
     "T:VDDA MK1 T:VDDA",
 ]
@@ -277,8 +279,8 @@ left, right = [make_row(text) for text in LEFT], [make_row(text) for text in RIG
 # level-shifter outputs sit between nets that follow VDDA: a few fF from node 4
 # to a quiet net move the ramp by several mV/V of a VDDA edge at MHz, and
 # coupling between the real and dummy paths costs phase margin.
-SPINES = ("VSS o12 o12a s20 vg12 OUT s18 vc13 vc14 f3 f4 s3 s4 NB k14 st14 NC "
-          "x3 n3 VDDA n4 x4 n5 PB n5a PC tail tailc INN INP s19").split()
+SPINES = ("VSS o12 o12a s20 vg12 OUT s18 vc13 k14 INN s3 f3 NB f4 s4 INP NC "
+          "st14 vc14 x3 n3 VDDA n4 x4 n5 PB n5a PC s19 tailc tail").split()
 seen = [net for row in left + right for _, net in row["nets"]]
 needed = {net for net in seen if seen.count(net) > 1 or net in PORTS}
 if needed != set(SPINES):
@@ -290,6 +292,12 @@ right_x = spine_left + (len(spine_nets) - 1) * TRACK + SPINE_GAP
 spine_ys = {net: [] for net in spine_nets}
 
 
+# The folding nodes take the same coupling from the VDDA-following drains:
+# where all four share a channel, their tracks run in this order, so that a
+# VDDA edge injects equal charge into f3 and f4.
+FOLDING_TRACKS = ("n3", "f3", "f4", "n4")
+
+
 def pack(spans):
     """Left-edge track assignment: {key: track index} for {key: (x0, x1)}."""
     ends, found = [], {}
@@ -297,6 +305,10 @@ def pack(spans):
         track = next((k for k, end in enumerate(ends) if end + 1.0 < x0), len(ends))
         ends[track:track + 1] = [x1]
         found[key] = track
+    folding = [key for net in FOLDING_TRACKS for key in found if key[1] == net]
+    if len(folding) == len(FOLDING_TRACKS):
+        for key, track in zip(folding, sorted(found[key] for key in folding)):
+            found[key] = track
     return found
 
 

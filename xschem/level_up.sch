@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 level_up.sch  1.2 V to VDDA level shifter
-(typed out by xschem/generate/level_up.py)
 ============================================================} -1000 -1000 0 0 0.4 0.4 {}
 C {iopin.sym} -940 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -940 -660 0 0 {name=p2 lab=VDD}
@@ -23,11 +22,13 @@ C {lab_pin.sym} -480 -630 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -480 -600 0 1 {name=l4 lab=VDD}
 T {IN_B inverter on VDD,
 L 0.45 um since it sees only VDD} -530 -558 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 -380 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -380 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -410 0 1 {name=l5 lab=IN_B}
 C {lab_pin.sym} -520 -380 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} -480 -350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -480 -380 0 1 {name=l8 lab=VSS}
+T {narrow, so IN_B falls slowly
+and M4 lets go of X gently} -530 -338 0 0 0.2 0.2 {}
 T {cross-coupled core
 ----------------------------------------} -140 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -80 -600 0 0 {name=M3 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -54,6 +55,18 @@ C {lab_pin.sym} -60 90 0 1 {name=l21 lab=X}
 C {lab_pin.sym} -100 60 0 0 {name=l22 lab=X_B}
 C {lab_pin.sym} -60 30 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} -60 60 0 1 {name=l24 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} -80 280 0 0 {name=M15 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 250 0 1 {name=l61 lab=X_B}
+C {lab_pin.sym} -100 280 0 0 {name=l62 lab=X}
+C {lab_pin.sym} -60 310 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} -60 280 0 1 {name=l64 lab=VSS}
+T {keepers hold the low side while its pull-down
+turns off. Without them X_B fell 0.45 V below VSS.} -110 322 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -80 500 0 0 {name=M16 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 470 0 1 {name=l65 lab=X}
+C {lab_pin.sym} -100 500 0 0 {name=l66 lab=X_B}
+C {lab_pin.sym} -60 530 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} -60 500 0 1 {name=l68 lab=VSS}
 T {output buffers
 ----------------------------------------} 280 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -600 0 0 {name=M7 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
