@@ -31,8 +31,10 @@ xdut vdda vdd 0 vin vref sample reset coarse comp tumble_ramp
 .include ../spice/tumble_ramp.spice
 
 * One whole conversion, which starts at 0.545 us. A 1% average needs no more
-* than reltol=1e-3, which takes two thirds off the run with 1,800 logic devices.
-.options reltol=1e-3
+* than reltol=1e-3, which halves the run with 1,800 logic devices. Gear at that
+* tolerance reads the 1.2 V rail 11% low, and trapezoidal integration keeps it
+* within 4% of a run at 1e-4.
+.options reltol=1e-3 method=trap
 .save i(vdda) i(vlogic) v(vdda) v(vdd)
 .tran 1n 3.65u
 .meas tran ivdda_avg avg i(vdda)   from=0.6u to=3.6u

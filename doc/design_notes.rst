@@ -84,7 +84,7 @@ Each note below records one failure met while the blocks were designed, its caus
    On schematics, the mirror biasing of M14 alone left PSRR at slow at 104.5 dB, and it fell to 96.8 dB when the reset pre-bias of 2.3, which loads OUT with 430 kOhm in reset, came in together with the removal of the estimated wire loads. The larger step response after the change comes from the drawn layout (1.10), since the same tree on schematics gives 0.04 LSB at slow, 1650 ns.
 
 1.13 Folding cascodes out of saturation at ss with bcs passives
-   At the crossing of ss transistors, 110 C and 3.0 V with bcs passives (make crossings), M5 and M6 leave saturation by 0.19 V and the follower phase margin falls to 51.5 degrees with 78 dB of gain. The constant-gm bias runs 1.5 times its typical current there, so the two diode drops of the PMOS mirror take node 4 down to 0.78 V while NC rises to 1.76 V. Widening the mirror raised node 4 by 0.32 V but starved the output stage, since M15's gate sits two mirror drops below VDDA less one level-shifter drop. The case is open and stands in signoff/pending (crossing_ss_bcs).
+   At the crossing of ss transistors, 110 C and 3.0 V with bcs passives (make crossings), M5 and M6 leave saturation by 0.19 V (schematic operating point) and the follower phase margin falls to 52.6 degrees with 78 dB of gain (doc/crossings.rst). The constant-gm bias runs 1.5 times its typical current there, so the two diode drops of the PMOS mirror take node 4 down to 0.78 V while NC rises to 1.76 V. Widening the mirror raised node 4 by 0.32 V but starved the output stage, since M15's gate sits two mirror drops below VDDA less one level-shifter drop. The case is open and stands in signoff/pending (crossing_ss_bcs).
 
 2. Integrator
 =============

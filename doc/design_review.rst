@@ -49,7 +49,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Without the swing device M18, M13's gate puts the output floor near 1.0 V.
      - Minor
      - M18 lowers M13's gate so OUT stays saturated from 0.45 V.
-     - CI: the opamp bench prints |Vds| - |Vdsat| of M12 to M15 at OUT = 0.58 V and at the top of a coarse ramp, at every corner on the extracted amplifier. The least is 0.06 V (M12, slow_cold, 0.58 V) and every margin is positive at the four corners. At the crossing ss with bcs passives M14 leaves saturation by 0.03 V at a 2.07 V ramp top (doc/crossings.rst).
+     - CI: the opamp bench prints |Vds| - |Vdsat| of M12 to M15 at OUT = 0.58 V and at the top of a coarse ramp, at every corner on the extracted amplifier. The least is 0.06 V (M12, slow_cold, 0.58 V) and every margin is positive at the four corners. At the crossing ss with bcs passives M14 leaves saturation by 0.03 V at a 2.07 V ramp top, and at ff, 110 C, 3.0 V it keeps 2 mV (doc/crossings.rst).
    * - M2
      - At power-up with OUT and N at 0 V the diode-connected half of the input stage can starve.
      - Minor

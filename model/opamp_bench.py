@@ -126,9 +126,7 @@ def figures(folder, units, values):
     gain = -(column(loop, "nmid_re") + 1j * column(loop, "nmid_im")) / (column(loop, "inn_re") + 1j * column(loop, "inn_im"))
     found.update(measure.loop_figures(column(loop, "frequency"), gain))
 
-    supply = read_table(folder / "supply.dat")
-    response = (column(supply, "out_re") + 1j * column(supply, "out_im")) / (column(supply, "vdda_re") + 1j * column(supply, "vdda_im"))
-    found["psrr_1k_db"] = measure.rejection_db(column(supply, "frequency"), response, 1e3)
+    found.update(measure.bench_amplifier(folder))
 
     ramp = read_table(folder / "supply_ramp.dat")
     gain = column(ramp, "gain_re") + 1j * column(ramp, "gain_im")

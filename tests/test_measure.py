@@ -159,6 +159,21 @@ def test_step_shift_in_typical_lsb_both_orders():
     assert up["code_shift_codes"] == down["code_shift_codes"] == 1
 
 
+def test_ramp_deviation_sees_a_late_start():
+    time = np.linspace(0, 3e-6, 30001)
+    lag = 2e-3 * np.exp(-time / 100e-9)
+    ramp = 0.59 + 0.2344e6 * time - lag
+    crossing = 0.0
+    for _ in range(50):
+        crossing = (0.60 - 0.59 + 2e-3 * math.exp(-crossing / 100e-9)) / 0.2344e6
+    expected = 2e-3 * math.exp(-crossing / 100e-9)
+    deviation = measure.ramp_deviation(time, ramp, 0, 0.60, 1.10, 0.7)
+    assert deviation == pytest.approx(expected, rel=0.05)
+    assert measure.ramp_deviation(time, 0.59 + 0.2344e6 * time, 0, 0.60, 1.10, 0.7) < 1e-9
+    with pytest.raises(MeasureError):
+        measure.ramp_deviation(time, ramp, 0, 0.60, 1.60, 0.7)
+
+
 def test_ramp_slope():
     time = np.linspace(0, 3e-6, 3001)
     ramp = 0.58 + 0.2344e6 * time

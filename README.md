@@ -2,7 +2,7 @@
 
 tumble-ramp is an 8-bit single-slope ADC that reads a processor's supply rail for on-die telemetry, on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp crosses the held input. One conversion takes 300 clock cycles (3.00 us). A range pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing: a scaled dummy output stage and a dummy level shifter, driven from the diode-connected half of the input stage, set the cascode and load gates of the real output stage, so the ramp holds still when processor activity disturbs the shared 3.3 V rail.
 
-This is the first cut of the whole converter on transistors. The slope trim, the drawn amplifier, the Python model, the logic's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists each of them.
+The whole converter runs on transistors, and the amplifier is drawn by script and simulated from its extracted layout in every converter row. The slope trim, the Python model, the logic's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists each of them.
 
 ## 1. Block diagram
 
@@ -14,6 +14,7 @@ This is the first cut of the whole converter on transistors. The slope trim, the
                |              +---+----------------+          | NB NC PB PC
   VIN --[sample_hold]--VHOLD  |  integrator        |          v
           TG + 8 pF      |    |  R_int to VSS, opened in reset
+                         |    |  R_int replica from OUT, closed in reset
                          |    |  C1 N-OUT, C2 N-X, range and reset switches
                          |    +--[opamp: mirror-biased two-stage cascode]--RAMP
                          |                                                  |
@@ -64,16 +65,19 @@ The schematics give no MOS junction areas, so the kit's model computes them from
 
 At tt the fine codes for 0.65, 0.85 and 1.05 V are 30, 115 and 201 (fractional trip codes 30.35, 115.36 and 201.02), and an input at 0.58 V reads 0 (signoff sim of the adc bench). The amplifier has 146 dB of gain and 8.2 MHz unity-gain frequency at tt (opamp bench), and the converter draws 284 uA from VDDA and 72 uA from the 1.2 V rail (power bench).
 
-## 3. Running a conversion
+## 3. Commands
 
 One conversion of one input at one corner runs the whole converter on transistors, with ramp_ctrl in Icarus through ngspice's d_cosim, and prints the code with the netlist it came from:
 
 ```
 make adc RANGE=fine VIN=0.85 CORNER=slow
 make opamp CORNER=fast
+make layout extract CORNER=tt
 ```
 
-RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make opamp` prints the integrator amplifier's gain, phase margin as a follower in ramp reset, and PSRR from VDDA at 1 kHz.
+RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
+
+Two runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. Both use benches/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
 ## 4. Testing
 
@@ -91,12 +95,13 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under PDK_
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of the specification table |
+| signoff | sign-off of the specification table, DRC, LVS and extraction of the drawn amplifier |
 | ngspice 45 with XSPICE and OSDI | every bench |
 | xschem | netlists of the leaf cells |
+| KLayout 0.30 | layout/opamp.py, with the kit's PCells |
 | Icarus Verilog 13 | ramp_ctrl in d_cosim |
 | Yosys with read_slang | gate netlist of ramp_ctrl for the power bench |
-| Python 3.11 with numpy and pytest | bench measurements and tests |
+| Python 3.11 with numpy, pytest and the klayout module | bench measurements, layout/rules.py and tests |
 
 ## 6. Layout of the repository
 
@@ -106,10 +111,11 @@ The repository is laid out by view.
 |---|---|
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written upper levels, ramp_gen and tumble_ramp |
+| layout/ | opamp.py, which draws the amplifier, and rules.py, the project's own measure of LU.b and wide-metal spacing |
 | rtl/ | ramp_ctrl and its d_cosim wrapper |
 | flow/ | synthesis script and the gate-netlist writer for the power bench |
-| benches/ | ngspice decks, one a bench |
-| model/ | measurements that read ngspice output, and the make commands |
-| signoff/ | adc.toml, the locked adc.limits.toml, and pending |
-| tests/ | tests of the Python code |
-| doc/ | design review table and design notes |
+| benches/ | ngspice decks, one a bench, and review.toml for the runs outside CI |
+| model/ | measurements that read ngspice output, the amplifier's command bench, the make commands and the crossings table |
+| signoff/ | adc.toml, opamp.toml, their locked limits, and pending |
+| tests/ | tests of the Python code, and tests/faults with the planted faults |
+| doc/ | design review table, design notes, crossings table and the layout picture |
