@@ -4,6 +4,7 @@
 * Written into the run folder by model/opamp_bench.py, which fills in
 * header.spice, cells.spice (the amplifier with a loop probe at the gate of
 * M15), the logic level in {logic} and the output-device vectors in {margins}.
+* Mismatch samples run it without its transients.
 
 .include header.spice
 .include cells.spice
@@ -79,10 +80,6 @@ let vdda_im = imag(v(vdda))
 wrdata supply.dat out_re out_im vdda_re vdda_im
 alter vdda acmag=0
 
-* Follower step through the probe
-tran 0.2n 1.1u
-wrdata step.dat v(out)
-
 * Loop at the gate of M15, voltage then current injection
 alterparam tian_v=1
 reset
@@ -114,10 +111,16 @@ let gain_im = imag(v(out))
 wrdata supply_ramp.dat gain_re gain_im
 alter vdda acmag=0
 
-* Coarse ramp from reset, for the headroom at its top
+* Transients, which mismatch samples leave out
+* Follower step through the probe, back in reset
 alterparam reset_level={logic}
 alterparam servo_v=0
 alterparam servo_r=1e15
+reset
+tran 0.2n 1.1u
+wrdata step.dat v(out)
+
+* Coarse ramp from reset, for the headroom at its top
 alterparam coarse_level={logic}
 alterparam ramp_at=2e-8
 reset

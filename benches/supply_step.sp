@@ -25,7 +25,7 @@ vrange  range_a 0 0
 set wr_singlescale
 set wr_vecnames
 save v(reset) v(comp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(vdda) v(sample)
-tran 0.1n 9.6u
+tran 0.2n 9.6u
 wrdata supply_step.dat v(reset) v(comp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(vdda) v(sample)
 .endc
 .end

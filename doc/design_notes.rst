@@ -143,9 +143,15 @@ Each note below records one failure met while the blocks were designed, its caus
 5.2 Power bench too slow for 20 minutes
    The synthesised ramp_ctrl has 138 cells and about 1,800 transistors, and every clock edge costs time steps in all of them. The first power run did not finish in 20 minutes. The clock now starts with the release of RST_N at 0.5 us, the run stops after one whole conversion, and the bench is allowed 50 minutes. It then took 28.5 CPU minutes in the sign-off run on commit 95f2d36.
 
+5.3 Power bench still above 10 CPU minutes
+   The power bench now saves only the supply currents and voltages and takes reltol=1e-3 with trapezoidal integration. On one tree (commit 5bafaba with the extracted amplifier), the deck of the first cut gave 1.0098 mW in 1,692 CPU seconds, and the new deck 1.0129 mW in 741 CPU seconds, 0.3% apart. Gear at reltol=1e-3 took 806 s and read the 1.2 V rail at 64.1 uA against 72.0 uA, trapezoidal integration 74.6 uA. Two tighter settings stopped with "timestep too small" (a 2.5 ns print step, and trapezoidal integration with vntol=1e-4 and abstol=1e-10), and KLU was no faster. Power therefore misses its 10 CPU minute budget by about 2.5 minutes. It is still the longest single run of CI.
+
 5.4 supply_step compared a conversion that was still settling
-   The reference conversion came right after the first sampling of VHOLD from 0 V, whose edge disturbs the shared bias lines, and its ramp started 3.4 mV low and recovered with a 700 ns tail. That offset partly cancelled the response to the step, so the first drawn amplifier read 1.00 LSB at slow, 1650 ns, where a settled reference gives 1.23 LSB. ENABLE now drops during the first sampling phase and rises again 1 us later, so both conversions follow a sample of the same input and a 1 us pause. The run grows from 8.4 to 9.6 us.
+   The reference conversion came right after the first sampling of VHOLD from 0 V, whose edge disturbs the shared bias lines, and its ramp started 3.4 mV low and recovered with a 700 ns tail. That offset partly cancelled the response to the step, so the first drawn amplifier read 1.00 LSB at slow, 1650 ns, where a settled reference gives 1.23 LSB. ENABLE now drops during the first sampling phase and rises again 1 us later, so both conversions follow a sample of the same input and a 1 us pause. The run grows from 8.4 to 9.6 us, and its print step went from 0.1 ns to 0.2 ns, which moved code_shift_lsb by less than 0.001 LSB at fast and slow with the step at 1250 ns and 1650 ns and takes about 15% off each run.
 
 5.5 Inductor servo stopped the ramp transient
    The opamp bench holds OUT near 0.85 V in the integrating connection with a 1 GH inductor from OUT to N. A transient with the bare inductor stopped at its first step with "timestep too small" on N. A series resistor set to 1 Ohm for the AC run and to 1e15 Ohm elsewhere takes the servo out of every other analysis.
+
+5.6 CI over 30 minutes with the drawn amplifier
+   The first CI run of the drawn amplifier (commit 31bc1f6, fresh clone, 8 cores) took 1,851 s, and 184 CPU minutes. Runs start in the order of the specification's rows, so power, the longest single run at 11.4 minutes, began 17.5 minutes in, behind 20 supply_step and 40 opamp runs. The opamp bench now leaves its two transients (the follower step and the coarse ramp for headroom) out of the mismatch samples, which only the psrr row reads, and supply_step takes the 0.2 ns print step of 5.4.
 

@@ -25,6 +25,7 @@ OUTPUT_DEVICES = {
     "m12": ("nmos", "vg12", {"o12", "vss"}),
 }
 PROBE = ("vtian n5g n5 dc 0 ac {tian_v}", "itian 0 n5 dc 0 ac {tian_i}")
+TRANSIENTS = "* Transients, which mismatch samples leave out"
 RAMP_TOP_CYCLES = 266
 CLOCK_PERIOD = 10e-9
 RAMP_START = 20e-9
@@ -103,11 +104,15 @@ def margins(table, units, row=-1):
     return found
 
 
-def run_deck(folder, header, netlist, logic):
+def run_deck(folder, header, netlist, logic, sample):
     cells, units = probe_amplifier(Path(netlist).read_text())
     (folder / "cells.spice").write_text(cells)
     (folder / "header.spice").write_text(Path(header).read_text())
     deck = DECK.read_text().replace("{margins}", " ".join(margin_vectors(units))).replace("{logic}", logic)
+    if sample:
+        if TRANSIENTS not in deck:
+            raise MeasureError(f"{DECK} has no line '{TRANSIENTS}'")
+        deck = deck[:deck.index(TRANSIENTS)] + ".endc\n.end\n"
     (folder / "opamp.sp").write_text(deck)
     with open(folder / "opamp.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "opamp.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -117,7 +122,7 @@ def run_deck(folder, header, netlist, logic):
     return units, measure.read_values(folder / "opamp.log")
 
 
-def figures(folder, units, values):
+def figures(folder, units, values, sample):
     if "reset_offset_mv" not in values:
         raise MeasureError("opamp.log lacks reset_offset_mv")
     found = {"reset_offset_mv": values["reset_offset_mv"]}
@@ -138,6 +143,9 @@ def figures(folder, units, values):
         column(voltage, "probe_b_re") + 1j * column(voltage, "probe_b_im"),
         column(current, "probe_i_re") + 1j * column(current, "probe_i_im"))
     found["local_pm_deg"] = measure.least_phase_margin(column(voltage, "frequency"), local)
+
+    if sample:
+        return found
 
     step = read_table(folder / "step.dat")
     found["overshoot_pct"] = measure.step_overshoot(column(step, "time"), column(step, "out"), (100e-9, 601e-9))
@@ -163,8 +171,9 @@ def main():
         print(f"Error: opamp: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        units, values = run_deck(folder, header, netlist, logic)
-        found = figures(folder, units, values)
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        units, values = run_deck(folder, header, netlist, logic, sample)
+        found = figures(folder, units, values, sample)
     except MeasureError as error:
         print(f"Error: opamp: {error}", file=sys.stderr)
         return 1
