@@ -153,5 +153,5 @@ Each note below records one failure met while the blocks were designed, its caus
    The opamp bench holds OUT near 0.85 V in the integrating connection with a 1 GH inductor from OUT to N. A transient with the bare inductor stopped at its first step with "timestep too small" on N. A series resistor set to 1 Ohm for the AC run and to 1e15 Ohm elsewhere takes the servo out of every other analysis.
 
 5.6 CI over 30 minutes with the drawn amplifier
-   The first CI run of the drawn amplifier (commit 31bc1f6, fresh clone, 8 cores) took 1,851 s, and 184 CPU minutes. Runs start in the order of the specification's rows, so power, the longest single run at 11.4 minutes, began 17.5 minutes in, behind 20 supply_step and 40 opamp runs. The opamp bench now leaves its two transients (the follower step and the coarse ramp for headroom) out of the mismatch samples, which only the psrr row reads, and supply_step takes the 0.2 ns print step of 5.4.
+   The first CI run of the drawn amplifier (commit 31bc1f6, fresh clone, 8 cores) took 1,851 s, and 184 CPU minutes. Runs start in the order of the specification's rows, so power, the longest single run at 11.4 minutes, began 17.5 minutes in, behind 20 supply_step and 40 opamp runs. The opamp bench now leaves its two transients (the follower step and the coarse ramp for headroom) out of the mismatch samples, which only the psrr row reads, and supply_step takes the 0.2 ns print step of 5.4. The CI run of commit af72912 then took 1,768 s and 160 CPU minutes, with power starting 11.7 minutes in and taking 13.6 minutes of ngspice time beside the other runs.
 

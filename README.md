@@ -41,29 +41,44 @@ The analog macro `tumble_ramp` has the ports below. Every logic signal is a 1.2 
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run signoff/adc.toml` on commit 95f2d36, made on 2026-12-25 with the same command as CI. Each is the worst over the corners and samples that the row names, simulated on transistors from the schematic netlists (no layout is drawn yet). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). The verdict of that run was SIGNOFF OPEN, and the rows marked open stand in `signoff/pending`.
+Every figure below comes from the CI run of commit af72912 in a fresh clone on 8 cores (`.ci/run`, which calls `make test`), made on 2026-12-25. Each is the worst over the corners and samples that the row names. The amplifier is simulated from its extracted layout (C only) in both configurations, and every other block from its schematic. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). signoff prints "met on the schematic" for these rows because the other blocks stay schematic. Their schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and they carry estimated wire loads (cap_cpara), while the amplifier's extraction gives its own junctions and wiring.
+
+The converter's configuration, signoff/adc.toml, gave SIGNOFF OPEN, with the rows in the table below.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | function_typ: code span 0.65 to 1.05 V | within 3% | -0.39% (fine: 0.20%) | tt, coarse | convert | met |
 | function: headroom of the fine codes | at least 4 codes | 9 codes | slow | convert | met |
 | linearity_typ: 0.85 V code from the line | at most 1 LSB | 0.50 LSB | tt, coarse | convert | met |
-| linearity: same, fine range | at most 2 LSB | 0.50 LSB | tt | convert | met |
-| slope_ratio, 10 mismatch samples | 1.98 to 2.02 | 1.9980 to 2.0014 | slow | slope | met |
-| supply_step: VDDA 3.0 to 3.6 V, five step times | at most 1 LSB | 0.42 LSB | slow, 1420 ns | supply_step | met |
-| psrr at 1 kHz, 10 mismatch samples | at least 60 dB | 93.4 dB | slow | opamp | met |
-| power while converting | at most 3 mW | 1.02 mW | tt | power | met |
-| follower_pm in ramp reset | at least 60 deg | 69.2 deg | fast | opamp | met |
-| startup after a VDDA ramp of 1 and 100 us | at most 5 us | 0.91 us | slow, 1 us | startup | met |
+| linearity: same, fine range | at most 2 LSB | 0.62 LSB | fast | convert | met |
+| slope_ratio, 10 mismatch samples | 1.98 to 2.02 | 1.9954 to 1.9985 | slow | slope | met |
+| supply_step: VDDA 3.0 to 3.6 V, five step times | at most 1 LSB | 0.48 LSB | fast, 1250 ns | supply_step | met |
+| psrr at 1 kHz, 10 mismatch samples | at least 60 dB | 86.2 dB | slow | opamp | met |
+| power while converting | at most 3 mW | 1.013 mW | tt | power | met |
+| follower_pm in ramp reset | at least 60 deg | 63.1 deg | fast | opamp | met |
+| startup after a VDDA ramp of 1 and 100 us | at most 5 us | 0.92 us | slow, 1 us | startup | met |
 | inl_model, agreement | at most 1 LSB | | | (model) | open, not built |
 | logic_bench, logic_reset | 0 | | | (logic) | open, not built |
 | flow_routed, flow_setup, flow_hold | 0, at least 0 ns | | | (flow) | open, not built |
-| offset_sigma, stretch | at most 2 LSB | 1.12 LSB | tt, 10 samples | adc | met |
-| noise, opamp_area, stretch | | | | | not built |
+| offset_sigma, stretch | at most 2 LSB | 1.36 LSB | tt, 10 samples | adc | met |
+| noise, stretch | at most 0.5 LSB | | | (model) | not built |
 
-The schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and the estimated wire loads are the kit's cap_cpara. Each block is loaded by its next stage in every bench.
+The drawn amplifier's configuration, signoff/opamp.toml, gave SIGNOFF PASS, with the results in the table below.
 
-At tt the fine codes for 0.65, 0.85 and 1.05 V are 30, 115 and 201 (fractional trip codes 30.35, 115.36 and 201.02), and an input at 0.58 V reads 0 (signoff sim of the adc bench). The amplifier has 146 dB of gain and 8.2 MHz unity-gain frequency at tt (opamp bench), and the converter draws 284 uA from VDDA and 72 uA from the 1.2 V rail (power bench).
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck | 0 errors |
+| LVS | match |
+| psrr at 1 kHz, extracted, 10 mismatch samples at 4 corners | 86.2 dB worst (slow), at least 60 dB |
+| area, stretch | 41,841 um2 (bounding box) |
+| wiring capacitance, extracted | 1,187 fF |
+| layout/rules.py, LU.b and wide-metal spacing | 0 violations (make rules) |
+
+Both planted faults were caught in that run: C2's trim unit wired to OUT moves slope_ratio below 1.98, and C3 drawn with its plates swapped fails LVS.
+
+The benches print more than their rows read. In the CI run of commit 31bc1f6, which simulated the same netlists, the opamp bench gave 98.5 to 102.2 degrees of phase margin for the loop cut at the gate of M15 and 0.9 to 6.3 mV/V of supply gain at 3.5 MHz while ramping, over every corner and sample. Without mismatch it gives at most 1.8% overshoot on a 20 mV follower step (fast) and at least 0.06 V of saturation margin on M12 to M15 at OUT = 0.58 V and at the top of a coarse ramp (M12, slow_cold). In that run the slope bench gave at most 0.47 LSB (fine, slow, one sample) and 0.27 LSB (coarse) of deviation of the ramp from its line between 0.60 V and the top of the range.
+
+Outside CI, make crossings ran every block's shortest bench at seven crossings of the specification's ranges (doc/crossings.rst, commit 5bafaba). Every row that they bear on is met except follower_pm at ss, 110 C, 3.0 V with bcs passives (52.6 degrees), and a 1.6 V input reads 255 before trim where the passives are wcs. Both stand in signoff/pending.
 
 ## 3. Commands
 
@@ -87,7 +102,7 @@ The test command, which CI runs in a fresh clone, is:
 make test
 ```
 
-It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl, runs the Python tests, and then runs `signoff run signoff/adc.toml` whole. `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The sign-off run above took 36 minutes on 8 cores and about 105 CPU minutes. Its longest bench is power, which runs ramp_ctrl as 138 kit cells on transistors and takes 28.5 CPU minutes.
+It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl, runs the Python tests, draws the amplifier and measures it with layout/rules.py, and then runs `signoff run` whole on every configuration in signoff/ (adc.toml and opamp.toml). `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The CI run of section 2 took 1,768 s (29.5 minutes) on 8 cores and 160 CPU minutes. Its longest single run is power, which runs ramp_ctrl as 138 kit cells on transistors and took 13.6 minutes of ngspice time there, started 11.7 minutes into the converter's sign-off.
 
 ## 5. Tools
 
