@@ -9,11 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RANGE   ?= fine
 VIN     ?= 0.85
+TRIM    ?= 7
 CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/ramp_ctrl/ramp_ctrl_cosim.vvp
-GATES    := build/ramp_ctrl/ramp_ctrl.spice
+GATES    := build/ramp_ctrl/ramp_ctrl.cdl
 
 .PHONY: all venv netlists rtl adc opamp extract test pytest signoff clean
 .DELETE_ON_ERROR:
@@ -56,17 +57,27 @@ build/ramp_ctrl/ramp_ctrl_synth.v: rtl/ramp_ctrl.sv flow/synth.ys
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -s flow/synth.ys
 
-$(GATES): build/ramp_ctrl/ramp_ctrl_synth.v flow/spice_netlist.py
-	python3 flow/spice_netlist.py $< $@
+$(GATES): build/ramp_ctrl/ramp_ctrl_synth.v flow/write_cdl.tcl
+	openroad -no_init -exit flow/write_cdl.tcl > $(@D)/write_cdl.log 2>&1 || { tail -5 $(@D)/write_cdl.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # User commands
 # ----------------------------------------------------------------------------
 adc: all layout
-	@$(PYTHON) -m model.commands adc --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
+	@$(PYTHON) -m model.commands adc --range "$(RANGE)" --vin "$(VIN)" --trim "$(TRIM)" --corner "$(CORNER)"
 
 opamp: all layout
 	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
+
+.PHONY: trim
+
+trim: all layout
+	@$(PYTHON) -m model.commands trim --corner "$(CORNER)"
+
+.PHONY: linearity
+
+linearity: all layout
+	@$(PYTHON) -m model.commands linearity --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
 # Latch-up and wide-metal rules on the drawn amplifier
@@ -121,6 +132,25 @@ layout_png: build/layout/opamp.png
 extract: all layout
 	signoff run signoff/opamp.toml --only drc,lvs,pex
 	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last sign-off run
+# ----------------------------------------------------------------------------
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) doc/datasheet.py
+
+# ----------------------------------------------------------------------------
+# Control logic: testbench, reset test and the OpenROAD flow
+# ----------------------------------------------------------------------------
+.PHONY: logic flow
+
+logic: venv
+	$(PYTHON) flow/logic_bench.py --out build/logic --strict
+
+flow: venv
+	$(PYTHON) flow/flow.py --out build/flow
 
 # ----------------------------------------------------------------------------
 # Tests

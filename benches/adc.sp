@@ -1,7 +1,7 @@
 * ============================================================================
 * adc.sp  one conversion of vin
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 vin=0.85 coarse=0
+.param vdd=3.3 vdd_logic=1.2 vin=0.85 coarse=0 trim=7
 
 * Supplies, input and control
 vdda    vdda 0 pwl(0 0 200n {vdd})
@@ -17,8 +17,8 @@ vrange  range_a 0 {coarse*vdd_logic}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(reset) v(comp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(xdut.vhold)
+save v(reset) v(comp) v(valid) v(over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(xdut.vhold)
 tran 0.1n 4.25u
-wrdata adc.dat v(reset) v(comp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(xdut.vhold)
+wrdata adc.dat v(reset) v(comp) v(valid) v(over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ramp) v(xdut.vhold)
 .endc
 .end

@@ -1,7 +1,7 @@
 * ============================================================================
 * amplifier.sp  drawn amplifier as a follower in ramp reset: supply rejection
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2
+.param vdd=3.3 vdd_logic=1.2 trim=7
 
 * Supplies and reference
 vdda    vdda 0 dc {vdd} ac 1
@@ -19,7 +19,9 @@ xcoarse_up  vdda vdd 0 coarse_l coarse_h coarse_h_b level_up
 
 * Amplifier in its integrator, fed by the bias cell
 xbias       vdda 0 nb nc pb pc bias
-xintegrator vdda 0 vref vstart n out reset_h reset_h_b coarse_h coarse_h_b integrator
+xintegrator vdda 0 vref vstart n out reset_h reset_h_b coarse_h coarse_h_b
++           vdd trim3 trim2 trim1 trim0 integrator
+.include trim_bits.spice
 xopamp      vdda 0 vstart n out nb nc pb pc opamp
 
 * Next stage

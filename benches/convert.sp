@@ -1,7 +1,7 @@
 * ============================================================================
 * convert.sp  three conversions at 0.65, 0.85 and 1.05 V
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 coarse=0
+.param vdd=3.3 vdd_logic=1.2 coarse=0 trim=7
 
 * Supplies, input and control
 vdda    vdda 0 pwl(0 0 200n {vdd})

@@ -26,5 +26,6 @@ xbuf_coarse coarse coarse_a vdd 0 sg13g2_buf_1
 xbuf_comp   comp_l comp     vdd 0 sg13g2_buf_1
 
 * Converter
-xdut vdda vdd 0 vin vref sample reset coarse comp tumble_ramp
+xdut vdda vdd 0 vin vref sample reset coarse comp trim3 trim2 trim1 trim0 tumble_ramp
+.include trim_bits.spice
 .include ../spice/tumble_ramp.spice

@@ -1,7 +1,7 @@
 * ============================================================================
 * dummy_start.sp  amplifier dummy stage from a dead start and a VDDA dip
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2
+.param vdd=3.3 vdd_logic=1.2 trim=7
 
 * VDDA held, then stepped to 3.0 V, dipped to 1.0 V and brought back
 vdda    vdda 0 pwl(0 {vdd} 5u {vdd} 6u 3.0 10u 3.0 11u 1.0 21u 1.0 22u 3.0 45u 3.0)
@@ -20,7 +20,8 @@ xcoarse_up  vdda vdd 0 coarse_l coarse_h coarse_h_b level_up
 
 * Bias and ramp generator with their load
 xbias   vdda 0 nb nc pb pc bias
-xramp   vdda_amp 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc ramp_gen
+xramp   vdda_amp 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc vdd trim3 trim2 trim1 trim0 ramp_gen
+.include trim_bits.spice
 xcompare vdda vdd 0 ramp vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold   vhold 0 0.85
 

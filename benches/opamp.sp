@@ -9,7 +9,7 @@
 .include header.spice
 .include cells.spice
 .param reset_level={vdd_logic} ramp_at=1 coarse_level=0 step_v=0.02
-.param servo_v=0 servo_r=1e15 tian_v=0 tian_i=0
+.param servo_v=0 servo_r=1e15 tian_v=0 tian_i=0 trim=7
 
 * Supplies and reference
 vdda    vdda 0 dc {vdd} ac 0
@@ -27,7 +27,9 @@ xcoarse_up  vdda vdd 0 coarse_l coarse_h coarse_h_b level_up
 
 * ramp_gen, opened at the inverting input
 xbias       vdda 0 nb nc pb pc bias
-xintegrator vdda 0 vref vstart n out reset_h reset_h_b coarse_h coarse_h_b integrator
+xintegrator vdda 0 vref vstart n out reset_h reset_h_b coarse_h coarse_h_b
++           vdd trim3 trim2 trim1 trim0 integrator
+.include trim_bits.spice
 vprobe      inn nmid dc 0 ac 0 pulse(0 {step_v} 100n 1n 1n 500n 1)
 voffset     nmid n dc 0
 xopamp      vdda 0 vstart inn out nb nc pb pc opamp

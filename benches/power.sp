@@ -1,7 +1,7 @@
 * ============================================================================
 * power.sp  converter with its control logic as kit cells on transistors
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 vin=0.85
+.param vdd=3.3 vdd_logic=1.2 vin=0.85 trim=7
 
 * Supplies ramp up, then RST_N is released. The clock starts with the release,
 * since every edge costs time steps in the 1,800 logic transistors.
@@ -17,9 +17,9 @@ venable enable 0 pwl(0 0 200n {vdd_logic})
 vrange  range  0 0
 
 * Control logic from synthesis
-xlogic  clk rst_n enable range comp sample_l reset_l coarse_l
-+       code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid over vdd 0 ramp_ctrl
-.include ../build/ramp_ctrl/ramp_ctrl.spice
+xlogic  clk coarse_l code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
++       comp enable over range reset_l rst_n sample_l valid vdd 0 ramp_ctrl
+.include ../build/ramp_ctrl/ramp_ctrl.cdl
 
 * Kit buffers between the logic and the macro
 xbuf_sample sample sample_l vdd 0 sg13g2_buf_1
@@ -27,7 +27,8 @@ xbuf_reset  reset  reset_l  vdd 0 sg13g2_buf_1
 xbuf_coarse coarse coarse_l vdd 0 sg13g2_buf_1
 
 * Converter
-xdut vdda vdd 0 vin vref sample reset coarse comp tumble_ramp
+xdut vdda vdd 0 vin vref sample reset coarse comp trim3 trim2 trim1 trim0 tumble_ramp
+.include trim_bits.spice
 .include ../spice/tumble_ramp.spice
 
 * One whole conversion, which starts at 0.545 us. A 1% average needs no more

@@ -1,7 +1,7 @@
 * ============================================================================
 * slope.sp  fine and coarse ramps of ramp_gen
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2
+.param vdd=3.3 vdd_logic=1.2 trim=7
 
 * Supplies and reference
 vdda    vdda 0 {vdd}
@@ -19,7 +19,8 @@ xcoarse_up  vdda vdd 0 coarse_l coarse_h coarse_h_b level_up
 
 * Ramp generator and its load
 xbias   vdda 0 nb nc pb pc bias
-xramp   vdda 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc ramp_gen
+xramp   vdda 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc vdd trim3 trim2 trim1 trim0 ramp_gen
+.include trim_bits.spice
 xcompare vdda vdd 0 ramp vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold   vhold 0 1.6
 

@@ -1,7 +1,7 @@
 * ============================================================================
 * startup.sp  bias and ramp_gen from a VDDA ramp, RESET held high
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 ramp_us=1
+.param vdd=3.3 vdd_logic=1.2 ramp_us=1 trim=7
 
 * VDDA ramp, the bias and the amplifier fed through their own meters
 vdda    vdda 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -21,7 +21,8 @@ xcoarse_up  vdda vdd 0 coarse_l coarse_h coarse_h_b level_up
 
 * Bias and ramp generator with their load
 xbias   vdda_bias 0 nb nc pb pc bias
-xramp   vdda_amp 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc ramp_gen
+xramp   vdda_amp 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc vdd trim3 trim2 trim1 trim0 ramp_gen
+.include trim_bits.spice
 xcompare vdda vdd 0 ramp vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold   vhold 0 0.85
 

@@ -1,7 +1,7 @@
 * ============================================================================
 * supply_step.sp  VDDA step from 3.0 to 3.6 V during a conversion of 0.85 V
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 step_ns=1420
+.param vdd=3.3 vdd_logic=1.2 step_ns=1420 trim=7
 
 * ENABLE drops at 1.2 us, during the first sampling phase, so that VHOLD is
 * charged and the bias has recovered from that edge before the reference

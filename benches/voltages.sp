@@ -1,7 +1,7 @@
 * ============================================================================
 * voltages.sp  one conversion with every node voltage kept
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 vin=0.85 coarse=0
+.param vdd=3.3 vdd_logic=1.2 vin=0.85 coarse=0 trim=7
 
 * Supplies, input and control
 vdda    vdda 0 pwl(0 0 200n {vdd})

@@ -98,6 +98,12 @@ Each note below records one failure met while the blocks were designed, its caus
 2.3 Ramp lagged its line by 1.3 LSB at 0.60 V
    When RESET fell, N dipped 13 mV and recovered with a 100 ns tail, so the fine ramp lagged its line by 2.8 mV at 0.60 V (tt) and 3.2 mV (slow). The tail is the pole gm15 CC / (C3 (C + CC)) near 2 MHz, which appears only in the integrating connection, where the 10 pF integrating capacitor loads the output: node 3 carries 8 pF and must move about 10 mV before the output stage sources the ramp current. Halving C3 cured the lag but doubled the supply gain at 3.5 MHz, and doubling the output stage cured it but left 56 degrees of follower margin at fast and a 4.7 mV lead on the coarse ramp. The integrator now draws part of the ramp current from OUT in reset, through seven R_int units (RPRE1 to RPRE7) and a switch closed by RESET, so the output stage starts near its ramping state. 4/7 of the current balances the opposite transient of the compensation current at both slopes. The slope bench now gives 0.21 to 0.26 LSB of worst deviation (fine) and 0.17 to 0.20 LSB (coarse) from the 0.60 V crossing to the top of the range at the four corners, on the schematic of commit c8f1a81. The slope ratio moved from 1.9998 to 1.9971 at tt, because the coarse ramp's start now ends a little later.
 
+2.4 Trim switches driven straight from the TRIM bits gave the wrong nominal code
+   With each segment's NMOS switch gated straight by its TRIM bit, a high bit shorts its segment, so R_int falls as the code rises. A range of 0.79 to 1.24 times nominal then puts the nominal resistor at code 8 (1.03 at code 7), and a string whose code 7 is nominal covers only 0.76 to 1.21, which leaves the fast corner (1.244 needed) 3% short. Each switch gate is now driven by an hv inverter on VDD, so a high bit opens its switch and adds its segment, R_int is 0.79 + 0.03 times the code, and code 7 is nominal. The inverters carry no static current and see only VDD. The slope bench gave fine slopes of 0.29558, 0.23442 and 0.18952 V/us at codes 0, 7 and 15 (tt, schematic netlists of the change, one run each), which is 0.793, 1.000 and 1.237 times nominal resistance.
+
+2.5 Trim switch sources read 0.32 V at the ramp start
+   The trim bench's first check of the switch source voltages read 0.32 V at tt. While RESET is high the return switch is open, so the trim string floats up to VSTART, and after RESET falls it discharges within about 8 counts (0.37 V at count 1, 0.15 V at count 4 and 0.124 V at count 8 at slow, code 7). The check now starts at count 16, and the settled figure is 0.123 V at code 7 at every corner, as review finding M8 expects. While the string settles the ramp current is a little low, and the slope bench's deviation figure, measured from the 0.60 V crossing, includes that.
+
 3. Front end and comparator
 ===========================
 
@@ -132,7 +138,16 @@ Each note below records one failure met while the blocks were designed, its caus
    An adc_bridge with in_low below in_high passes each clock edge as 0, x, 1, and Verilog takes both steps as rising edges. The wrapper holds each input's last known level through x, and the benches set in_low equal to in_high.
 
 4.3 $isunknown in Icarus 13
-   $isunknown on a concatenation of wires returned 1 with every bit known. Checks for unknown outputs use (^{...}) === 1'bx instead, which the reset test will need.
+   $isunknown on a concatenation of wires returned 1 with every bit known. Checks for unknown outputs use (^{...}) === 1'bx instead, which the reset test does.
+
+4.4 Gate netlist shorted the inner reset to RST_N
+   SPICE node names ignore case, so in the netlist written by OpenROAD's write_cdl the inner net rst_n and the port RST_N were one node. The reset synchroniser was bypassed and the flop that drives rst_n fought the RST_N source. A short ngspice run of the netlist alone showed SAMPLE rising at 35 ns against 55 ns in Icarus. flow/write_cdl.tcl now renames every inner net whose name matches a port or another net without regard to case, or is 0 or gnd (rst_n becomes rst_n_1), and stops if a clash remains. SAMPLE's rise and fall and RESET's fall (55, 375 and 395 ns) then match Icarus.
+
+4.5 Reset never reached the testbench's flops
+   In Icarus a variable initialiser such as logic RST_N = 0 gives no negedge event, so the asynchronous reset acted only at the first clock edge. The testbench starts RST_N unknown and drives it low at time 0.
+
+4.6 Density rules on a lone block
+   The kit's minimal KLayout deck reports global density and 800 um window coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) on ramp_ctrl alone, which has no fill of its own. Those rules hold for the assembled chip. flow/flow.py counts every other rule and prints each density item that it leaves out.
 
 5. Converter benches
 ====================
@@ -155,3 +170,15 @@ Each note below records one failure met while the blocks were designed, its caus
 5.6 CI over 30 minutes with the drawn amplifier
    The first CI run of the drawn amplifier (commit 31bc1f6, fresh clone, 8 cores) took 1,851 s, and 184 CPU minutes. Runs start in the order of the specification's rows, so power, the longest single run at 11.4 minutes, began 17.5 minutes in, behind 20 supply_step and 40 opamp runs. The opamp bench now leaves its two transients (the follower step and the coarse ramp for headroom) out of the mismatch samples, which only the psrr row reads, and supply_step takes the 0.2 ns print step of 5.4. The CI run of commit af72912 then took 1,768 s and 160 CPU minutes, with power starting 11.7 minutes in and taking 13.6 minutes of ngspice time beside the other runs.
 
+
+6. Model
+========
+
+6.1 Back-to-back conversions start higher than the first one
+   The 340 ns reset ends on the follower's tail from the previous ramp, about 80 ns long, so back-to-back reset levels are 4.6 to 6.5 mV higher than after a long reset (1.4 mV at fast). The adc bench measures the first conversion after power-up and trips 0.03 to 0.26 LSB later at 0.85 V than a back-to-back conversion would. The model's block run starts with a settling conversion that is discarded and takes every table from back-to-back conversions, which is how the converter runs. The agreement bench therefore shows this difference in trip_error_lsb (up to -0.246 LSB at slow), and the integer codes agree at every corner.
+
+6.2 Bottom codes missing below the input range
+   The first linearity runs gave 3.03 LSB (fine) and 5.03 LSB (coarse) of INL at slow over the transitions 1 to 255, at the trimmed code 1. In back-to-back conversions the ramp leaves RESET 14.7 mV above its fitted line, dips 12 mV within 30 ns and meets the line after about 100 ns. A held input below the ramp's start trips as soon as RESET releases the comparator, and inputs just above it are crossed only after the dip, so fine codes 2 to 6 and coarse codes 1 to 5 never appear. Two back-to-back transistor conversions at tt confirm it (0.5885 V read 1 and 0.5900 V read 6). The codes lie below the 0.6 V bottom of both input ranges, which the zero point of 0.58 V keeps clear. The linearity bench now gives INL and DNL over the transitions from the first one at or above 0.6 V to 255 (0.21 and 0.36 LSB at slow), and prints the figures over the transitions 1 to 255 and the count of missing codes beside them. The missing codes stand in signoff/pending (bottom_codes). Moving the return switch MRET above the trim string, so that the string stays near its ramping voltages in reset, changed the start lag by less than 0.4 LSB (slope bench at slow, codes 1 and 7, one run each), so it was not kept. The dip comes from the amplifier and the reset switch at the ramp start (see 2.3), and its cure is left open.
+
+6.3 Code rule one count low at fast
+   The first rule from trip time to code gave 93 for the adc bench's trip code 93.94 at fast, where the logic read 94. It left out the 1 ns output delay that d_cosim gives ramp_ctrl by default. The rule now adds a clock-to-RESET lead of 1.111 ns, which the agreement bench prints beside the latency that it measures in its own transistor conversion.

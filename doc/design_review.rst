@@ -24,7 +24,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Slow corner, fine range: the RC product is 1.230 times typical, so inputs above about 1.07 V read 255 before trim.
      - Serious
      - A 4-bit slope trim of R_int and a trim search bench. Rows stay judged before trim.
-     - Not run yet. The trim is not built in the first cut and stands in signoff/pending (trim).
+     - The trim bench (make trim), once at each corner without mismatch on the schematic netlists with the extracted amplifier: codes 7 (tt), 1 (slow), 1 (slow_cold) and 15 (fast), with the trimmed fine slope within 1.3% of typical. Before trim the first fine input at 255 is 1.066 V at slow and 1.079 V at slow_cold, and after trim the fine range reaches 1.170 V and the coarse range 1.744 V at slow. At the crossings ss -20 C 3.6 V and ff with wcs passives the code is 1 and the coarse range reaches 1.777 and 1.780 V. make adc RANGE=coarse VIN=1.6 CORNER=slow_cold reads 255 with OVER at TRIM=7 and 219 at TRIM=1.
    * - R2
      - tt, VIN at or below the zero point: COMP is still high from the last conversion, so no edge comes and the code reads 255.
      - Serious
@@ -69,7 +69,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - RST_N's release is not synchronised.
      - Minor
      - Asynchronous assertion and release through two flip-flops, with an input delay on RST_N in the flow.
-     - The two-flop release is in rtl/ramp_ctrl.sv. The flow and its recovery and removal slack are not built yet (signoff/pending, flow).
+     - The two-flop release is in rtl/ramp_ctrl.sv, and the flow bench times RST_N with its input delay. It gave 7.81 ns of recovery and 0.268 ns of removal slack (signoff sim, flow bench, once outside CI). The logic bench asserts RST_N during a conversion and releases it at both clock phases.
    * - M6
      - The power run with ramp_ctrl on transistors takes over 10 minutes, and CI needs about 250 CPU minutes.
      - Minor
@@ -94,7 +94,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - The model's zero point leaves out the ramp-start terms.
      - Serious
      - The model takes the ramp's intercept from the slope bench's line and the comparator's trip against common mode at that corner.
-     - Not run yet. The model is not built and stands in signoff/pending (model).
+     - The model takes the ramp's intercept and the comparator's trip from block runs of the whole macro at each corner (agreement bench). Once at each corner without mismatch, its integer code for 0.85 V fine equalled the transistor conversion's at every corner (116, 142, 139 and 94), and the fractional trip codes differed by -0.147, -0.246, -0.163 and -0.053 LSB (design note 6.1).
    * - R10
      - CI misses 30 minutes once the layout lands, with power as its critical path.
      - Serious
@@ -104,7 +104,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - The ramp lags its line by about 1.3 LSB at 0.60 V after RESET falls.
      - Serious
      - The output stage carries 4/7 of the ramp current into a replica of R_int during reset (design note 2.3).
-     - CI: the slope bench prints fine_deviation_lsb and coarse_deviation_lsb, the worst distance from the line between 0.60 V and the top of the range, at every corner with mismatch.
+     - CI: the slope bench prints fine_deviation_lsb and coarse_deviation_lsb, the worst distance from the line between 0.60 V and the top of the range, at every corner with mismatch. The linearity bench includes the ramp's bend in the model's INL at slow, 0.21 LSB (fine) and 0.36 LSB (coarse) from 0.6 V up. Below 0.6 V the start dip leaves five codes missing (design note 6.2).
    * - M7
      - X_B of level_up dips 0.44 V below VSS at fast.
      - Minor
@@ -113,6 +113,6 @@ The plan was reviewed against the specification by working concrete cases throug
    * - M8
      - Trim switches at the slow corners add resistance that moves the slope.
      - Minor
-     - Switches of 55 um or more, the largest segment next to R_int.
-     - Not run yet. The trim is not built and stands in signoff/pending (trim).
+     - Switches of 60 um, the largest segment next to R_int, each gate driven by an hv inverter on VDD so that a high bit adds its segment (design note 2.4).
+     - The trim bench prints the highest switch source voltage from count 16 on. It read 0.123 V (MTRIM3 at code 7) at every corner and at two crossings, and 0.023 V at slow's trimmed code 1. Before count 8 the string is still discharging from VSTART, since the return switch opens it in reset. Fast needs code 15, which leaves +0.51% of slope error.
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# commands.py  make adc and make opamp
+# commands.py  make adc, make opamp and make trim
 # ============================================================================
 
 import argparse
@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/adc.toml"
 LIMITS = ROOT / "signoff" / "adc.limits.toml"
 RANGES = {"fine": 0, "coarse": 1}
+TRIM_CODES = range(16)
 
 
 class UsageError(Exception):
@@ -48,6 +49,16 @@ def check_vin(word, vdda):
     return volts
 
 
+def check_trim(word):
+    try:
+        code = int(word)
+    except ValueError:
+        raise UsageError(f"TRIM={word!r} is not a whole number") from None
+    if code not in TRIM_CODES:
+        raise UsageError(f"TRIM={code} is outside 0 to 15 (7 is nominal)")
+    return code
+
+
 def simulate(bench, corner, settings=()):
     """Run one bench at one corner through signoff sim; return its figures and the netlists used."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
@@ -78,11 +89,18 @@ def run_adc(arguments):
     vdda = check_corner(arguments.corner)
     coarse = check_range(arguments.range)
     vin = check_vin(arguments.vin, vdda)
-    figures, source = simulate("adc", arguments.corner, [("vin", vin), ("coarse", coarse)])
+    trim = check_trim(arguments.trim)
+    figures, source = simulate("adc", arguments.corner, [("vin", vin), ("coarse", coarse), ("trim", trim)])
     trip = figures.get("trip_code", "none")
     trip = "none, no trip in the window" if trip in ("none", "nan") else trip
-    print(f"code {figures.get('code', 'none')} (trip code {trip}) for VIN {vin:g} V, "
-          f"{arguments.range} range, corner {arguments.corner}")
+    if "over" not in figures:
+        raise RuntimeError("the adc bench printed no over figure")
+    try:
+        over = " OVER" if float(figures["over"]) > 0.5 else ""
+    except ValueError:
+        raise RuntimeError(f"the adc bench printed over = {figures['over']!r}") from None
+    print(f"code {figures.get('code', 'none')}{over} (trip code {trip}) for VIN {vin:g} V, "
+          f"{arguments.range} range, TRIM {trim}, corner {arguments.corner}")
     print(f"source: transistors, the amplifier from its {netlist_of('opamp')} ({source})")
 
 
@@ -98,6 +116,41 @@ def run_opamp(arguments):
         print(f"  {label:34} {figures.get(name, 'none'):>10} {unit}")
 
 
+def run_trim(arguments):
+    check_corner(arguments.corner)
+    figures, source = simulate("trim", arguments.corner)
+    print(f"slope trim at corner {arguments.corner}, amplifier from its {netlist_of('opamp')}:")
+    print(f"  {'code':34} {figures.get('code', 'none'):>10}")
+    for name, label, unit in (("slope_error_pct", "fine slope error after trim", "%"),
+                              ("fine_v_per_us", "fine slope", "V/us"), ("coarse_v_per_us", "coarse slope", "V/us"),
+                              ("fine_low_v", "fine range without clipping, from", "V"), ("fine_high_v", "  to", "V"),
+                              ("coarse_low_v", "coarse range without clipping, from", "V"),
+                              ("coarse_high_v", "  to", "V"),
+                              ("fine_clip_untrimmed_v", "first fine input at 255, TRIM 7", "V"),
+                              ("coarse_clip_untrimmed_v", "first coarse input at 255, TRIM 7", "V"),
+                              ("switch_source_max_v", "highest trim switch source", "V")):
+        print(f"  {label:34} {figures.get(name, 'none'):>10} {unit}")
+
+
+def run_linearity(arguments):
+    vdda = check_corner(arguments.corner)
+    coarse = check_range(arguments.range)
+    settings = [("coarse", coarse)]
+    vin = check_vin(arguments.vin, vdda) if arguments.vin else None
+    if vin is not None:
+        settings.append(("vin", vin))
+    figures, source = simulate("linearity", arguments.corner, settings)
+    print(f"model of the {arguments.range} range at corner {arguments.corner}, TRIM {figures.get('trim_code', 'none')} "
+          f"from the trim search, block runs with the amplifier from its {netlist_of('opamp')} ({source}):")
+    for name, label, unit in (("inl_lsb", "INL, endpoint fit of transitions 1 to 255", "LSB"),
+                              ("dnl_lsb", "DNL", "LSB"), ("inl_worst_code", "code of the worst INL", ""),
+                              ("first_255_v", "first input that reads 255", "V")):
+        print(f"  {label:44} {figures.get(name, 'none'):>10} {unit}")
+    if vin is not None:
+        print(f"  {'code for VIN ' + format(vin, 'g') + ' V':44} {figures.get('vin_code', 'none'):>10}")
+        print(f"  {'fractional trip code':44} {figures.get('vin_trip_code', 'none'):>10}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.commands")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -105,11 +158,19 @@ def main(argv=None):
     adc.add_argument("--range", default="fine")
     adc.add_argument("--vin", default="0.85")
     adc.add_argument("--corner", default="tt")
+    adc.add_argument("--trim", default="7")
     opamp = sub.add_parser("opamp")
     opamp.add_argument("--corner", default="tt")
+    trim = sub.add_parser("trim")
+    trim.add_argument("--corner", default="tt")
+    linearity = sub.add_parser("linearity")
+    linearity.add_argument("--range", default="fine")
+    linearity.add_argument("--vin", default="")
+    linearity.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
     try:
-        {"adc": run_adc, "opamp": run_opamp}[arguments.command](arguments)
+        {"adc": run_adc, "opamp": run_opamp, "trim": run_trim,
+         "linearity": run_linearity}[arguments.command](arguments)
     except UsageError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

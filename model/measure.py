@@ -300,10 +300,18 @@ def _coarse():
 
 
 def bench_adc(folder):
-    done = conversions(read_table(folder / "adc.dat"))
+    table = read_table(folder / "adc.dat")
+    done = conversions(table)
     if not done:
         raise MeasureError("no conversion finished")
-    return {"code": done[-1]["code"], "trip_code": done[-1]["trip_code"]}
+    last = done[-1]
+
+    # OVER is read with the code, half a period after its VALID strobe
+    time, valid = column(table, "time"), column(table, "valid")
+    strobe = next(moment for moment in crossings(time, valid, 0.5 * float(np.max(valid)))
+                  if moment > last["start"])
+    over = int(value_at(time, column(table, "over"), strobe + CLOCK_PERIOD / 2) > 0.5)
+    return {"code": last["code"], "trip_code": last["trip_code"], "over": over}
 
 
 def bench_convert(folder):

@@ -15,6 +15,7 @@ from model.measure import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "opamp.sp"
+TRIM_BITS = ROOT / "benches" / "trim_bits.spice"
 
 # Output devices by gate and channel nets, so that the extracted netlist's
 # renumbered units are found too. Extraction may swap drain and source.
@@ -108,6 +109,7 @@ def run_deck(folder, header, netlist, logic, sample):
     cells, units = probe_amplifier(Path(netlist).read_text())
     (folder / "cells.spice").write_text(cells)
     (folder / "header.spice").write_text(Path(header).read_text())
+    (folder / "trim_bits.spice").write_text(TRIM_BITS.read_text())
     deck = DECK.read_text().replace("{margins}", " ".join(margin_vectors(units))).replace("{logic}", logic)
     if sample:
         if TRANSIENTS not in deck:

@@ -17,6 +17,11 @@ C {ipin.sym} -600 -200 0 0 {name=p7 lab=RESET}
 C {ipin.sym} -600 -170 0 0 {name=p8 lab=RESET_B}
 C {ipin.sym} -600 -140 0 0 {name=p9 lab=COARSE}
 C {ipin.sym} -600 -110 0 0 {name=p10 lab=COARSE_B}
+C {iopin.sym} -600 -80 0 0 {name=p11 lab=VDD}
+C {ipin.sym} -600 -50 0 0 {name=p12 lab=TRIM3}
+C {ipin.sym} -600 -20 0 0 {name=p13 lab=TRIM2}
+C {ipin.sym} -600 10 0 0 {name=p14 lab=TRIM1}
+C {ipin.sym} -600 40 0 0 {name=p15 lab=TRIM0}
 
 T {VSTART divider} -380 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -360 -340 0 0 {name=RTOP1 w=1e-6 l=72.96e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
@@ -39,19 +44,19 @@ C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
 T {2 pF, 150 ns with the divider, filters VREF noise} -220 -30 0 0 0.2 0.2 {}
 
 T {Ramp resistor} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=N}
 C {lab_pin.sym} 20 -310 0 0 {name=l12 lab=R1}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=R1}
 C {lab_pin.sym} 20 -210 0 0 {name=l14 lab=R2}
-C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=R2}
 C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
-C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=RRET}
-T {4 x 61.7 kOhm, VSTART/R = 2.37 uA} 50 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=T8}
+T {4 x 48.7 kOhm, 0.79 of R_int at trim code 0} 50 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MRET l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l19 lab=RRET}
 C {lab_pin.sym} -20 80 0 0 {name=l20 lab=RESET_B}
@@ -168,3 +173,83 @@ C {lab_pin.sym} 1560 80 0 0 {name=l315 lab=RESET}
 C {lab_pin.sym} 1600 110 0 1 {name=l316 lab=VSS}
 C {lab_pin.sym} 1600 80 0 1 {name=l317 lab=VSS}
 T {closed in reset, copy of MRET} 1630 90 0 0 0.2 0.2 {}
+
+T {Slope trim} -560 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -540 300 0 0 {name=RTRIM8 w=1e-6 l=56.60e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} -540 270 0 0 {name=l400 lab=T8}
+C {lab_pin.sym} -540 330 0 0 {name=l401 lab=T4}
+T {8 x 7.40 kOhm, largest next to R_int} -510 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 420 0 0 {name=MTRIM3 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -540 390 0 0 {name=l402 lab=T8}
+C {lab_pin.sym} -580 420 0 0 {name=l403 lab=G3}
+C {lab_pin.sym} -540 450 0 0 {name=l404 lab=T4}
+C {lab_pin.sym} -540 420 0 0 {name=l405 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 540 0 0 {name=MTRIMP3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 510 0 0 {name=l406 lab=VDD}
+C {lab_pin.sym} -580 540 0 0 {name=l407 lab=TRIM3}
+C {lab_pin.sym} -540 570 0 0 {name=l408 lab=G3}
+C {lab_pin.sym} -540 540 0 0 {name=l409 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 640 0 0 {name=MTRIMN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -540 610 0 0 {name=l410 lab=G3}
+C {lab_pin.sym} -580 640 0 0 {name=l411 lab=TRIM3}
+C {lab_pin.sym} -540 670 0 0 {name=l412 lab=VSS}
+C {lab_pin.sym} -540 640 0 0 {name=l413 lab=VSS}
+C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=RTRIM4 w=1e-6 l=56.85e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {lab_pin.sym} -280 270 0 0 {name=l414 lab=T4}
+C {lab_pin.sym} -280 330 0 0 {name=l415 lab=T2}
+T {4 x 7.40 kOhm} -250 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 420 0 0 {name=MTRIM2 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 390 0 0 {name=l416 lab=T4}
+C {lab_pin.sym} -320 420 0 0 {name=l417 lab=G2}
+C {lab_pin.sym} -280 450 0 0 {name=l418 lab=T2}
+C {lab_pin.sym} -280 420 0 0 {name=l419 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 540 0 0 {name=MTRIMP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 510 0 0 {name=l420 lab=VDD}
+C {lab_pin.sym} -320 540 0 0 {name=l421 lab=TRIM2}
+C {lab_pin.sym} -280 570 0 0 {name=l422 lab=G2}
+C {lab_pin.sym} -280 540 0 0 {name=l423 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 640 0 0 {name=MTRIMN2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 610 0 0 {name=l424 lab=G2}
+C {lab_pin.sym} -320 640 0 0 {name=l425 lab=TRIM2}
+C {lab_pin.sym} -280 670 0 0 {name=l426 lab=VSS}
+C {lab_pin.sym} -280 640 0 0 {name=l427 lab=VSS}
+C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=57.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -20 270 0 0 {name=l428 lab=T2}
+C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T1}
+T {2 x 7.40 kOhm} 10 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=MTRIM1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 390 0 0 {name=l430 lab=T2}
+C {lab_pin.sym} -60 420 0 0 {name=l431 lab=G1}
+C {lab_pin.sym} -20 450 0 0 {name=l432 lab=T1}
+C {lab_pin.sym} -20 420 0 0 {name=l433 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -40 540 0 0 {name=MTRIMP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 510 0 0 {name=l434 lab=VDD}
+C {lab_pin.sym} -60 540 0 0 {name=l435 lab=TRIM1}
+C {lab_pin.sym} -20 570 0 0 {name=l436 lab=G1}
+C {lab_pin.sym} -20 540 0 0 {name=l437 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 640 0 0 {name=MTRIMN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 610 0 0 {name=l438 lab=G1}
+C {lab_pin.sym} -60 640 0 0 {name=l439 lab=TRIM1}
+C {lab_pin.sym} -20 670 0 0 {name=l440 lab=VSS}
+C {lab_pin.sym} -20 640 0 0 {name=l441 lab=VSS}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=28.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 270 0 0 {name=l442 lab=T1}
+C {lab_pin.sym} 240 330 0 0 {name=l443 lab=RRET}
+T {7.40 kOhm, 3% of R_int} 270 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 420 0 0 {name=MTRIM0 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 390 0 0 {name=l444 lab=T1}
+C {lab_pin.sym} 200 420 0 0 {name=l445 lab=G0}
+C {lab_pin.sym} 240 450 0 0 {name=l446 lab=RRET}
+C {lab_pin.sym} 240 420 0 0 {name=l447 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 540 0 0 {name=MTRIMP0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 510 0 0 {name=l448 lab=VDD}
+C {lab_pin.sym} 200 540 0 0 {name=l449 lab=TRIM0}
+C {lab_pin.sym} 240 570 0 0 {name=l450 lab=G0}
+C {lab_pin.sym} 240 540 0 0 {name=l451 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 640 0 0 {name=MTRIMN0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 610 0 0 {name=l452 lab=G0}
+C {lab_pin.sym} 200 640 0 0 {name=l453 lab=TRIM0}
+C {lab_pin.sym} 240 670 0 0 {name=l454 lab=VSS}
+C {lab_pin.sym} 240 640 0 0 {name=l455 lab=VSS}
+T {60 um switches stay under 0.2% of R_int at ss, gate 1.08 V, source 0.12 V} -540 470 0 0 0.2 0.2 {}
+T {A high TRIM bit opens its switch and adds its segment, so R_int is 0.79 + 0.03 x code} -540 690 0 0 0.2 0.2 {}

@@ -1,0 +1,506 @@
+# ============================================================================
+# datasheet.py  datasheet and plots from the last sign-off run
+# ============================================================================
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import commands, measure  # noqa: E402
+from model.measure import MeasureError, column, read_table  # noqa: E402
+
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+RANGE_NAMES = {0: "fine", 1: "coarse"}
+RANGE_BOTTOM = 0.6
+SOURCES = {
+    "linearity": "model",
+    "noise":     "model, estimate from .noise",
+    "agreement": "model against transistors",
+    "logic":     "RTL in Icarus",
+    "flow":      "OpenROAD flow",
+}
+TRANSISTORS = "transistors, amplifier extracted"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Sign-off results
+# ----------------------------------------------------------------------------
+def spec_rows(limits):
+    """Locked rows in file order, each with its bench taken from the figure's name."""
+    table = tomllib.loads(Path(limits).read_text())
+    rows = []
+    for row in table.get("spec", []):
+        bench = row["figure"].split(".")[0]
+        rows.append({**row, "bench": bench})
+    if not rows:
+        raise DatasheetError(f"{limits} holds no rows")
+    return rows
+
+
+def read_summary(path):
+    """Rows of signoff's table.md by their 'about' text."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make test or signoff run first")
+    found = {}
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: unreadable line {line!r}")
+        entry = dict(zip(header, cells))
+        found[entry["Row"]] = entry
+    return found
+
+
+def number(word):
+    try:
+        return float(word.replace(",", ""))
+    except (ValueError, AttributeError):
+        return math.nan
+
+
+def margin(row, worst):
+    """Distance of the worst figure from the nearer limit, positive when met."""
+    if not math.isfinite(worst):
+        return math.nan
+    margins = []
+    if "min" in row:
+        margins.append(worst - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - worst)
+    return min(margins)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def results(rows, summary):
+    """One line a row: limit, worst, where, margin, source and status."""
+    lines = []
+    for row in rows:
+        entry = summary.get(row["about"])
+        if entry is None:
+            raise DatasheetError(f"the sign-off table has no row '{row['about']}' ({row['name']})")
+        worst = number(entry.get("Worst"))
+        lines.append({
+            "name": row["name"],
+            "about": row["about"],
+            "limit": limit_text(row),
+            "worst": entry.get("Worst", ""),
+            "where": entry.get("Where", ""),
+            "margin": margin(row, worst),
+            "unit": row.get("unit", ""),
+            "source": SOURCES.get(row["bench"], TRANSISTORS),
+            "status": entry.get("Status", ""),
+            "stretch": bool(row.get("stretch")),
+        })
+    return lines
+
+
+def run_stamp(folder):
+    """Commit and date of the run in a sign-off folder."""
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing")
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError("git rev-parse failed")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    verdict = re.search(r'"verdict":\s*"(\w+)"', report.read_text())
+    return {"commit": done.stdout.strip() + (" with local changes" if dirty else ""),
+            "date": stamp, "verdict": verdict[1] if verdict else "unknown"}
+
+
+def bench_values(folder, bench, corner_like):
+    """Figures printed by a command bench's runs, by run folder name."""
+    found = {}
+    for run in sorted((Path(folder) / "spec" / bench).glob(f"{corner_like}*")):
+        text = ""
+        for log in ("run.log", "post.log"):
+            if (run / log).is_file():
+                text += (run / log).read_text(errors="replace")
+        values = {}
+        for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+            value = number(word)
+            if math.isfinite(value):
+                values[name] = value
+        if values:
+            found[run.name] = values
+    return found
+
+
+def nominal_run(folder, bench, corner):
+    """Run folder of a bench at a corner without mismatch, or its first sample."""
+    base = Path(folder) / "spec" / bench
+    exact = base / corner
+    if exact.is_dir():
+        return exact
+    runs = sorted(path for path in base.glob(f"{corner}_*") if path.is_dir())
+    if not runs:
+        raise DatasheetError(f"no run of {bench} at {corner} in {base}")
+    return runs[0]
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+def figure(size=(6.4, 3.6)):
+    canvas, axes = plot.subplots(figsize=size, dpi=100)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    return canvas, axes
+
+
+def save(canvas, path):
+    canvas.tight_layout()
+    canvas.savefig(path, dpi=100, metadata={"Software": None})
+    plot.close(canvas)
+
+
+def plot_ramps(folder, path):
+    canvas, axes = figure()
+    for corner in CORNERS:
+        table = read_table(nominal_run(folder, "slope", corner) / "slope.dat")
+        time, ramp = column(table, "time"), column(table, "ramp")
+        starts = measure.crossings(time, column(table, "reset"), measure.midway(column(table, "reset")), rising=False)
+        if len(starts) < 2:
+            raise DatasheetError(f"the slope run at {corner} holds {len(starts)} ramps, not 2")
+        for start, style in zip(starts[:2], ("-", "--")):
+            span = (time >= start - 0.1e-6) & (time <= start + 2.8e-6)
+            axes.plot((time[span] - start) * 1e6, ramp[span], style, linewidth=1,
+                      label=f"{corner}" if style == "-" else None)
+    axes.set_xlabel("time after RESET falls (us)")
+    axes.set_ylabel("ramp (V)")
+    axes.set_title("Fine (solid) and coarse (dashed) ramps, TRIM = 7")
+    axes.legend(fontsize=8)
+    save(canvas, path)
+
+
+def plot_transfer(transfers, path):
+    canvas, (upper, lower) = plot.subplots(2, 1, figsize=(6.4, 5.2), dpi=100)
+    for coarse, (codes, levels, inl, dnl) in sorted(transfers.items()):
+        upper.plot(levels, codes, linewidth=1, label=RANGE_NAMES[coarse])
+        lower.plot(codes, inl, linewidth=1, label=f"INL, {RANGE_NAMES[coarse]}")
+        lower.plot(codes[:-1], dnl, linewidth=0.6, alpha=0.7, label=f"DNL, {RANGE_NAMES[coarse]}")
+    upper.set_xlabel("input (V)")
+    upper.set_ylabel("code transition")
+    upper.set_title("Model transfer curve at slow after trim, from 0.6 V")
+    lower.set_xlabel("code")
+    lower.set_ylabel("error (typical LSB)")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+        axes.legend(fontsize=8)
+    save(canvas, path)
+
+
+def read_transfers(folder):
+    """Model transitions at slow, fine and coarse, from 0.6 V up, with their endpoint-fit INL and DNL."""
+    transfers = {}
+    for coarse in (0, 1):
+        run = Path(folder) / "spec" / "linearity" / f"slow_coarse_{coarse}"
+        table = read_table(run / "transitions.dat")
+        codes, levels = column(table, "code"), column(table, "vin")
+        if len(levels) != 255 or np.any(np.diff(levels) < 0):
+            raise DatasheetError(f"{run}/transitions.dat does not hold 255 rising transitions")
+        first = int(np.searchsorted(levels, RANGE_BOTTOM))
+        codes, levels = codes[first:], levels[first:]
+        lsb = measure.lsb_volts(coarse)
+        step = (levels[-1] - levels[0]) / (len(levels) - 1)
+        inl = (levels - levels[0] - step * np.arange(len(levels))) / lsb
+        dnl = (np.diff(levels) - step) / lsb
+        transfers[coarse] = (codes, levels, inl, dnl)
+    return transfers
+
+
+def plot_psrr(folder, path):
+    canvas, axes = figure()
+    for corner in CORNERS:
+        table = read_table(nominal_run(folder, "amplifier", corner) / "supply.dat")
+        response = (column(table, "out_re") + 1j * column(table, "out_im")) / (
+            column(table, "vdda_re") + 1j * column(table, "vdda_im"))
+        axes.semilogx(column(table, "frequency"), -20 * np.log10(np.abs(response)), linewidth=1, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Extracted amplifier as a follower in ramp reset")
+    axes.legend(fontsize=8)
+    save(canvas, path)
+
+
+def plot_startup(folder, path):
+    canvas, axes = figure()
+    current = axes.twinx()
+    for corner in CORNERS:
+        table = read_table(nominal_run(folder, "startup", f"{corner}_ramp_us_1") / "startup.dat")
+        time = column(table, "time") * 1e6
+        line, = axes.plot(time, column(table, "out"), linewidth=1, label=f"OUT, {corner}")
+        current.plot(time, np.abs(column(table, "ibias")) * 1e6, ":", linewidth=1, color=line.get_color())
+    axes.set_xlabel("time (us), VDDA ramp of 1 us from 0")
+    axes.set_ylabel("amplifier output (V)")
+    current.set_ylabel("bias current (uA), dotted")
+    axes.set_title("Start-up in ramp reset")
+    axes.legend(fontsize=8, loc="lower right")
+    save(canvas, path)
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+def table(header, lines, widths=None):
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(str(width) for width in widths))
+    text.append("")
+    for line in [header] + lines:
+        for index, cell in enumerate(line):
+            text.append(("   * - " if index == 0 else "     - ") + (str(cell) if str(cell) else " "))
+    return "\n".join(text) + "\n"
+
+
+def format_margin(value, unit):
+    if not math.isfinite(value):
+        return "none"
+    return f"{value:+.3g} {unit}".rstrip()
+
+
+def pending_rows(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def trim_lines():
+    """Trim search at every corner, run here through signoff sim since no row reads it."""
+    lines = []
+    for corner in CORNERS:
+        try:
+            values, _ = commands.simulate("trim", corner)
+            values = {name: float(word) for name, word in values.items()}
+        except (RuntimeError, ValueError) as error:
+            raise DatasheetError(f"trim search at {corner}: {error}") from None
+        lines.append([corner, int(values["code"]), f"{values['slope_error_pct']:+.2f}",
+                      f"{values['fine_low_v']:.3f} to {values['fine_high_v']:.3f}",
+                      f"{values['coarse_low_v']:.3f} to {values['coarse_high_v']:.3f}",
+                      f"{values['fine_clip_untrimmed_v']:.3f} / {values['coarse_clip_untrimmed_v']:.3f}"])
+    return lines
+
+
+def noise_lines(folder):
+    runs = bench_values(folder, "noise", "")
+    lines = []
+    for corner in CORNERS:
+        values = runs.get(corner)
+        if values is None or "input_noise_lsb" not in values:
+            raise DatasheetError(f"no noise estimate at {corner} in {folder}/spec/noise")
+        lines.append([corner, f"{values['input_noise_lsb']:.3f}"])
+    return lines
+
+
+def opamp_figures(folder):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing")
+    text = report.read_text()
+    area = re.search(r'"opamp\.area_um2":\s*([\d.]+)', text)
+    wiring = re.search(r'"opamp\.wiring_fF":\s*([\d.]+)', text)
+    if not area or not wiring:
+        raise DatasheetError(f"{report} gives no area or wiring of the amplifier")
+    return float(area[1]), float(wiring[1])
+
+
+def document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending):
+    run = f"the sign-off run of commit {stamp['commit']} on {stamp['date']} (signoff/adc.toml, {stamp['verdict']})"
+    opamp_run = f"the sign-off run of commit {opamp_stamp['commit']} on {opamp_stamp['date']} (signoff/opamp.toml, {opamp_stamp['verdict']})"
+    binding = [line for line in lines if not line["stretch"]]
+    stretch = [line for line in lines if line["stretch"]]
+
+    def row_cells(line):
+        return [line["name"], line["about"], line["limit"], f"{line['worst']} {line['unit']}".strip(),
+                line["where"], format_margin(line["margin"], line["unit"]), line["source"], line["status"]]
+
+    header = ["Row", "Condition", "Limit", "Worst", "Corner", "Margin", "Source", "Status"]
+    text = f""".. ===========================================================================
+.. datasheet.rst  tumble-ramp datasheet
+.. ===========================================================================
+.. Generated by doc/datasheet.py (make datasheet) from {run}. Do not edit.
+
+=====================================================
+tumble-ramp 8-bit single-slope supply monitor ADC
+=====================================================
+
+1. Description
+==============
+
+tumble-ramp converts a processor's supply rail into an 8-bit code on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp passes the held input. One conversion takes 300 clock cycles (3.00 us). The RANGE pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing, so the ramp holds still when processor activity disturbs the shared 3.3 V analog rail. A 4-bit slope trim sets the integrator resistor, and the control logic (ramp_ctrl) is synthesised onto the kit's standard cells.
+
+2. Ports
+========
+
+The analog macro tumble_ramp has the ports below. Every logic signal is a 1.2 V level at its edge.
+
+{table(["Port", "Direction", "Description"], [
+    ["VDDA", "supply", "3.0 to 3.6 V analog rail"],
+    ["VDD", "supply", "1.08 to 1.32 V logic rail"],
+    ["VSS", "ground", "one ground for the whole IP"],
+    ["VIN", "in", "rail under test, 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse)"],
+    ["VREF", "in", "1.20 V reference, 4 uA"],
+    ["SAMPLE, RESET, COARSE", "in", "from ramp_ctrl, lifted to VDDA inside"],
+    ["TRIM[3:0]", "in", "static slope trim, R_int = (0.79 + 0.03 TRIM) times nominal, nominal code 7"],
+    ["COMP", "out", "high once the ramp passes the held input"],
+])}
+The control block ramp_ctrl has the ports below.
+
+{table(["Port", "Direction", "Description"], [
+    ["CLK", "in", "100 MHz clock"],
+    ["RST_N", "in", "asynchronous reset, released through two flip-flops"],
+    ["ENABLE", "in", "free-running conversions while high"],
+    ["RANGE", "in", "range select (1 = coarse), registered at cycle 0"],
+    ["COMP", "in", "comparator output, through a two-flop synchroniser"],
+    ["SAMPLE, RESET, COARSE", "out", "to tumble_ramp"],
+    ["CODE[7:0]", "out", "last code, held until the next update"],
+    ["VALID", "out", "one-cycle strobe when CODE is updated"],
+    ["OVER", "out", "the window ended without a trip, CODE is 255"],
+])}
+3. Conversion timing
+====================
+
+A conversion is 300 cycles of CLK. The sequence below repeats while ENABLE is high. While RST_N or ENABLE is low, RESET is high and SAMPLE is low.
+
+{table(["Cycle", "Event"], [
+    ["0", "SAMPLE and RESET rise, RANGE is registered into COARSE"],
+    ["32", "SAMPLE falls, the input is held"],
+    ["34", "RESET falls, the ramp leaves VSTART"],
+    ["36 to 291", "256 counts, the first synchronised COMP edge latches the count"],
+    ["299", "CODE, OVER and VALID are updated"],
+])}
+The count starts two cycles after RESET falls, which is the synchroniser's latency, so the count at the synchronised edge is the code. A COMP already high when counting starts gives code 0, and a window without a trip gives 255 with OVER set.
+
+4. Transfer function
+====================
+
+The code is floor((VIN - Vz) / LSB), clamped to 0 and 255, where Vz (about 0.58 V) is VSTART plus the sag of the summing node, the offsets and the comparator delay. The ramp spans 1.2 times the input range in 256 cycles at typical, so one LSB is 2.344 mV (fine) and 4.688 mV (coarse). Every figure in LSB below is in typical-corner LSB. Every row is judged before trim, at TRIM = 7.
+
+5. Electrical characteristics
+=============================
+
+The table below holds every row of the specification with its worst figure over the corners and mismatch samples that the row names, from {run}. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, rppd and cmim wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs), with VDD at 1.2, 1.08, 1.08 and 1.32 V. Transistor rows simulate the extracted amplifier and the other blocks' schematics, with ramp_ctrl in Icarus.
+
+{table(header, [row_cells(line) for line in binding], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
+The stretch rows below are printed and gate nothing.
+
+{table(header, [row_cells(line) for line in stretch], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
+The drawn amplifier alone gives the figures below, from {opamp_run}.
+
+{table(["Figure", "Value"], [
+    ["area (bounding box)", f"{area:,.0f} um2"],
+    ["extracted wiring capacitance", f"{wiring:,.0f} fF"],
+])}
+.. figure:: datasheet_ramps.png
+
+   Fine and coarse ramps at each corner (slope bench, {run}).
+
+.. figure:: datasheet_transfer.png
+
+   Model transfer curve, INL and DNL at slow after the trim search, both ranges, over the transitions from 0.6 V up (linearity bench, {run}).
+
+.. figure:: datasheet_psrr.png
+
+   PSRR from VDDA of the extracted amplifier at each corner (amplifier bench, {opamp_run}).
+
+.. figure:: datasheet_startup.png
+
+   Amplifier output and bias current after a 1 us VDDA ramp (startup bench, {run}).
+
+6. Slope trim
+=============
+
+TRIM[3:0] shorts binary rppd segments at the VSS end of R_int, so the slope moves by about 3% a step. The trim search finds the code whose fine slope is nearest the typical one at each corner, and gives the input ranges that read neither 0 nor 255 after trim, as the table below shows. The last column gives the first input that reads 255 before trim (TRIM = 7). These figures come from the trim bench, run at each corner without mismatch by make datasheet on commit {stamp['commit']}.
+
+{table(["Corner", "Code", "Fine slope error (%)", "Fine range after trim (V)", "Coarse range after trim (V)", "255 before trim, fine / coarse (V)"], trims)}
+7. Noise
+========
+
+The input-referred noise below is an estimate from .noise of the amplifier and integrator into the ramp, the comparator's input, the hold capacitor's kT/C and the rppd resistors. ngspice has no periodic noise analysis, so it is not a transient figure ({run}, noise bench).
+
+{table(["Corner", "Input-referred noise, fine (LSB rms, estimate from .noise)"], noises)}
+8. Layout
+=========
+
+The amplifier core is drawn by layout/opamp.py with the kit's PCells and simulated from its extracted netlist (C only). The other blocks are simulated from their schematics.
+
+.. figure:: opamp_layout.png
+
+   Drawn amplifier (make layout_png).
+
+9. Open items
+=============
+
+The items below stand in signoff/pending at this commit.
+
+{table(["Item", "Reason"], [list(row) for row in pending] or [["none", "every row is met"]])}"""
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="doc/datasheet.py")
+    parser.add_argument("--adc", default=str(ROOT / "build" / "signoff" / "adc"))
+    parser.add_argument("--opamp", default=str(ROOT / "build" / "signoff" / "opamp"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        rows = spec_rows(ROOT / "signoff" / "adc.limits.toml")
+        lines = results(rows, read_summary(Path(arguments.adc) / "spec" / "table.md"))
+        stamp, opamp_stamp = run_stamp(arguments.adc), run_stamp(arguments.opamp)
+        trims, noises = trim_lines(), noise_lines(arguments.adc)
+        area, wiring = opamp_figures(arguments.opamp)
+        plot_ramps(arguments.adc, out / "datasheet_ramps.png")
+        plot_transfer(read_transfers(arguments.adc), out / "datasheet_transfer.png")
+        plot_psrr(arguments.opamp, out / "datasheet_psrr.png")
+        plot_startup(arguments.adc, out / "datasheet_startup.png")
+        text = document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending_rows(ROOT / "signoff" / "pending"))
+    except (DatasheetError, MeasureError, KeyError) as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 1
+    (out / "datasheet.rst").write_text(text)
+    print(f"wrote {out / 'datasheet.rst'} and four plots from {stamp['commit']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+# ============================================================================
+# test_datasheet.py  sign-off table reading of the datasheet
+# ============================================================================
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+specification = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(datasheet)
+
+ROWS = [
+    {"name": "follower_pm", "about": "Amplifier phase margin as a follower during ramp reset", "min": 60,
+     "unit": "deg", "bench": "opamp"},
+    {"name": "power", "about": "Average power from VDDA and the 1.2 V rail while converting", "max": 3,
+     "unit": "mW", "bench": "power"},
+    {"name": "slope_ratio", "about": "Coarse-to-fine ramp slope ratio, with mismatch", "min": 1.98, "max": 2.02,
+     "bench": "slope"},
+]
+
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+def test_margin_of_a_lower_limit():
+    assert datasheet.margin({"min": 60}, 63.14) == pytest.approx(3.14)
+    assert datasheet.margin({"min": 60}, 52.6) == pytest.approx(-7.4)
+
+
+def test_margin_of_an_upper_limit():
+    assert datasheet.margin({"max": 3}, 1.013) == pytest.approx(1.987)
+    assert datasheet.margin({"max": 1}, 1.2) == pytest.approx(-0.2)
+
+
+def test_margin_of_a_window_takes_the_nearer_edge():
+    assert datasheet.margin({"min": 1.98, "max": 2.02}, 1.9954) == pytest.approx(0.0154)
+    assert datasheet.margin({"min": 1.98, "max": 2.02}, 2.0146) == pytest.approx(0.0054)
+
+
+def test_margin_of_no_figure_is_not_a_number():
+    assert math.isnan(datasheet.margin({"max": 1}, math.nan))
+
+
+# ----------------------------------------------------------------------------
+# Sign-off table
+# ----------------------------------------------------------------------------
+def test_rows_are_matched_by_their_condition():
+    lines = datasheet.results(ROWS, datasheet.read_summary(CASES / "signoff_table.md"))
+    found = {line["name"]: line for line in lines}
+    assert found["follower_pm"]["where"] == "fast"
+    assert found["follower_pm"]["margin"] == pytest.approx(3.14)
+    assert found["power"]["margin"] == pytest.approx(1.987)
+    assert found["slope_ratio"]["where"] == "slow sample 3"
+    assert found["power"]["source"] == datasheet.TRANSISTORS
+
+
+def test_a_row_missing_from_the_table_fails():
+    rows = ROWS + [{"name": "agreement", "about": "Model against transistors, fine code for 0.85 V", "max": 1,
+                    "bench": "agreement"}]
+    with pytest.raises(datasheet.DatasheetError, match="agreement"):
+        datasheet.results(rows, datasheet.read_summary(CASES / "signoff_table.md"))
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_summary(tmp_path / "table.md")
+
+
+def test_a_garbled_line_fails(tmp_path):
+    text = (CASES / "signoff_table.md").read_text() + "| cut short | at most 1 |\n"
+    (tmp_path / "table.md").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.read_summary(tmp_path / "table.md")
+
+
+def test_limits_read_as_words():
+    assert datasheet.limit_text(ROWS[0]) == "at least 60 deg"
+    assert datasheet.limit_text(ROWS[1]) == "at most 3 mW"
+    assert datasheet.limit_text(ROWS[2]) == "1.98 to 2.02"

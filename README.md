@@ -2,7 +2,7 @@
 
 tumble-ramp is an 8-bit single-slope ADC that reads a processor's supply rail for on-die telemetry, on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp crosses the held input. One conversion takes 300 clock cycles (3.00 us). A range pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing: a scaled dummy output stage and a dummy level shifter, driven from the diode-connected half of the input stage, set the cascode and load gates of the real output stage, so the ramp holds still when processor activity disturbs the shared 3.3 V rail.
 
-The whole converter runs on transistors, and the amplifier is drawn by script and simulated from its extracted layout in every converter row. The slope trim, the Python model, the logic's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists each of them.
+The whole converter runs on transistors, and the amplifier is drawn by script and simulated from its extracted layout in every converter row. A 4-bit slope trim sets the integrator resistor, a Python model of errors and noise gives the linearity over the whole range from block runs at each corner, and the control logic has its own testbench and goes through the kit's OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -37,6 +37,7 @@ The analog macro `tumble_ramp` has the ports below. Every logic signal is a 1.2 
 | VIN | in | rail under test |
 | VREF | in | 1.20 V reference, 4 uA |
 | SAMPLE, RESET, COARSE | in | from ramp_ctrl, lifted to VDDA inside |
+| TRIM[3:0] | in | static slope trim, R_int = (0.79 + 0.03 TRIM) times nominal, nominal code 7 |
 | COMP | out | high once the ramp passes the held input |
 
 ## 2. Results
@@ -88,9 +89,13 @@ One conversion of one input at one corner runs the whole converter on transistor
 make adc RANGE=fine VIN=0.85 CORNER=slow
 make opamp CORNER=fast
 make layout extract CORNER=tt
+make linearity RANGE=coarse CORNER=slow
+make datasheet
 ```
 
-RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
+RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make adc` also takes TRIM=0 to 15 (default 7) and prints OVER beside the code when no trip came in the window. `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
+
+`make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table.
 
 Two runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. Both use benches/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
@@ -102,7 +107,7 @@ The test command, which CI runs in a fresh clone, is:
 make test
 ```
 
-It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl, runs the Python tests, draws the amplifier and measures it with layout/rules.py, and then runs `signoff run` whole on every configuration in signoff/ (adc.toml and opamp.toml). `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The CI run of section 2 took 1,768 s (29.5 minutes) on 8 cores and 160 CPU minutes. Its longest single run is power, which runs ramp_ctrl as 138 kit cells on transistors and took 13.6 minutes of ngspice time there, started 11.7 minutes into the converter's sign-off.
+It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl (Yosys and OpenROAD's write_cdl), runs the Python tests, draws the amplifier and measures it with layout/rules.py, and then runs `signoff run` whole on every configuration in signoff/ (adc.toml and opamp.toml). `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The CI run of section 2 took 1,768 s (29.5 minutes) on 8 cores and 160 CPU minutes. Its longest single run is power, which runs ramp_ctrl as 138 kit cells on transistors and took 13.6 minutes of ngspice time there, started 11.7 minutes into the converter's sign-off.
 
 ## 5. Tools
 
@@ -115,8 +120,9 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under PDK_
 | xschem | netlists of the leaf cells |
 | KLayout 0.30 | layout/opamp.py, with the kit's PCells |
 | Icarus Verilog 13 | ramp_ctrl in d_cosim |
-| Yosys with read_slang | gate netlist of ramp_ctrl for the power bench |
-| Python 3.11 with numpy, pytest and the klayout module | bench measurements, layout/rules.py and tests |
+| Yosys with read_slang | synthesis of ramp_ctrl for the power bench |
+| OpenROAD and OpenROAD-flow-scripts (FLOW_HOME) | the gate netlist for the power bench (write_cdl), and the flow of ramp_ctrl with its timing |
+| Python 3.11 with numpy, matplotlib, pytest and the klayout module | bench measurements, the model, the datasheet, layout/rules.py and tests |
 
 ## 6. Layout of the repository
 
@@ -128,9 +134,10 @@ The repository is laid out by view.
 | spice/ | hand-written upper levels, ramp_gen and tumble_ramp |
 | layout/ | opamp.py, which draws the amplifier, and rules.py, the project's own measure of LU.b and wide-metal spacing |
 | rtl/ | ramp_ctrl and its d_cosim wrapper |
-| flow/ | synthesis script and the gate-netlist writer for the power bench |
+| tb/ | self-checking testbench and reset test of ramp_ctrl |
+| flow/ | synthesis and write_cdl scripts, the SDC, the ORFS configuration, and the logic and flow benches |
 | benches/ | ngspice decks, one a bench, and review.toml for the runs outside CI |
-| model/ | measurements that read ngspice output, the amplifier's command bench, the make commands and the crossings table |
+| model/ | measurements that read ngspice output, the model of errors and noise, the trim search, the amplifier's command bench, the make commands and the crossings table |
 | signoff/ | adc.toml, opamp.toml, their locked limits, and pending |
 | tests/ | tests of the Python code, and tests/faults with the planted faults |
-| doc/ | design review table, design notes, crossings table and the layout picture |
+| doc/ | datasheet and its generator, design review table, design notes, crossings table and the layout picture |
