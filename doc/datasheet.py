@@ -127,14 +127,14 @@ def results(rows, summary):
 
 
 def run_stamp(folder):
-    """Commit and date of the run in a sign-off folder."""
+    """Commit and date of the run in a sign-off folder, from the checkout that holds it."""
     report = Path(folder) / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report} is missing")
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
-        raise DatasheetError("git rev-parse failed")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        raise DatasheetError(f"git rev-parse failed in {folder}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
                            capture_output=True, text=True).stdout.strip()
     stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     verdict = re.search(r'"verdict":\s*"(\w+)"', report.read_text())
@@ -147,7 +147,7 @@ def bench_values(folder, bench, corner_like):
     found = {}
     for run in sorted((Path(folder) / "spec" / bench).glob(f"{corner_like}*")):
         text = ""
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             if (run / log).is_file():
                 text += (run / log).read_text(errors="replace")
         values = {}
@@ -161,15 +161,12 @@ def bench_values(folder, bench, corner_like):
 
 
 def nominal_run(folder, bench, corner):
-    """Run folder of a bench at a corner without mismatch, or its first sample."""
+    """Run folder of a bench at a corner without mismatch, or else its mismatch sample 1."""
     base = Path(folder) / "spec" / bench
-    exact = base / corner
-    if exact.is_dir():
-        return exact
-    runs = sorted(path for path in base.glob(f"{corner}_*") if path.is_dir())
-    if not runs:
-        raise DatasheetError(f"no run of {bench} at {corner} in {base}")
-    return runs[0]
+    for name in (corner, f"{corner}_sample_1"):
+        if (base / name).is_dir():
+            return base / name
+    raise DatasheetError(f"no run of {bench} at {corner} in {base}")
 
 
 # ----------------------------------------------------------------------------
@@ -195,10 +192,12 @@ def plot_ramps(folder, path):
         starts = measure.crossings(time, column(table, "reset"), measure.midway(column(table, "reset")), rising=False)
         if len(starts) < 2:
             raise DatasheetError(f"the slope run at {corner} holds {len(starts)} ramps, not 2")
+        color = None
         for start, style in zip(starts[:2], ("-", "--")):
             span = (time >= start - 0.1e-6) & (time <= start + 2.8e-6)
-            axes.plot((time[span] - start) * 1e6, ramp[span], style, linewidth=1,
-                      label=f"{corner}" if style == "-" else None)
+            line, = axes.plot((time[span] - start) * 1e6, ramp[span], style, linewidth=1, color=color,
+                              label=f"{corner}" if style == "-" else None)
+            color = line.get_color()
     axes.set_xlabel("time after RESET falls (us)")
     axes.set_ylabel("ramp (V)")
     axes.set_title("Fine (solid) and coarse (dashed) ramps, TRIM = 7")
@@ -264,6 +263,7 @@ def plot_startup(folder, path):
         time = column(table, "time") * 1e6
         line, = axes.plot(time, column(table, "out"), linewidth=1, label=f"OUT, {corner}")
         current.plot(time, np.abs(column(table, "ibias")) * 1e6, ":", linewidth=1, color=line.get_color())
+    axes.set_xlim(0, 4)
     axes.set_xlabel("time (us), VDDA ramp of 1 us from 0")
     axes.set_ylabel("amplifier output (V)")
     current.set_ylabel("bias current (uA), dotted")
@@ -341,8 +341,10 @@ def opamp_figures(folder):
 
 
 def document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending):
-    run = f"the sign-off run of commit {stamp['commit']} on {stamp['date']} (signoff/adc.toml, {stamp['verdict']})"
-    opamp_run = f"the sign-off run of commit {opamp_stamp['commit']} on {opamp_stamp['date']} (signoff/opamp.toml, {opamp_stamp['verdict']})"
+    run = f"the sign-off run of commit {stamp['commit']} on {stamp['date']}"
+    opamp_run = f"the sign-off run of commit {opamp_stamp['commit']} on {opamp_stamp['date']}"
+    verdicts = (f"That run gave SIGNOFF {stamp['verdict']} on signoff/adc.toml, and {opamp_run} "
+                f"gave SIGNOFF {opamp_stamp['verdict']} on signoff/opamp.toml.")
     binding = [line for line in lines if not line["stretch"]]
     stretch = [line for line in lines if line["stretch"]]
 
@@ -415,7 +417,7 @@ The code is floor((VIN - Vz) / LSB), clamped to 0 and 255, where Vz (about 0.58 
 5. Electrical characteristics
 =============================
 
-The table below holds every row of the specification with its worst figure over the corners and mismatch samples that the row names, from {run}. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, rppd and cmim wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs), with VDD at 1.2, 1.08, 1.08 and 1.32 V. Transistor rows simulate the extracted amplifier and the other blocks' schematics, with ramp_ctrl in Icarus.
+The table below holds every row of the specification with its worst figure over the corners and mismatch samples that the row names, from {run}. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, rppd and cmim wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs), with VDD at 1.2, 1.08, 1.08 and 1.32 V. Transistor rows simulate the extracted amplifier and the other blocks' schematics, with ramp_ctrl in Icarus. signoff marks these rows met on the schematic because every block but the amplifier stays schematic. {verdicts}
 
 {table(header, [row_cells(line) for line in binding], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
 The stretch rows below are printed and gate nothing.
@@ -429,7 +431,7 @@ The drawn amplifier alone gives the figures below, from {opamp_run}.
 ])}
 .. figure:: datasheet_ramps.png
 
-   Fine and coarse ramps at each corner (slope bench, {run}).
+   Fine and coarse ramps at each corner, mismatch sample 1 (slope bench, {run}).
 
 .. figure:: datasheet_transfer.png
 
@@ -437,7 +439,7 @@ The drawn amplifier alone gives the figures below, from {opamp_run}.
 
 .. figure:: datasheet_psrr.png
 
-   PSRR from VDDA of the extracted amplifier at each corner (amplifier bench, {opamp_run}).
+   PSRR from VDDA of the extracted amplifier at each corner, mismatch sample 1 (amplifier bench, {opamp_run}).
 
 .. figure:: datasheet_startup.png
 
@@ -452,7 +454,7 @@ TRIM[3:0] shorts binary rppd segments at the VSS end of R_int, so the slope move
 7. Noise
 ========
 
-The input-referred noise below is an estimate from .noise of the amplifier and integrator into the ramp, the comparator's input, the hold capacitor's kT/C and the rppd resistors. ngspice has no periodic noise analysis, so it is not a transient figure ({run}, noise bench).
+The input-referred noise below is an estimate from .noise of the amplifier and integrator into the ramp, the comparator's input, the hold capacitor's kT/C and the rppd resistors. ngspice has no periodic noise analysis, so it is not a transient figure. The figures come from the noise bench in {run}.
 
 {table(["Corner", "Input-referred noise, fine (LSB rms, estimate from .noise)"], noises)}
 8. Layout

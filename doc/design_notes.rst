@@ -104,6 +104,9 @@ Each note below records one failure met while the blocks were designed, its caus
 2.5 Trim switch sources read 0.32 V at the ramp start
    The trim bench's first check of the switch source voltages read 0.32 V at tt. While RESET is high the return switch is open, so the trim string floats up to VSTART, and after RESET falls it discharges within about 8 counts (0.37 V at count 1, 0.15 V at count 4 and 0.124 V at count 8 at slow, code 7). The check now starts at count 16, and the settled figure is 0.123 V at code 7 at every corner, as review finding M8 expects. While the string settles the ramp current is a little low, and the slope bench's deviation figure, measured from the 0.60 V crossing, includes that.
 
+2.6 supply_step at slow grew with the trim string
+   The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test.
+
 3. Front end and comparator
 ===========================
 

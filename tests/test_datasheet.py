@@ -83,3 +83,20 @@ def test_limits_read_as_words():
     assert datasheet.limit_text(ROWS[0]) == "at least 60 deg"
     assert datasheet.limit_text(ROWS[1]) == "at most 3 mW"
     assert datasheet.limit_text(ROWS[2]) == "1.98 to 2.02"
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+def test_slow_never_takes_a_slow_cold_run(tmp_path):
+    for name in ("slow_cold_sample_1", "slow_sample_10", "slow_sample_1", "tt"):
+        (tmp_path / "spec" / "slope" / name).mkdir(parents=True)
+    assert datasheet.nominal_run(tmp_path, "slope", "slow").name == "slow_sample_1"
+    assert datasheet.nominal_run(tmp_path, "slope", "slow_cold").name == "slow_cold_sample_1"
+    assert datasheet.nominal_run(tmp_path, "slope", "tt").name == "tt"
+
+
+def test_a_corner_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "slope" / "slow_cold_sample_1").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="no run"):
+        datasheet.nominal_run(tmp_path, "slope", "slow")
