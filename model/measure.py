@@ -22,6 +22,10 @@ CODES = 256
 TEST_INPUTS = (0.65, 0.85, 1.05)
 
 
+# Log lines by which ngspice gives up on a run
+NGSPICE_FAILURE = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small")
+
+
 class MeasureError(Exception):
     """The output of a run can't give the figure."""
 

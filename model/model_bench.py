@@ -58,7 +58,7 @@ NOISE_LEVEL    = 0.85
 VSTART_ROUGH   = 0.59
 NOISE_PROBE_HZ = 1e4
 RPPD_RATIO     = (0.9, 1.1)
-FAILURE        = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small|doanalyses")
+FAILURE        = re.compile(measure.NGSPICE_FAILURE.pattern + "|doanalyses")
 
 ESTIMATE_NOTE = "noise figures are an estimate from .noise, since ngspice has no periodic noise analysis"
 

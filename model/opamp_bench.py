@@ -119,7 +119,7 @@ def run_deck(folder, header, netlist, logic, sample):
     with open(folder / "opamp.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "opamp.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "opamp.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", text):
+    if done.returncode != 0 or measure.NGSPICE_FAILURE.search(text):
         raise MeasureError(f"ngspice failed in {folder / 'opamp.log'}")
     return units, measure.read_values(folder / "opamp.log")
 

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import (CLOCK_PERIOD, MeasureError, column, crossings, midway, ramp_slope, read_table,
-                           value_at)
+from model.measure import (CLOCK_PERIOD, NGSPICE_FAILURE, MeasureError, column, crossings, midway, ramp_slope,
+                           read_table, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_GEN = ROOT / "spice" / "ramp_gen.spice"
@@ -148,7 +148,7 @@ def write_deck(folder, header, netlist, vdd_logic):
 # ----------------------------------------------------------------------------
 def check_log(text):
     """Codes that the session ran, in order; any ngspice error or a missing end fails."""
-    if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", text):
+    if NGSPICE_FAILURE.search(text):
         raise MeasureError("ngspice reported an error")
     if DONE_MARK not in text:
         raise MeasureError("the search did not reach its end")
