@@ -64,20 +64,20 @@ $(GATES): build/ramp_ctrl/ramp_ctrl_synth.v flow/write_cdl.tcl
 # User commands
 # ----------------------------------------------------------------------------
 adc: all layout
-	@$(PYTHON) -m model.commands adc --range "$(RANGE)" --vin "$(VIN)" --trim "$(TRIM)" --corner "$(CORNER)"
+	@$(PYTHON) -m commands.make_targets adc --range "$(RANGE)" --vin "$(VIN)" --trim "$(TRIM)" --corner "$(CORNER)"
 
 opamp: all layout
-	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
+	@$(PYTHON) -m commands.make_targets opamp --corner "$(CORNER)"
 
 .PHONY: trim
 
 trim: all layout
-	@$(PYTHON) -m model.commands trim --corner "$(CORNER)"
+	@$(PYTHON) -m commands.make_targets trim --corner "$(CORNER)"
 
 .PHONY: linearity
 
 linearity: all layout
-	@$(PYTHON) -m model.commands linearity --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
+	@$(PYTHON) -m commands.make_targets linearity --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
 # Latch-up and wide-metal rules on the drawn amplifier
@@ -92,27 +92,27 @@ rules: venv layout
 # ----------------------------------------------------------------------------
 .PHONY: voltages crossings
 
-EXTRA     := benches/review.toml
+EXTRA     := commands/review.toml
 CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
 COMMA     := ,
 CROSSED   := signoff sim $(EXTRA) --samples 0 -j 3
 
 voltages: all layout
 	signoff sim $(EXTRA) voltages --corner "$(CORNER)" --samples 0 --out build/signoff/voltages.$(CORNER) -j 1
-	$(PYTHON) -m model.voltages build/signoff/voltages.$(CORNER)/spec/voltages/$(CORNER)
+	$(PYTHON) -m commands.voltages build/signoff/voltages.$(CORNER)/spec/voltages/$(CORNER)
 
 # One crossing a run, so that signoff's row lines speak of that crossing. A
 # crossing where a block fails must still reach the table, so each run's exit
 # status is left to the gatherer, which fails on a missing log or run.
 crossings: all layout
 	rm -rf build/crossings
-	$(PYTHON) -m model.crossings stamp build/crossings
+	$(PYTHON) -m commands.crossings stamp build/crossings
 	for crossing in $(subst $(COMMA), ,$(CROSSINGS)); do \
 	    $(CROSSED) --corner $$crossing startup opamp slope --out build/signoff/crossings.$$crossing > build/crossings/$$crossing.blocks.log 2>&1; \
 	    $(CROSSED) --corner $$crossing adc --at vin=0.85 --at coarse=0 --out build/signoff/crossings.$$crossing.fine > build/crossings/$$crossing.fine.log 2>&1; \
 	    $(CROSSED) --corner $$crossing adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.$$crossing.coarse > build/crossings/$$crossing.coarse.log 2>&1; \
 	done; true
-	$(PYTHON) -m model.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
+	$(PYTHON) -m commands.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # Drawn amplifier and its picture
@@ -131,7 +131,7 @@ layout_png: build/layout/opamp.png
 # DRC, LVS and extraction of the drawn cell, then its figures at CORNER
 extract: all layout
 	signoff run signoff/opamp.toml --only drc,lvs,pex
-	@$(PYTHON) -m model.commands opamp --corner "$(CORNER)"
+	@$(PYTHON) -m commands.make_targets opamp --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off run

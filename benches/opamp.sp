@@ -1,7 +1,7 @@
 * ============================================================================
 * opamp.sp  integrator amplifier: loops, supply, step, headroom
 * ============================================================================
-* Written into the run folder by model/opamp_bench.py, which fills in
+* Written into the run folder by benches/opamp_bench.py, which fills in
 * header.spice, cells.spice (the amplifier with a loop probe at the gate of
 * M15), the logic level in {logic} and the output-device vectors in {margins}.
 * Mismatch samples run it without its transients.

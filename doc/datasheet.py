@@ -21,8 +21,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import commands, measure  # noqa: E402
-from model.measure import MeasureError, column, read_table  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.measure import MeasureError, column, read_table  # noqa: E402
+from commands import make_targets as commands  # noqa: E402
 
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 RANGE_NAMES = {0: "fine", 1: "coarse"}

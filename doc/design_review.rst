@@ -79,7 +79,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - M14's gate came from an NB-fed replica, so the output stage was only partly mirror-biased, and a vc14 taken from the dummy stage has a zero-current state.
      - Serious
      - M20 and M21 copy M12a and M13a, so the dummy current sets vc14 through M19 and R19. MK1 to MK4 kick vc14 from an NB unit until the sense device MK2 sees vg12 rise.
-     - CI: startup also requires the amplifier's own supply current to settle within 1%, which holds the dummy current within about 4%. dummy_start (benches/review.toml, extracted amplifier, final layout) from .nodeset v(vc14) = VDDA and v(vg12) = 0: vg12 settles to 0.677, 0.656, 0.742 and 0.666 V at tt, slow, slow_cold and fast, the kick gate stays below 0.018 V, and after VDDA dips from 3.0 V to 1.0 V and back the amplifier current and vg12 return to their values before the dip. PSRR and supply_step before and after are in design note 1.12.
+     - CI: startup also requires the amplifier's own supply current to settle within 1%, which holds the dummy current within about 4%. dummy_start (commands/review.toml, extracted amplifier, final layout) from .nodeset v(vc14) = VDDA and v(vg12) = 0: vg12 settles to 0.677, 0.656, 0.742 and 0.666 V at tt, slow, slow_cold and fast, the kick gate stays below 0.018 V, and after VDDA dips from 3.0 V to 1.0 V and back the amplifier current and vg12 return to their values before the dip. PSRR and supply_step before and after are in design note 1.12.
    * - R7
      - C3's bottom plate on node 3 takes about 90 fF that only extraction adds.
      - Serious

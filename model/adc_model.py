@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.measure import CLOCK_PERIOD, CODES, MeasureError, lsb_volts
+from benches.measure import CLOCK_PERIOD, CODES, MeasureError, lsb_volts
 
 # ----------------------------------------------------------------------------
 # Constants

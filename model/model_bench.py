@@ -13,9 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import adc_model, measure
+from benches import measure
+from benches.measure import CLOCK_PERIOD, MeasureError, column, crossings, read_table, value_at
+from model import adc_model
 from model.adc_model import Blocks, Converter, Ramp
-from model.measure import CLOCK_PERIOD, MeasureError, column, crossings, read_table, value_at
 
 ROOT        = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
@@ -249,7 +250,7 @@ def block_figures(converter, checks):
 # Benches
 # ----------------------------------------------------------------------------
 def bench_linearity(settings):
-    from model import trim
+    from benches import trim
 
     coarse = settings.coarse
     search_folder = settings.folder / "trim"

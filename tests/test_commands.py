@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import commands
+from commands import make_targets as commands
 
 
 def test_corners_come_from_the_locked_limits():

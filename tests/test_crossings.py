@@ -4,8 +4,8 @@
 
 import pytest
 
-from model import crossings
-from model.crossings import CrossingError
+from commands import crossings
+from commands.crossings import CrossingError
 
 BLOCKS = """opamp ss_bcs: gain_db=78.27, pm_deg=51.53
 startup ss_bcs ramp_us=1: settle_us=0.677

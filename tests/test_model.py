@@ -10,7 +10,7 @@ import pytest
 
 from model import adc_model, model_bench
 from model.adc_model import Blocks, Converter, Ramp
-from model.measure import CLOCK_PERIOD, MeasureError
+from benches.measure import CLOCK_PERIOD, MeasureError
 
 LSB_FINE = 2.34375e-3
 SLOPE    = LSB_FINE / CLOCK_PERIOD

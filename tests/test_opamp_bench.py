@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import opamp_bench
-from model.measure import MeasureError
+from benches import opamp_bench
+from benches.measure import MeasureError
 
 NETLIST = """* two cells
 .subckt bias VDDA VSS NB

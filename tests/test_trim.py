@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from model import commands, measure, trim
-from model.measure import MeasureError
+from benches import measure, trim
+from benches.measure import MeasureError
+from commands import make_targets as commands
 from test_measure import converter_run, write_table
 
 TARGET = trim.TARGET_V_PER_S

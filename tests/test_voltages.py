@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import voltages
-from model.voltages import VoltageError
+from commands import voltages
+from commands.voltages import VoltageError
 
 CELLS = """\
 * cells of a tiny run

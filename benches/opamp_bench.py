@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.measure import MeasureError, column, read_table
+from benches import measure
+from benches.measure import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "opamp.sp"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import (CLOCK_PERIOD, NGSPICE_FAILURE, MeasureError, column, crossings, midway, ramp_slope,
+from benches.measure import (CLOCK_PERIOD, NGSPICE_FAILURE, MeasureError, column, crossings, midway, ramp_slope,
                            read_table, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent

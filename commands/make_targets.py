@@ -1,5 +1,5 @@
 # ============================================================================
-# commands.py  make adc, make opamp and make trim
+# make_targets.py  make adc, make opamp, make trim and make linearity
 # ============================================================================
 
 import argparse
@@ -152,7 +152,7 @@ def run_linearity(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m model.commands")
+    parser = argparse.ArgumentParser(prog="python -m commands.make_targets")
     sub = parser.add_subparsers(dest="command", required=True)
     adc = sub.add_parser("adc")
     adc.add_argument("--range", default="fine")

@@ -98,7 +98,7 @@ RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER 
 
 `make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table.
 
-Two runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. Both use benches/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
+Two runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. Both use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
 ## 4. Testing
 
@@ -137,8 +137,9 @@ The repository is laid out by view.
 | rtl/ | ramp_ctrl and its d_cosim wrapper |
 | tb/ | self-checking testbench and reset test of ramp_ctrl |
 | flow/ | synthesis and write_cdl scripts, the SDC, the ORFS configuration, and the logic and flow benches |
-| benches/ | ngspice decks, one a bench, and review.toml for the runs outside CI |
-| model/ | measurements that read ngspice output, the model of errors and noise, the trim search, the amplifier's command bench, the make commands and the crossings table |
+| benches/ | ngspice decks, one a bench, the measurements that read their output, and the command benches of the amplifier and the trim search |
+| model/ | the model of errors and noise and the block runs that feed it |
+| commands/ | the make commands' printing, and the review runs outside CI (review.toml, crossings, device voltages) |
 | signoff/ | adc.toml, opamp.toml, their locked limits, and pending |
 | tests/ | tests of the Python code, and tests/faults with the planted faults |
 | doc/ | datasheet and its generator, design review table, design notes, crossings table and the layout picture |
