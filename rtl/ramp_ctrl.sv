@@ -26,6 +26,7 @@ module ramp_ctrl (
   localparam int SYNC_STAGES = 2;
   localparam int COUNT_FIRST = RESET_END + SYNC_STAGES;
   localparam int COUNT_LAST  = COUNT_FIRST + 255;
+  localparam int RESET_START = COUNT_LAST + 1;
 
   // --------------------------------------------------------------------------
   // Synchronisers
@@ -71,6 +72,9 @@ module ramp_ctrl (
     else               step <= step + 9'd1;
 
   // analog controls
+  // RESET rises as the counting window closes, not at the next cycle 0, so
+  // every ramp is reset for the same 42 cycles whether or not the next
+  // conversion follows at once, and the code does not depend on the pause.
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       SAMPLE <= 1'b0;
@@ -84,8 +88,9 @@ module ramp_ctrl (
       RESET  <= 1'b1;
       COARSE <= RANGE;
     end else begin
-      if (step == 9'(SAMPLE_END)) SAMPLE <= 1'b0;
-      if (step == 9'(RESET_END))  RESET  <= 1'b0;
+      if (step == 9'(SAMPLE_END))  SAMPLE <= 1'b0;
+      if (step == 9'(RESET_END))   RESET  <= 1'b0;
+      if (step == 9'(RESET_START)) RESET  <= 1'b1;
     end
 
   // --------------------------------------------------------------------------

@@ -41,6 +41,7 @@ module ramp_ctrl_tb;
   localparam int LATENCY     = 2;
   localparam int FIRST_COUNT = RESET_FALL + LATENCY;
   localparam int COUNTS      = 256;
+  localparam int RESET_RISE  = FIRST_COUNT + COUNTS;
 
   int         cycle;
   bit   [1:0] release_pipe;
@@ -111,7 +112,7 @@ module ramp_ctrl_tb;
   endfunction
 
   function automatic bit model_reset();
-    return !(cycle >= RESET_FALL);
+    return !(cycle >= RESET_FALL && cycle < RESET_RISE);
   endfunction
 
   always @(negedge RST_N) begin
@@ -263,13 +264,15 @@ module ramp_ctrl_tb;
       if (index == SAMPLE_FALL) expect_true(SAMPLE === 1'b0, "SAMPLE low at cycle 32");
       if (index == RESET_FALL - 1) expect_true(RESET === 1'b1, "RESET high at cycle 33");
       if (index == RESET_FALL) expect_true(RESET === 1'b0, "RESET low at cycle 34");
+      if (index == RESET_RISE - 1) expect_true(RESET === 1'b0, "RESET low at cycle 291");
+      if (index == RESET_RISE) expect_true(RESET === 1'b1, "RESET high at cycle 292");
       if (index == LENGTH - 1) expect_true(VALID === 1'b1, "VALID at cycle 299");
       if (index == LENGTH - 2) expect_true(VALID === 1'b0, "no VALID at cycle 298");
       @(posedge CLK);
     end
     #1;
     expect_true(sample_high == SAMPLE_FALL, $sformatf("SAMPLE high for %0d cycles", sample_high));
-    expect_true(reset_high == RESET_FALL, $sformatf("RESET high for %0d cycles", reset_high));
+    expect_true(reset_high == RESET_FALL + LENGTH - RESET_RISE, $sformatf("RESET high for %0d cycles", reset_high));
     expect_true(VALID === 1'b0 && SAMPLE === 1'b1, "VALID one cycle, next conversion sampling");
   endtask
 
