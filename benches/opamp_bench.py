@@ -27,7 +27,7 @@ OUTPUT_DEVICES = {
 }
 PROBE = ("vtian n5g n5 dc 0 ac {tian_v}", "itian 0 n5 dc 0 ac {tian_i}")
 TRANSIENTS = "* Transients, which mismatch samples leave out"
-RAMP_TOP_CYCLES = 266
+RAMP_TOP_CYCLES = 258
 CLOCK_PERIOD = 10e-9
 RAMP_START = 20e-9
 
