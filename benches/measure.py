@@ -21,6 +21,9 @@ RAMP_OVER_RANGE = 1.2
 CODES = 256
 TEST_INPUTS = (0.65, 0.85, 1.05)
 
+# Ramp levels between which a run's own slope is read, by range
+SPAN_LEVELS = {0: (0.7, 1.0), 1: (0.7, 1.4)}
+
 
 # Log lines by which ngspice gives up on a run
 NGSPICE_FAILURE = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small")
@@ -105,32 +108,51 @@ def value_at(time, signal, moment):
 # ----------------------------------------------------------------------------
 # Conversions
 # ----------------------------------------------------------------------------
-def conversions(table, bits=8):
-    """Code and fractional trip code of every finished conversion in a run.
+def ramps(table):
+    """Start and fractional trip code of every ramp in a run, finished or not.
 
-    A conversion starts where RESET falls. Its trip code is the first rising edge of
-    COMP before RESET rises again, in clock periods after the start (nan where none
-    comes). Its code is read from the bus half a period after the next VALID strobe.
+    A ramp starts where RESET falls. Its trip code is the first rising edge of COMP
+    before RESET rises again or the run ends, in clock periods after the start
+    (nan where none comes).
     """
     time = column(table, "time")
-    reset, comp, valid = column(table, "reset"), column(table, "comp"), column(table, "valid")
-    level = midway(reset)
-    starts = crossings(time, reset, level, rising=False)
-    ends = crossings(time, reset, level, rising=True)
+    reset, comp = column(table, "reset"), column(table, "comp")
+    starts = crossings(time, reset, midway(reset), rising=False)
+    ends = crossings(time, reset, midway(reset), rising=True)
     comp_rises = crossings(time, comp, midway(comp), rising=True)
-    strobes = crossings(time, valid, 0.5 * float(np.max(valid)), rising=True)
     found = []
     for start in starts:
         end = next((moment for moment in ends if moment > start), time[-1])
-        strobe = next((moment for moment in strobes if moment > start), None)
-        if strobe is None:
-            continue
         trip = next((moment for moment in comp_rises if start < moment < end), None)
-        sample = strobe + CLOCK_PERIOD / 2
-        code = sum((value_at(time, column(table, f"code{bit}"), sample) > 0.5) << bit for bit in range(bits))
-        found.append({"start": start, "code": code,
+        found.append({"start": start,
                       "trip_code": (trip - start) / CLOCK_PERIOD if trip is not None else math.nan})
     return found
+
+
+def conversions(table, bits=8):
+    """Code and fractional trip code of every finished conversion in a run.
+
+    A conversion is a ramp with a VALID strobe after its start, and its code is read
+    from the bus half a period after that strobe.
+    """
+    time, valid = column(table, "time"), column(table, "valid")
+    strobes = crossings(time, valid, 0.5 * float(np.max(valid)), rising=True)
+    found = []
+    for ramp in ramps(table):
+        strobe = next((moment for moment in strobes if moment > ramp["start"]), None)
+        if strobe is None:
+            continue
+        sample = strobe + CLOCK_PERIOD / 2
+        code = sum((value_at(time, column(table, f"code{bit}"), sample) > 0.5) << bit for bit in range(bits))
+        found.append({**ramp, "code": code})
+    return found
+
+
+def measured(done, wanted, what="conversions"):
+    """The last wanted conversions of a run, after its discarded warm-up."""
+    if len(done) < wanted + 1:
+        raise MeasureError(f"{len(done)} {what} in the run, not a warm-up and {wanted} more")
+    return done[-wanted:]
 
 
 def convert_figures(codes, trips, coarse):
@@ -156,18 +178,20 @@ def convert_figures(codes, trips, coarse):
 
 
 def step_figures(before, after, volts_per_code, coarse=0):
-    """Shift of the trip code between two conversions of one input, in typical LSB."""
-    if not (math.isfinite(before["trip_code"]) and math.isfinite(after["trip_code"])):
+    """Shift between the trip codes of two conversions of one input, in typical LSB."""
+    if not (math.isfinite(before) and math.isfinite(after)):
         raise MeasureError("a conversion of the pair never tripped")
     if volts_per_code <= 0:
         raise MeasureError("the ramp does not rise")
-    lsb = lsb_volts(coarse)
-    return {
-        "code_shift_lsb": abs(after["trip_code"] - before["trip_code"]) * volts_per_code / lsb,
-        "code_shift_codes": abs(after["code"] - before["code"]),
-        "code_before": before["code"],
-        "code_after": after["code"],
-    }
+    return {"code_shift_lsb": abs(after - before) * volts_per_code / lsb_volts(coarse),
+            "trip_shift_codes": after - before}
+
+
+def typical_lsb(trip_code, volts_per_code, coarse=0):
+    """A trip code in clock periods as a level in typical-corner LSB above the ramp's start."""
+    if volts_per_code <= 0:
+        raise MeasureError("the ramp does not rise")
+    return trip_code * volts_per_code / lsb_volts(coarse)
 
 
 def ramp_slope(time, ramp, start, low, high):
@@ -305,24 +329,24 @@ def _coarse():
 
 def bench_adc(folder):
     table = read_table(folder / "adc.dat")
-    done = conversions(table)
-    if not done:
-        raise MeasureError("no conversion finished")
-    last = done[-1]
+    last, = measured(conversions(table), 1)
 
     # OVER is read with the code, half a period after its VALID strobe
     time, valid = column(table, "time"), column(table, "valid")
     strobe = next(moment for moment in crossings(time, valid, 0.5 * float(np.max(valid)))
                   if moment > last["start"])
     over = int(value_at(time, column(table, "over"), strobe + CLOCK_PERIOD / 2) > 0.5)
-    return {"code": last["code"], "trip_code": last["trip_code"], "over": over}
+
+    # The trip in typical LSB, so that a spread of it is one at every corner
+    coarse = _coarse()
+    level = SPAN_LEVELS[coarse]
+    slope = ramp_slope(time, column(table, "ramp"), last["start"], *level)
+    return {"code": last["code"], "trip_code": typical_lsb(last["trip_code"], slope * CLOCK_PERIOD, coarse),
+            "trip_periods": last["trip_code"], "over": over}
 
 
 def bench_convert(folder):
-    done = conversions(read_table(folder / "convert.dat"))
-    if len(done) < 3:
-        raise MeasureError(f"{len(done)} conversions finished, not 3")
-    done = done[-3:]
+    done = measured(conversions(read_table(folder / "convert.dat")), 3)
     figures = convert_figures([one["code"] for one in done], [one["trip_code"] for one in done], _coarse())
     for index, one in enumerate(done, 1):
         figures[f"code_{index}"], figures[f"trip_code_{index}"] = one["code"], one["trip_code"]
@@ -330,14 +354,16 @@ def bench_convert(folder):
 
 
 def bench_supply_step(folder):
+    """The stepped conversion is cut short after its trip, so only the reference has a code."""
     table = read_table(folder / "supply_step.dat")
-    done = conversions(table)
-    if len(done) < 2:
-        raise MeasureError(f"{len(done)} conversions finished, not 2")
-    before, after = done[-2], done[-1]
+    before, after = measured(ramps(table), 2, "ramps")
+    reference = [one for one in conversions(table) if one["start"] == before["start"]]
+    if not reference:
+        raise MeasureError("the reference conversion gave no code")
     slope = ramp_slope(column(table, "time"), column(table, "ramp"), before["start"], 0.65, 0.80)
-    figures = step_figures(before, after, slope * CLOCK_PERIOD)
-    figures["trip_shift_codes"] = after["trip_code"] - before["trip_code"]
+    figures = step_figures(before["trip_code"], after["trip_code"], slope * CLOCK_PERIOD)
+    figures.update({"code_before": reference[0]["code"], "trip_before": before["trip_code"],
+                    "trip_after": after["trip_code"]})
     return figures
 
 

@@ -31,15 +31,16 @@ xdut vdda vdd 0 vin vref sample reset coarse comp trim3 trim2 trim1 trim0 tumble
 .include trim_bits.spice
 .include ../spice/tumble_ramp.spice
 
-* One whole conversion, which starts at 0.545 us. A 1% average needs no more
-* than reltol=1e-3, which halves the run with 1,800 logic devices. Gear at that
-* tolerance reads the 1.2 V rail 11% low, and trapezoidal integration keeps it
-* within 4% of a run at 1e-4.
+* A warm-up conversion from 0.545 us, then one whole conversion from 3.545 us,
+* averaged over 300 cycles. A 1% average needs no more than reltol=1e-3, which
+* halves the run with 1,800 logic devices. Gear at that tolerance reads the
+* 1.2 V rail 11% low, and trapezoidal integration keeps it within 4% of a run
+* at 1e-4.
 .options reltol=1e-3 method=trap
 .save i(vdda) i(vlogic) v(vdda) v(vdd)
-.tran 1n 3.65u
-.meas tran ivdda_avg avg i(vdda)   from=0.6u to=3.6u
-.meas tran ivdd_avg  avg i(vlogic) from=0.6u to=3.6u
-.meas tran vdda_avg  avg v(vdda)   from=0.6u to=3.6u
-.meas tran vdd_avg   avg v(vdd)    from=0.6u to=3.6u
+.tran 1n 6.65u
+.meas tran ivdda_avg avg i(vdda)   from=3.6u to=6.6u
+.meas tran ivdd_avg  avg i(vlogic) from=3.6u to=6.6u
+.meas tran vdda_avg  avg v(vdda)   from=3.6u to=6.6u
+.meas tran vdd_avg   avg v(vdd)    from=3.6u to=6.6u
 .end

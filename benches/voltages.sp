@@ -1,5 +1,5 @@
 * ============================================================================
-* voltages.sp  one conversion with every node voltage kept
+* voltages.sp  a conversion after a warm-up, every node voltage kept
 * ============================================================================
 .param vdd=3.3 vdd_logic=1.2 vin=0.85 coarse=0 trim=7
 
@@ -7,7 +7,6 @@
 vdda    vdda 0 pwl(0 0 200n {vdd})
 vlogic  vdd  0 pwl(0 0 200n {vdd_logic})
 vin     vin_source 0 {vin}
-vclock  clk_a 0 pulse(0 {vdd_logic} 5n 200p 200p 4.8n 10n)
 vrst    rst_a 0 pwl(0 0 1u 0 1.0002u {vdd_logic})
 venable enable_a 0 {vdd_logic}
 vrange  range_a 0 {coarse*vdd_logic}
@@ -15,10 +14,11 @@ vrange  range_a 0 {coarse*vdd_logic}
 .include converter_harness.spice
 
 * Every node is kept because the listing needs the terminals of every hv
-* device. The binary raw file is about 0.46 GB and stays in the run folder.
+* device. The binary raw file is about 0.5 GB and stays in the run folder.
 .control
+set xtrtol=7
 save all
-tran 0.1n 4.25u
+tran 1n 7.1u
 write voltages.raw
 let vdda_top = vecmax(v(vdda))
 print vdda_top

@@ -54,6 +54,10 @@ REFERENCE = {0: 1.5, 1: 2.3}
 RELEASE       = (0.5, 0.575, 0.588)
 RELEASE_BELOW = 0.01
 
+# Rising edges of the converter testbench's oscillator, which gives no analog
+# trace of its own: 5 ns after zero and every period after, plus its 1 ps delay
+CLOCK_FIRST_EDGE = 5.001e-9
+
 AGREEMENT_VIN  = 0.85
 NOISE_LEVEL    = 0.85
 VSTART_ROUGH   = 0.59
@@ -290,14 +294,11 @@ def bench_agreement(settings):
     (folder / "model_adc.sp").write_text(fill(ADC_DECK, {"input_level": AGREEMENT_VIN, "trim_code": NOMINAL_TRIM}))
     run_ngspice(folder, "model_adc.sp", "conversion done")
     table = read_table(folder / "adc.dat")
-    done = measure.conversions(table)
-    if not done or not math.isfinite(done[-1]["trip_code"]):
+    last, = measure.measured(measure.conversions(table), 1)
+    if not math.isfinite(last["trip_code"]):
         raise MeasureError("the transistor conversion gave no trip")
-    code, trip = done[-1]["code"], done[-1]["trip_code"]
-    edges = crossings(column(table, "time"), column(table, "clk_a"), settings.vdd_logic / 2)
-    edges = edges[edges < done[-1]["start"]]
-    if not len(edges):
-        raise MeasureError("no clock edge comes before RESET falls")
+    code, trip = last["code"], last["trip_code"]
+    edge = clock_edge_before(last["start"])
 
     # The model's code rule, applied to the transistors' own trip code
     relation = int(adc_model.code_from_count(
@@ -309,10 +310,17 @@ def bench_agreement(settings):
         "model_code": model_code, "model_trip_code": model_trip,
         "transistor_code": code, "transistor_trip_code": trip,
         "code_rule_error": abs(relation - code),
-        "transistor_reset_latency_ps": (done[-1]["start"] - edges[-1]) * 1e12,
+        "transistor_reset_latency_ps": (last["start"] - edge) * 1e12,
         "model_reset_latency_ps": (adc_model.LOGIC_LEAD + blocks.reset_delay) * 1e12,
         **block_figures(converter, checks),
     }
+
+
+def clock_edge_before(moment):
+    """The testbench oscillator's last rising edge before a moment."""
+    if moment <= CLOCK_FIRST_EDGE:
+        raise MeasureError(f"no clock edge comes before {moment:.4g} s")
+    return CLOCK_FIRST_EDGE + (math.ceil((moment - CLOCK_FIRST_EDGE) / CLOCK_PERIOD) - 1) * CLOCK_PERIOD
 
 
 def bench_noise(settings):

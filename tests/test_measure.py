@@ -36,11 +36,19 @@ def step(time, moments, high=1.2, start_high=False, edge=0.2e-9):
     return level
 
 
-def converter_run(trips, codes, period=300 * PERIOD, start=340e-9):
-    """RESET falls at each conversion's start, COMP rises trip periods later, VALID strobes with the code."""
-    time = np.arange(0, len(trips) * period + 200e-9, 0.05e-9)
+def converter_run(trips, codes, period=300 * PERIOD, start=340e-9, volts_per_period=None, cut_last=False):
+    """RESET falls at each conversion's start, COMP rises trip periods later, VALID strobes with the code.
+
+    With volts_per_period, a ramp column rises from 0.59 V at that rate while RESET is
+    low. With cut_last, the run ends 50 periods after the last trip, before its strobe.
+    """
+    end = len(trips) * period + 200e-9
+    if cut_last:
+        end = (len(trips) - 1) * period + start + (trips[-1] + 50) * PERIOD
+    time = np.arange(0, end, 0.05e-9)
     reset_edges, comp_edges, valid_edges = [0.0], [], []
     bits = {bit: [] for bit in range(8)}
+    ramp = np.full_like(time, 0.59)
     for index, (trip, code) in enumerate(zip(trips, codes)):
         base = index * period
         reset_edges += [base + start, base + period]
@@ -48,6 +56,9 @@ def converter_run(trips, codes, period=300 * PERIOD, start=340e-9):
         valid_edges += [base + period - 5e-9, base + period + 5e-9]
         for bit in range(8):
             bits[bit].append((base + period - 5e-9, (code >> bit) & 1))
+        if volts_per_period is not None:
+            rising = (time >= base + start) & (time < base + period)
+            ramp[rising] = 0.59 + volts_per_period * (time[rising] - base - start) / PERIOD
     columns = {"time": time, "v(xdut.reset)": step(time, reset_edges),
                "v(comp)": step(time, comp_edges), "v(valid)": step(time, valid_edges, high=1.0)}
     for bit in range(8):
@@ -55,6 +66,8 @@ def converter_run(trips, codes, period=300 * PERIOD, start=340e-9):
         for moment, value in bits[bit]:
             level = np.where(time >= moment, float(value), level)
         columns[f"v(code{bit})"] = level
+    if volts_per_period is not None:
+        columns["v(xdut.ramp)"] = ramp
     return columns
 
 
@@ -151,12 +164,62 @@ def test_falling_codes_fail():
 
 
 def test_step_shift_in_typical_lsb_both_orders():
-    low, high = {"code": 115, "trip_code": 115.2}, {"code": 116, "trip_code": 116.0}
-    up = measure.step_figures(low, high, 1.905e-3)
-    down = measure.step_figures(high, low, 1.905e-3)
+    up = measure.step_figures(115.2, 116.0, 1.905e-3)
+    down = measure.step_figures(116.0, 115.2, 1.905e-3)
     assert up["code_shift_lsb"] == pytest.approx(0.8 * 1.905 / 2.34375)
     assert down["code_shift_lsb"] == pytest.approx(up["code_shift_lsb"])
-    assert up["code_shift_codes"] == down["code_shift_codes"] == 1
+    assert up["trip_shift_codes"] == pytest.approx(0.8) and down["trip_shift_codes"] == pytest.approx(-0.8)
+
+
+def test_step_without_a_trip_fails():
+    with pytest.raises(MeasureError):
+        measure.step_figures(115.2, math.nan, 1.905e-3)
+
+
+# ----------------------------------------------------------------------------
+# Warm-up conversions
+# ----------------------------------------------------------------------------
+def test_ramps_keep_a_trip_that_comes_before_the_end_of_a_cut_run(tmp_path):
+    columns = converter_run([100.0, 142.4, 143.2], [100, 142, 143], cut_last=True)
+    table = measure.read_table(write_table(tmp_path / "supply_step.dat", columns))
+    assert [one["trip_code"] for one in measure.ramps(table)] == pytest.approx([100.0, 142.4, 143.2], abs=0.01)
+    assert [one["code"] for one in measure.conversions(table)] == [100, 142]
+
+
+def test_warm_up_is_left_out_and_needed():
+    done = [{"code": 30}, {"code": 29}, {"code": 115}]
+    assert measure.measured(done, 2) == done[1:]
+    with pytest.raises(MeasureError):
+        measure.measured(done, 3)
+
+
+def test_supply_step_reads_the_cut_conversion(tmp_path, monkeypatch):
+    slow_code = 1.905e-3
+    columns = converter_run([100.0, 142.4, 143.2], [100, 142, 143], volts_per_period=slow_code, cut_last=True)
+    write_table(tmp_path / "supply_step.dat", columns)
+    found = measure.bench_supply_step(tmp_path)
+    assert found["code_shift_lsb"] == pytest.approx(0.8 * 1.905 / 2.34375, rel=1e-3)
+    assert found["code_before"] == 142
+    assert found["trip_after"] == pytest.approx(143.2, abs=0.01)
+
+
+def test_supply_step_without_its_reference_fails(tmp_path):
+    columns = converter_run([142.4, 143.2], [142, 143], volts_per_period=1.905e-3, cut_last=True)
+    write_table(tmp_path / "supply_step.dat", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_supply_step(tmp_path)
+
+
+@pytest.mark.parametrize("volts_per_code", [2.34375e-3, 1.905e-3, 2.915e-3])
+def test_adc_trip_is_in_typical_lsb(tmp_path, monkeypatch, volts_per_code):
+    monkeypatch.setenv("SIGNOFF_COARSE", "0")
+    columns = converter_run([100.0, 115.4], [100, 115], volts_per_period=volts_per_code)
+    columns["v(over)"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "adc.dat", columns)
+    found = measure.bench_adc(tmp_path)
+    assert found["trip_periods"] == pytest.approx(115.4, abs=0.01)
+    assert found["trip_code"] == pytest.approx(115.4 * volts_per_code / 2.34375e-3, rel=1e-3)
+    assert found["code"] == 115
 
 
 def test_ramp_deviation_sees_a_late_start():

@@ -357,3 +357,11 @@ def test_template_without_a_field_fails(tmp_path):
     template.write_text("* deck\n.param trim={trim_code}\n")
     with pytest.raises(MeasureError):
         model_bench.fill(template, {"trim_code": 7, "input_level": 0.85})
+
+
+def test_clock_edge_before_a_moment():
+    assert model_bench.clock_edge_before(4.3851e-6) == pytest.approx(4.385001e-6, abs=1e-15)
+    assert model_bench.clock_edge_before(4.385e-6) == pytest.approx(4.375001e-6, abs=1e-15)
+    assert model_bench.clock_edge_before(15.001e-9) == pytest.approx(5.001e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        model_bench.clock_edge_before(2e-9)

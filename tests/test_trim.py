@@ -196,18 +196,24 @@ def test_trim_command_prints_the_code(capsys, monkeypatch):
 # OVER in the adc bench
 # ----------------------------------------------------------------------------
 def with_over(columns, level):
-    columns["v(over)"] = np.where(columns["time"] > 2.9e-6, level, 0.0)
+    columns["v(over)"] = np.where(columns["time"] > 5.9e-6, level, 0.0)
     return columns
 
 
 @pytest.mark.parametrize("level, expected", [(1.0, 1), (0.0, 0)])
 def test_adc_bench_reads_over(tmp_path, level, expected):
-    write_table(tmp_path / "adc.dat", with_over(converter_run([115.4], [115]), level))
+    write_table(tmp_path / "adc.dat", with_over(converter_run([80.0, 115.4], [80, 115], volts_per_period=2.34e-3), level))
     found = measure.bench_adc(tmp_path)
     assert found["over"] == expected and found["code"] == 115
 
 
 def test_adc_bench_without_over_fails(tmp_path):
-    write_table(tmp_path / "adc.dat", converter_run([115.4], [115]))
+    write_table(tmp_path / "adc.dat", converter_run([80.0, 115.4], [80, 115], volts_per_period=2.34e-3))
+    with pytest.raises(MeasureError):
+        measure.bench_adc(tmp_path)
+
+
+def test_adc_bench_without_warm_up_fails(tmp_path):
+    write_table(tmp_path / "adc.dat", with_over(converter_run([115.4], [115], volts_per_period=2.34e-3), 0.0))
     with pytest.raises(MeasureError):
         measure.bench_adc(tmp_path)
