@@ -20,10 +20,12 @@ RANGE_BOTTOM  = 0.6
 MISSING_WIDTH = 0.1
 
 # Clock edge to RESET at mid-level before the kit buffer, in the converter
-# testbench: 10 ps in the clock's adc_bridge, the 1 ns output delay that
-# d_cosim gives ramp_ctrl by default, and the dac_bridge's 100 ps edge. Read
-# from adc bench runs at tt and fast (1.111 ns at both).
-LOGIC_LEAD = 1.111e-9
+# testbench: the oscillator's 1 ps, the 1 ns output delay that d_cosim gives
+# ramp_ctrl by default, and half the dac_bridge's 100 ps edge. The agreement
+# bench at tt read 1.050 ns. COMP enters the logic through a 10 ps adc_bridge
+# while the clock's edge comes after 1 ps, so COMP lags by 9 ps more.
+LOGIC_LEAD      = 1.051e-9
+COMP_BRIDGE_LAG = 9e-12
 
 
 # ----------------------------------------------------------------------------
@@ -169,10 +171,9 @@ def count_argument(trip_code, reset_delay, comp_delay):
     later, when the counter, cleared at the second edge, has counted k - 1. A COMP
     high at the first edge therefore reads 0, one arriving between edges k and
     k + 1 reads k, and the count stops at 255. The code is the floor of this
-    argument, clamped to 0 to 255. The clock and COMP pass equal bridges into
-    the logic, so their delays cancel.
+    argument, clamped to 0 to 255.
     """
-    return trip_code + (reset_delay + comp_delay + LOGIC_LEAD) / CLOCK_PERIOD
+    return trip_code + (reset_delay + comp_delay + LOGIC_LEAD + COMP_BRIDGE_LAG) / CLOCK_PERIOD
 
 
 def code_from_count(argument):

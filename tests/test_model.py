@@ -90,14 +90,14 @@ def test_reset_delay_moves_the_trip_code_not_the_code():
 # ----------------------------------------------------------------------------
 def test_code_is_the_floor_of_the_count_argument():
     argument = adc_model.count_argument(np.array([115.98, -0.4, 0.2, 254.99, 256.3, 300.0]), 100e-12, 100e-12)
-    lead = (200e-12 + adc_model.LOGIC_LEAD) / CLOCK_PERIOD
+    lead = (200e-12 + adc_model.LOGIC_LEAD + adc_model.COMP_BRIDGE_LAG) / CLOCK_PERIOD
     assert argument[0] == pytest.approx(115.98 + lead)
     assert list(adc_model.code_from_count(argument)) == [116, 0, 0, 255, 255, 255]
 
 
 @pytest.mark.parametrize("trip, reset_delay, comp_delay, code", [
-    (116.467, 128.8e-12, 99.4e-12, 116),    # adc bench at tt
-    (93.9395, 95.0e-12, 58.2e-12, 94),      # adc bench at fast, 0.06 code below the edge
+    (116.33, 128.8e-12, 99.7e-12, 116),     # agreement bench at tt
+    (93.9395, 95.0e-12, 58.2e-12, 94),      # adc bench at fast with the analog clock, 0.06 code below the edge
 ])
 def test_code_rule_matches_transistor_conversions(trip, reset_delay, comp_delay, code):
     argument = adc_model.count_argument(trip, reset_delay, comp_delay)
@@ -120,7 +120,7 @@ def test_ideal_ramp_has_no_inl():
     figures = linearity_of(Converter(blocks()))
     assert figures["inl_lsb"] < 0.01
     assert figures["dnl_lsb"] < 0.01
-    lead = adc_model.LOGIC_LEAD / CLOCK_PERIOD
+    lead = (adc_model.LOGIC_LEAD + adc_model.COMP_BRIDGE_LAG) / CLOCK_PERIOD
     assert figures["first_255_v"] == pytest.approx(START + (255 - lead) * LSB_FINE, abs=1e-6)
 
 
