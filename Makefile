@@ -90,7 +90,7 @@ rules: venv layout
 # ----------------------------------------------------------------------------
 # Runs outside CI: device voltages and corner crossings
 # ----------------------------------------------------------------------------
-.PHONY: voltages crossings
+.PHONY: voltages crossings history
 
 EXTRA     := commands/review.toml
 CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
@@ -113,6 +113,19 @@ crossings: all layout
 	    $(CROSSED) --corner $$crossing adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.$$crossing.coarse > build/crossings/$$crossing.coarse.log 2>&1; \
 	done; true
 	$(PYTHON) -m commands.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
+
+# The first conversion after a 1 us pause against a back-to-back one, every
+# corner, both ranges. Each corner's log must reach the table, as above.
+HISTORY_CORNERS := tt slow slow_cold fast
+
+history: all layout
+	rm -rf build/history
+	$(PYTHON) -m commands.history stamp build/history
+	for corner in $(HISTORY_CORNERS); do \
+	    signoff sim $(EXTRA) history --corner $$corner --at vin=0.6,0.65,0.85 --at coarse=0,1 --samples 0 -j 2 \
+	        --out build/signoff/history.$$corner > build/history/$$corner.log 2>&1; \
+	done; true
+	$(PYTHON) -m commands.history table build/history --out doc/reset_history.rst
 
 # ----------------------------------------------------------------------------
 # Drawn amplifier and its picture

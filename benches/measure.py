@@ -21,6 +21,9 @@ RAMP_OVER_RANGE = 1.2
 CODES = 256
 TEST_INPUTS = (0.65, 0.85, 1.05)
 
+CONVERSION_TIME = 300 * CLOCK_PERIOD
+PAUSE = 1e-6
+
 # Ramp levels between which a run's own slope is read, by range
 SPAN_LEVELS = {0: (0.7, 1.0), 1: (0.7, 1.4)}
 
@@ -365,6 +368,28 @@ def bench_supply_step(folder):
     figures.update({"code_before": reference[0]["code"], "trip_before": before["trip_code"],
                     "trip_after": after["trip_code"]})
     return figures
+
+
+def bench_history(folder):
+    """Trip of a back-to-back conversion against the first one after a pause.
+
+    The pause must be exactly as long as set in the deck: 1 us from the end of
+    the second conversion to the start of the third.
+    """
+    table = read_table(folder / "history.dat")
+    back_to_back, after_pause = measured(ramps(table), 2, "ramps")
+    gap = after_pause["start"] - back_to_back["start"] - CONVERSION_TIME
+    if abs(gap - PAUSE) > CLOCK_PERIOD / 2:
+        raise MeasureError(f"the third conversion started {gap * 1e9:.0f} ns after the second ended, "
+                           f"not {PAUSE * 1e9:.0f} ns")
+    coarse = _coarse()
+    time = column(table, "time")
+    slope = ramp_slope(time, column(table, "ramp"), back_to_back["start"], *SPAN_LEVELS[coarse])
+    shift = typical_lsb(after_pause["trip_code"] - back_to_back["trip_code"], slope * CLOCK_PERIOD, coarse)
+    if not math.isfinite(shift):
+        raise MeasureError("a conversion of the pair never tripped")
+    return {"history_shift_lsb": shift, "trip_back_to_back": back_to_back["trip_code"],
+            "trip_after_pause": after_pause["trip_code"]}
 
 
 def ramp_deviation(time, ramp, start, bottom, top, fit_from):

@@ -361,3 +361,28 @@ def test_power_needs_every_value(tmp_path):
         measure.bench_power(tmp_path)
     (tmp_path / "run.log").write_text("ivdda_avg = -4e-4\nvdda_avg = 3.3\nivdd_avg = -1e-4\nvdd_avg = 1.2\n")
     assert measure.bench_power(tmp_path)["power_mw"] == pytest.approx(1.44)
+
+
+# ----------------------------------------------------------------------------
+# Reset history
+# ----------------------------------------------------------------------------
+def history_run(tmp_path, trips, spacing=400 * PERIOD):
+    columns = converter_run(trips, [int(trip) for trip in trips], period=spacing,
+                            volts_per_period=1.905e-3, cut_last=True)
+    return write_table(tmp_path / "history.dat", columns)
+
+
+@pytest.mark.parametrize("back_to_back, after_pause", [(116.3, 116.5), (116.5, 116.3)])
+def test_history_shift_keeps_its_sign(tmp_path, monkeypatch, back_to_back, after_pause):
+    monkeypatch.setenv("SIGNOFF_COARSE", "0")
+    history_run(tmp_path, [100.0, back_to_back, after_pause])
+    found = measure.bench_history(tmp_path)
+    assert found["history_shift_lsb"] == pytest.approx((after_pause - back_to_back) * 1.905 / 2.34375, rel=1e-3)
+    assert found["trip_after_pause"] == pytest.approx(after_pause, abs=0.01)
+
+
+def test_history_without_the_pause_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_COARSE", "0")
+    history_run(tmp_path, [100.0, 116.3, 116.5], spacing=300 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.bench_history(tmp_path)
