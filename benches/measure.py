@@ -443,15 +443,6 @@ def bench_startup(folder):
             "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6}
 
 
-def bench_power(folder):
-    values = read_values(folder / "run.log")
-    missing = [name for name in ("ivdda_avg", "ivdd_avg", "vdda_avg", "vdd_avg") if name not in values]
-    if missing:
-        raise MeasureError(f"run.log lacks {', '.join(missing)}")
-    watts = abs(values["ivdda_avg"]) * values["vdda_avg"] + abs(values["ivdd_avg"]) * values["vdd_avg"]
-    return {"power_mw": watts * 1e3}
-
-
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 

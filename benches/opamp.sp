@@ -4,7 +4,7 @@
 * Written into the run folder by benches/opamp_bench.py, which fills in
 * header.spice, cells.spice (the amplifier with a loop probe at the gate of
 * M15), the logic level in {logic} and the output-device vectors in {margins}.
-* Mismatch samples run it without its transients.
+* Mismatch samples run only its operating point and supply rejection.
 
 .include header.spice
 .include cells.spice
@@ -54,10 +54,22 @@ op
 let reset_offset_mv = 1000 * (v(out) - v(n))
 let out_low = 0.58
 let offset_low = v(vstart) - out_low
+set offset_low_v = $&offset_low
 print reset_offset_mv
 
+* Supply rejection, loop closed
+alter vdda acmag=1
+ac dec 20 10 100meg
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let vdda_re = real(v(vdda))
+let vdda_im = imag(v(vdda))
+wrdata supply.dat out_re out_im vdda_re vdda_im
+alter vdda acmag=0
+
+* Loops, headroom and transients, which mismatch samples leave out
 * Headroom at the lowest output
-alter voffset dc = $&offset_low
+alter voffset dc = $offset_low_v
 op
 wrdata margins_low.dat {margins}
 alter voffset dc = 0
@@ -71,16 +83,6 @@ let inn_re = real(v(inn))
 let inn_im = imag(v(inn))
 wrdata loop.dat nmid_re nmid_im inn_re inn_im
 alter vprobe acmag=0
-
-* Supply rejection, loop closed
-alter vdda acmag=1
-ac dec 20 10 100meg
-let out_re = real(v(out))
-let out_im = imag(v(out))
-let vdda_re = real(v(vdda))
-let vdda_im = imag(v(vdda))
-wrdata supply.dat out_re out_im vdda_re vdda_im
-alter vdda acmag=0
 
 * Loop at the gate of M15, voltage then current injection
 alterparam tian_v=1
@@ -113,7 +115,6 @@ let gain_im = imag(v(out))
 wrdata supply_ramp.dat gain_re gain_im
 alter vdda acmag=0
 
-* Transients, which mismatch samples leave out
 * Follower step through the probe, back in reset
 alterparam reset_level={logic}
 alterparam servo_v=0

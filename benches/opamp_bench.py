@@ -26,7 +26,7 @@ OUTPUT_DEVICES = {
     "m12": ("nmos", "vg12", {"o12", "vss"}),
 }
 PROBE = ("vtian n5g n5 dc 0 ac {tian_v}", "itian 0 n5 dc 0 ac {tian_i}")
-TRANSIENTS = "* Transients, which mismatch samples leave out"
+SAMPLE_END = "* Loops, headroom and transients, which mismatch samples leave out"
 RAMP_TOP_CYCLES = 258
 CLOCK_PERIOD = 10e-9
 RAMP_START = 20e-9
@@ -112,9 +112,9 @@ def run_deck(folder, header, netlist, logic, sample):
     (folder / "trim_bits.spice").write_text(TRIM_BITS.read_text())
     deck = DECK.read_text().replace("{margins}", " ".join(margin_vectors(units))).replace("{logic}", logic)
     if sample:
-        if TRANSIENTS not in deck:
-            raise MeasureError(f"{DECK} has no line '{TRANSIENTS}'")
-        deck = deck[:deck.index(TRANSIENTS)] + ".endc\n.end\n"
+        if SAMPLE_END not in deck:
+            raise MeasureError(f"{DECK} has no line '{SAMPLE_END}'")
+        deck = deck[:deck.index(SAMPLE_END)] + ".endc\n.end\n"
     (folder / "opamp.sp").write_text(deck)
     with open(folder / "opamp.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "opamp.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -128,12 +128,13 @@ def figures(folder, units, values, sample):
     if "reset_offset_mv" not in values:
         raise MeasureError("opamp.log lacks reset_offset_mv")
     found = {"reset_offset_mv": values["reset_offset_mv"]}
+    found.update(measure.bench_amplifier(folder))
+    if sample:
+        return found
 
     loop = read_table(folder / "loop.dat")
     gain = -(column(loop, "nmid_re") + 1j * column(loop, "nmid_im")) / (column(loop, "inn_re") + 1j * column(loop, "inn_im"))
     found.update(measure.loop_figures(column(loop, "frequency"), gain))
-
-    found.update(measure.bench_amplifier(folder))
 
     ramp = read_table(folder / "supply_ramp.dat")
     gain = column(ramp, "gain_re") + 1j * column(ramp, "gain_im")
@@ -145,9 +146,6 @@ def figures(folder, units, values, sample):
         column(voltage, "probe_b_re") + 1j * column(voltage, "probe_b_im"),
         column(current, "probe_i_re") + 1j * column(current, "probe_i_im"))
     found["local_pm_deg"] = measure.least_phase_margin(column(voltage, "frequency"), local)
-
-    if sample:
-        return found
 
     step = read_table(folder / "step.dat")
     found["overshoot_pct"] = measure.step_overshoot(column(step, "time"), column(step, "out"), (100e-9, 601e-9))

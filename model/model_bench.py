@@ -5,15 +5,13 @@
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import measure
+from benches.command import TUMBLE_RAMP, fill, prepare, run_ngspice, write_harness
 from benches.measure import CLOCK_PERIOD, MeasureError, column, crossings, read_table, value_at
 from model import adc_model
 from model.adc_model import Blocks, Converter, Ramp
@@ -22,9 +20,6 @@ ROOT        = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 NOISE_DECK  = ROOT / "benches" / "model_noise.sp"
 ADC_DECK    = ROOT / "benches" / "model_adc.sp"
-HARNESS     = ROOT / "benches" / "converter_harness.spice"
-TRIM_BITS   = ROOT / "benches" / "trim_bits.spice"
-TUMBLE_RAMP = ROOT / "spice" / "tumble_ramp.spice"
 
 # ----------------------------------------------------------------------------
 # Block run schedule
@@ -63,7 +58,6 @@ NOISE_LEVEL    = 0.85
 VSTART_ROUGH   = 0.59
 NOISE_PROBE_HZ = 1e4
 RPPD_RATIO     = (0.9, 1.1)
-FAILURE        = re.compile(measure.NGSPICE_FAILURE.pattern + "|doanalyses")
 
 ESTIMATE_NOTE = "noise figures are an estimate from .noise, since ngspice has no periodic noise analysis"
 
@@ -89,36 +83,6 @@ class Settings:
             raise MeasureError(f"unreadable setting ({error})") from None
         if self.coarse not in measure.SPAN_VOLTS:
             raise MeasureError(f"SIGNOFF_COARSE must be 0 or 1, not {self.coarse}")
-
-
-def prepare(folder, settings):
-    folder.mkdir(parents=True, exist_ok=True)
-    for source, name in ((settings.header, "header.spice"), (settings.netlist, "cells.spice"),
-                         (TRIM_BITS, "trim_bits.spice")):
-        if not source.is_file():
-            raise MeasureError(f"{source} is missing")
-        if source.resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
-
-
-def fill(template, fields):
-    text = template.read_text()
-    for name, value in fields.items():
-        key = "{" + name + "}"
-        if key not in text:
-            raise MeasureError(f"{template.name} has no field {key}")
-        text = text.replace(key, str(value))
-    return text
-
-
-def run_ngspice(folder, deck, done):
-    log_path = folder / (Path(deck).stem + ".log")
-    with open(log_path, "w") as log:
-        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if finished.returncode != 0 or FAILURE.search(text) or done not in text:
-        raise MeasureError(f"ngspice failed in {log_path}")
-    return text
 
 
 # ----------------------------------------------------------------------------
@@ -226,7 +190,7 @@ def read_blocks(table, levels, coarse, vdd_logic):
 
 
 def block_run(folder, settings, trim, coarse):
-    prepare(folder, settings)
+    prepare(folder, settings.header, settings.netlist)
     levels = write_blocks_deck(folder, trim, coarse)
     run_ngspice(folder, "model_blocks.sp", "blocks done")
     return read_blocks(read_table(folder / "blocks.dat"), levels, coarse, settings.vdd_logic)
@@ -284,13 +248,8 @@ def bench_agreement(settings):
     model_trip = float(converter.trip_code(AGREEMENT_VIN))
 
     folder = settings.folder / "adc"
-    prepare(folder, settings)
-    harness = HARNESS.read_text()
-    for old, new in (("$ROOT", str(ROOT)), ("../spice/tumble_ramp.spice", str(TUMBLE_RAMP))):
-        if old not in harness:
-            raise MeasureError(f"{HARNESS.name} no longer holds {old}")
-        harness = harness.replace(old, new)
-    (folder / "converter_harness.spice").write_text(harness)
+    prepare(folder, settings.header, settings.netlist)
+    write_harness(folder)
     (folder / "model_adc.sp").write_text(fill(ADC_DECK, {"input_level": AGREEMENT_VIN, "trim_code": NOMINAL_TRIM}))
     run_ngspice(folder, "model_adc.sp", "conversion done")
     table = read_table(folder / "adc.dat")
@@ -325,7 +284,7 @@ def clock_edge_before(moment):
 
 def bench_noise(settings):
     folder = settings.folder
-    prepare(folder, settings)
+    prepare(folder, settings.header, settings.netlist)
     text = fill(NOISE_DECK, {"trim_code": NOMINAL_TRIM, "input_level": NOISE_LEVEL,
                              "servo_v": f"{NOISE_LEVEL - VSTART_ROUGH:.4g}"})
     (folder / "model_noise.sp").write_text(text)

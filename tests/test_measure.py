@@ -355,14 +355,6 @@ def test_read_values_takes_the_last(tmp_path):
     assert measure.read_values(path) == {"ivdda_avg": -2e-4, "vdda_avg": 3.3}
 
 
-def test_power_needs_every_value(tmp_path):
-    (tmp_path / "run.log").write_text("ivdda_avg = -4e-4\nvdda_avg = 3.3\nvdd_avg = 1.2\n")
-    with pytest.raises(MeasureError):
-        measure.bench_power(tmp_path)
-    (tmp_path / "run.log").write_text("ivdda_avg = -4e-4\nvdda_avg = 3.3\nivdd_avg = -1e-4\nvdd_avg = 1.2\n")
-    assert measure.bench_power(tmp_path)["power_mw"] == pytest.approx(1.44)
-
-
 # ----------------------------------------------------------------------------
 # Reset history
 # ----------------------------------------------------------------------------

@@ -8,9 +8,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from benches import command
+from benches.measure import CLOCK_PERIOD, MeasureError
 from model import adc_model, model_bench
 from model.adc_model import Blocks, Converter, Ramp
-from benches.measure import CLOCK_PERIOD, MeasureError
 
 LSB_FINE = 2.34375e-3
 SLOPE    = LSB_FINE / CLOCK_PERIOD
@@ -356,7 +357,7 @@ def test_template_without_a_field_fails(tmp_path):
     template = tmp_path / "deck.sp"
     template.write_text("* deck\n.param trim={trim_code}\n")
     with pytest.raises(MeasureError):
-        model_bench.fill(template, {"trim_code": 7, "input_level": 0.85})
+        command.fill(template, {"trim_code": 7, "input_level": 0.85})
 
 
 def test_clock_edge_before_a_moment():

@@ -56,3 +56,16 @@ def test_margins_take_the_worst_unit(first, second):
     found = opamp_bench.margins(table, units)
     assert found["m15"] == pytest.approx(0.10)
     assert found["m12"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("sample", [True, False])
+def test_samples_run_only_the_supply_rejection(tmp_path, monkeypatch, sample):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text(NETLIST)
+    (tmp_path / "opamp.log").write_text("reset_offset_mv = 0.01\n")
+    monkeypatch.setattr(opamp_bench.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 0}))
+    opamp_bench.run_deck(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", "1.2", sample)
+    deck = (tmp_path / "opamp.sp").read_text()
+    assert "wrdata supply.dat" in deck
+    assert ("ac dec 20 0.1 1g" in deck) is not sample and ("tran " in deck) is not sample
+    assert deck.rstrip().endswith(".end")
