@@ -79,6 +79,10 @@ CAPS = {"C3": (73.03, "n3", "VDDA"), "CC": (44.72, "f3", "OUT"), "C14": (25.82, 
 
 PORTS = "VDDA VSS INP INN OUT NB NC PB PC".split()
 
+# Inner nets that benches probe carry a text label without a pin, because a
+# netlist extracted from a patched layout keeps only labelled names.
+PROBED = "vg12 vc14 st14 s19".split()
+
 # ----------------------------------------------------------------------------
 # Floorplan, bottom first
 # ----------------------------------------------------------------------------
@@ -396,7 +400,7 @@ def draw_caps(row, x, y):
 
 
 # ----------------------------------------------------------------------------
-# Both columns, spines and port labels
+# Both columns, spines and labels
 # ----------------------------------------------------------------------------
 y = 0.0
 for row in left:
@@ -410,6 +414,7 @@ for net, ys in spine_ys.items():
     box("m3", x - 0.16, min(ys) - 0.3, x + 0.16, max(ys) + 0.3)
     if net in PORTS:
         box("m3pin", x - 0.16, max(ys) - 0.3, x + 0.16, max(ys) + 0.3)
+    if net in PORTS or net in PROBED:
         top.shapes(index["m3label"]).insert(pya.DText(net, x, max(ys)))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
