@@ -21,6 +21,13 @@ RAMP_OVER_RANGE = 1.2
 CODES = 256
 TEST_INPUTS = (0.65, 0.85, 1.05)
 
+# Start-up: final state against the settled reference
+SETTLE_SHARE = 0.01
+FOLLOWER_VOLTS = 10e-3
+SETTLED_SHARE = 0.25
+LIVE_VG12 = 0.3
+LIVE_DUMMY = 1e-6
+
 
 # Log lines by which ngspice gives up on a run
 NGSPICE_FAILURE = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small")
@@ -285,6 +292,43 @@ def settle_time(time, signal, start, tolerance):
     return max(0.0, time[last + 1] - start)
 
 
+def startup_ends(table):
+    """Last values of a start-up table, with the bias current as a magnitude."""
+    ends = {name: float(column(table, name)[-1]) for name in ("out", "vstart", "vg12", "dummy")}
+    ends["ibias"] = abs(float(column(table, "ibias")[-1]))
+    return ends
+
+
+def settled_reference(table):
+    """Last values of the settled run, which must be live and hold still over its second half."""
+    ends = startup_ends(table)
+    if not (ends["vg12"] >= LIVE_VG12 and ends["dummy"] >= LIVE_DUMMY):
+        raise MeasureError(f"the settled reference is dead: vg12 {ends['vg12']:.3g} V and dummy copy "
+                           f"{ends['dummy'] * 1e6:.3g} uA, against at least {LIVE_VG12} V and {LIVE_DUMMY * 1e6:g} uA")
+    time = column(table, "time")
+    later = time >= time[-1] / 2
+    for name in ("ibias", "dummy", "vg12"):
+        values = np.abs(column(table, name)[later])
+        if np.any(np.abs(values - values[-1]) > SETTLE_SHARE * values[-1]):
+            raise MeasureError(f"the settled reference's {name} still moves over its second half")
+    return ends
+
+
+def startup_failures(final, settled):
+    """Conditions that the final state of a start-up run misses against the settled reference."""
+    failures = []
+    offset = final["out"] - final["vstart"]
+    if not abs(offset) <= FOLLOWER_VOLTS:
+        failures.append(f"OUT ends {offset * 1e3:.1f} mV from VSTART (within {FOLLOWER_VOLTS * 1e3:g} mV)")
+    for name, label, unit, scale in (("ibias", "bias current", "uA", 1e6),
+                                     ("dummy", "dummy copy current", "uA", 1e6),
+                                     ("vg12", "vg12", "V", 1)):
+        if not abs(final[name] - settled[name]) <= SETTLED_SHARE * abs(settled[name]):
+            failures.append(f"{label} ends at {final[name] * scale:.3g} {unit} against {settled[name] * scale:.3g} "
+                            f"{unit} settled (within {SETTLED_SHARE:.0%})")
+    return failures
+
+
 # ----------------------------------------------------------------------------
 # Bench entries
 # ----------------------------------------------------------------------------
@@ -381,15 +425,25 @@ def bench_amplifier(folder):
 
 def bench_startup(folder):
     table = read_table(folder / "startup.dat")
+    settled = settled_reference(read_table(folder / "settled.dat"))
+    final = startup_ends(table)
+    failures = startup_failures(final, settled)
+    if failures:
+        raise MeasureError("wrong final state: " + "; ".join(failures))
+
     time, supply = column(table, "time"), column(table, "vdda")
     top = crossings(time, supply, 0.999 * supply[-1])
     if not len(top):
         raise MeasureError("VDDA never reaches its final value")
-    current = settle_time(time, np.abs(column(table, "ibias")), top[0], 0.01)
-    amplifier = settle_time(time, np.abs(column(table, "iamp")), top[0], 0.01)
-    output = settle_time(time, column(table, "out"), top[0], 0.01)
+    current = settle_time(time, np.abs(column(table, "ibias")), top[0], SETTLE_SHARE)
+    amplifier = settle_time(time, np.abs(column(table, "iamp")), top[0], SETTLE_SHARE)
+    output = settle_time(time, column(table, "out"), top[0], SETTLE_SHARE)
     return {"settle_us": max(current, amplifier, output) * 1e6, "bias_settle_us": current * 1e6,
-            "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6}
+            "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6,
+            "out_offset_mv": (final["out"] - final["vstart"]) * 1e3,
+            "bias_ua": final["ibias"] * 1e6, "settled_bias_ua": settled["ibias"] * 1e6,
+            "dummy_copy_ua": final["dummy"] * 1e6, "settled_dummy_copy_ua": settled["dummy"] * 1e6,
+            "vg12_v": final["vg12"], "settled_vg12_v": settled["vg12"]}
 
 
 def bench_power(folder):

@@ -286,6 +286,124 @@ def test_settle_time_of_dead_signal_fails():
         measure.settle_time(time, np.zeros_like(time), 0, 0.01)
 
 
+# Settled state of the startup bench at slow_cold, rounded
+LIVE = {"ibias": 32.2e-6, "iamp": 128e-6, "out": 0.5898, "vstart": 0.5898, "vg12": 0.742, "dummy": 4.35e-6}
+
+
+def startup_run(folder, bias_tau=0.2e-6, amp_tau=0.1e-6, final=None, settled=None):
+    """A 1 us VDDA ramp to 3 V and 8 us of hold, each trace rising to its final value
+    with its own time constant once VDDA is up, and a flat settled reference."""
+    final, settled = dict(LIVE, **(final or {})), dict(LIVE, **(settled or {}))
+    time = np.linspace(0, 9e-6, 9001)
+    after = np.maximum(time - 1e-6, 0)
+    rise = {"ibias": 1 - np.exp(-after / bias_tau), "iamp": 1 - np.exp(-after / amp_tau)}
+    columns = {"time": time, "v(vdda)": np.minimum(time / 1e-6, 1) * 3.0}
+    for name, value in final.items():
+        columns[name] = value * rise.get(name, 1 - np.exp(-after / 0.05e-6))
+    write_table(folder / "startup.dat", columns)
+    steady = np.linspace(0, 20e-6, 201)
+    reference = {"time": steady, "v(vdda)": np.full_like(steady, 3.0)}
+    reference.update({name: np.full_like(steady, value) for name, value in settled.items()})
+    write_table(folder / "settled.dat", reference)
+    return folder
+
+
+def test_startup_settles_and_matches_its_reference(tmp_path):
+    figures = measure.bench_startup(startup_run(tmp_path))
+    assert figures["bias_settle_us"] == pytest.approx(0.2 * math.log(100), rel=0.01)
+    assert figures["amp_settle_us"] == pytest.approx(0.1 * math.log(100), rel=0.01)
+    assert figures["settle_us"] == figures["bias_settle_us"]
+    assert figures["out_offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["dummy_copy_ua"] == pytest.approx(4.35)
+    assert figures["settled_vg12_v"] == pytest.approx(0.742)
+
+
+@pytest.mark.parametrize("bias_tau, amp_tau", [(0.2e-6, 0.5e-6), (0.5e-6, 0.2e-6)])
+def test_startup_takes_the_slower_settling(tmp_path, bias_tau, amp_tau):
+    figures = measure.bench_startup(startup_run(tmp_path, bias_tau, amp_tau))
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("name, value", [("out", 3e-3), ("out", 3.0), ("vg12", 0.05), ("vg12", 1.5), ("dummy", 1e-9)])
+def test_startup_in_a_flat_wrong_state_fails(tmp_path, name, value):
+    folder = startup_run(tmp_path)
+    table = measure.read_table(folder / "startup.dat")
+    table[name] = np.full_like(table["time"], value)
+    write_table(folder / "startup.dat", table)
+    assert measure.settle_time(table["time"], table[name], 1e-6, 0.01) == 0
+    with pytest.raises(MeasureError, match="wrong final state"):
+        measure.bench_startup(folder)
+
+
+@pytest.mark.parametrize("name, label", [("ibias", "bias current"), ("dummy", "dummy copy current"), ("vg12", "vg12")])
+@pytest.mark.parametrize("share, fails", [(0.8, False), (1.2, False), (0.7, True), (1.3, True), (0.5, True), (2.0, True)])
+def test_startup_holds_each_figure_within_a_quarter(tmp_path, name, label, share, fails):
+    folder = startup_run(tmp_path, final={name: LIVE[name] * share})
+    if fails:
+        with pytest.raises(MeasureError, match=label):
+            measure.bench_startup(folder)
+    else:
+        measure.bench_startup(folder)
+
+
+@pytest.mark.parametrize("offset, fails", [(8e-3, False), (-8e-3, False), (12e-3, True), (-12e-3, True)])
+def test_startup_output_follows_vstart_within_ten_millivolts(tmp_path, offset, fails):
+    folder = startup_run(tmp_path, final={"out": LIVE["vstart"] + offset})
+    if fails:
+        with pytest.raises(MeasureError, match="OUT ends"):
+            measure.bench_startup(folder)
+    else:
+        assert measure.bench_startup(folder)["out_offset_mv"] == pytest.approx(offset * 1e3, rel=1e-3)
+
+
+def test_startup_names_every_missed_condition(tmp_path):
+    folder = startup_run(tmp_path, final={"out": 3e-3, "vg12": 0.1, "dummy": 0.0})
+    with pytest.raises(MeasureError) as caught:
+        measure.bench_startup(folder)
+    assert all(label in str(caught.value) for label in ("OUT ends", "vg12 ends", "dummy copy current ends"))
+    assert "bias current" not in str(caught.value)
+
+
+@pytest.mark.parametrize("settled", [{"vg12": 0.0, "dummy": 0.0}, {"dummy": 0.0}, {"vg12": 0.1}])
+def test_startup_against_a_dead_reference_fails(tmp_path, settled):
+    dead = dict(settled, out=3e-3, vstart=3e-3)
+    with pytest.raises(MeasureError, match="dead"):
+        measure.bench_startup(startup_run(tmp_path, final=dead, settled=dead))
+
+
+def test_startup_against_a_moving_reference_fails(tmp_path):
+    folder = startup_run(tmp_path)
+    table = measure.read_table(folder / "settled.dat")
+    table["vg12"] = table["vg12"] * (1 + 0.1 * table["time"] / table["time"][-1])
+    write_table(folder / "settled.dat", table)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.bench_startup(folder)
+
+
+@pytest.mark.parametrize("file, name", [("startup.dat", "vg12"), ("startup.dat", "dummy"), ("settled.dat", "vstart")])
+def test_startup_with_a_missing_column_fails(tmp_path, file, name):
+    folder = startup_run(tmp_path)
+    table = measure.read_table(folder / file)
+    del table[name]
+    write_table(folder / file, table)
+    with pytest.raises(MeasureError, match=f"no column {name}"):
+        measure.bench_startup(folder)
+
+
+def test_startup_without_its_reference_fails(tmp_path, capsys):
+    folder = startup_run(tmp_path)
+    (folder / "settled.dat").unlink()
+    assert measure.main(["startup", "--folder", str(folder)]) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_startup_failure_prints_no_figure(tmp_path, capsys):
+    folder = startup_run(tmp_path, final={"out": 3e-3})
+    assert measure.main(["startup", "--folder", str(folder)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "OUT ends" in printed.err
+
+
 def test_read_values_takes_the_last(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("ivdda_avg = -1e-4\nnoise\nivdda_avg = -2e-4\nvdda_avg = 3.3\n")
