@@ -173,9 +173,16 @@ test: pytest rules signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, and a failed one does not stop the next.
+# Every configuration runs whole and side by side, each with its own log, so
+# the short analog configurations overlap the converter's long runs. A failed
+# one does not stop the others.
 signoff: all layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@pids=; for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -28,9 +28,11 @@ xbuf_coarse coarse coarse_l vdd_loads 0 sg13g2_buf_1
 
 * One whole conversion from 0.545 us, averaged over 300 cycles from 0.6 us. A
 * 1% average needs no more than reltol=1e-3, which halves the run. Gear at
-* that tolerance reads the rail 11% low, and trapezoidal integration keeps it
-* within 4% of a run at 1e-4.
-.options reltol=1e-3 method=trap
+* that tolerance reads the rail 11% low. Plain trapezoidal integration rang on
+* the inverter after the trip flop until the step fell below its minimum, so
+* xmu=0.4 damps it. It read 72.4 uA against 71.5 uA from gear at 1e-4, in a
+* sixth of the time.
+.options reltol=1e-3 method=trap xmu=0.4
 
 .control
 set num_threads=1

@@ -87,7 +87,7 @@ Each note below records one failure met while the blocks were designed, its caus
    At the crossing of ss transistors, 110 C and 3.0 V with bcs passives (make crossings), M5 and M6 leave saturation by 0.19 V (schematic operating point) and the follower phase margin falls to 52.6 degrees with 78 dB of gain (doc/crossings.rst). The constant-gm bias runs 1.5 times its typical current there, so the two diode drops of the PMOS mirror take node 4 down to 0.78 V while NC rises to 1.76 V. Widening the mirror raised node 4 by 0.32 V but starved the output stage, since M15's gate sits two mirror drops below VDDA less one level-shifter drop. The case is open and stands in signoff/pending (crossing_ss_bcs).
 
 1.14 Start-up row blind to a dead dummy stage
-   With the gate of the kick switch MK3 wired to VSS in both the layout and the schematic, the dummy stage stayed in its zero-current state after both VDDA ramps at every corner. vg12 sat near 0.11 V, the dummy current was zero, and OUT ended within 6 mV of VSS in reset instead of following VSTART at 0.59 V. The startup bench at that time compared each trace only with its own last value, and it missed the row only because OUT was still creeping toward VSS at the end of its 20 us hold (settle_us of 12.7 to 20.1 us, old bench on commit 7e4845e with that change, extracted amplifier). A flat wrong state, such as OUT flat at 3 mV, passes such a measure with a settle time of zero. The bench now runs a settled reference first, with VDDA held at the corner's value, an operating point steered toward the live state and a 20 us transient. It fails unless, at the end of the ramp run, OUT lies within 10 mV of VSTART and the bias current, the dummy copy current and vg12 lie within 25% of the reference. A reference with vg12 below 0.3 V or less than 1 uA of dummy copy current fails by itself. The dummy current is read as the drop across R19, which carries the half-size copy (M19, M21, M20), because extracted devices are renumbered and cannot be probed by name. vg12, vc14, st14 and s19 carry text labels in the drawn cell, since a netlist extracted from a patched layout keeps only labelled names. The planted fault kick_gate_vss keeps the case, and fails the row at all four corners after both ramps (signoff sim of the startup bench on commit 34ceefb, extracted amplifier). To pay for the reference run, whose operating point needs gmin stepping, the hold after the ramp went from 20 us to 8 us and the 100 us ramp takes internal steps of up to 20 ns. settle_us and the final bias current, amplifier current and OUT stayed as before after both ramps at the four corners, and the row's eight runs took 139 CPU seconds in signoff sim against 307 before (commit 34ceefb against 7e4845e, extraction included).
+   With the gate of the kick switch MK3 wired to VSS in both the layout and the schematic, the dummy stage stayed in its zero-current state after both VDDA ramps at every corner. vg12 sat near 0.11 V, the dummy current was zero, and OUT ended within 6 mV of VSS in reset instead of following VSTART at 0.59 V. The startup bench at that time compared each trace only with its own last value, and it missed the row only because OUT was still creeping toward VSS at the end of its 20 us hold (settle_us of 12.7 to 20.1 us, old bench on commit 7e4845e with that change, extracted amplifier). A flat wrong state, such as OUT flat at 3 mV, passes such a measure with a settle time of zero. The bench now runs a settled reference first, with VDDA held at the corner's value, an operating point steered toward the live state and a 20 us transient. At the end of the ramp run, OUT must lie within 10 mV of VSTART and the bias current, the dummy copy current and vg12 within 25% of the reference. A run that misses any of them never settled in the time observed, so its settle_us is the whole time after VDDA's top (8 us), settled is 0, and the missed conditions are printed. The first version of the measure exited with an error instead, which signoff's fault check counts as a run that gave no figure rather than as a catch. A reference with vg12 below 0.3 V or less than 1 uA of dummy copy current fails by itself. The dummy current is read as the drop across R19, which carries the half-size copy (M19, M21, M20), because extracted devices are renumbered and cannot be probed by name. vg12, vc14, st14 and s19 carry text labels in the drawn cell, since a netlist extracted from a patched layout keeps only labelled names. The planted fault kick_gate_vss keeps the case, and fails the row at all four corners after both ramps (signoff sim of the startup bench on commit 34ceefb, extracted amplifier). To pay for the reference run, whose operating point needs gmin stepping, the hold after the ramp went from 20 us to 8 us and the 100 us ramp takes internal steps of up to 20 ns. settle_us and the final bias current, amplifier current and OUT stayed as before after both ramps at the four corners, and the row's eight runs took 139 CPU seconds in signoff sim against 307 before (commit 34ceefb against 7e4845e, extraction included).
 
 2. Integrator
 =============
