@@ -30,8 +30,8 @@ xbuf_coarse coarse coarse_l vdd_loads 0 sg13g2_buf_1
 * 1% average needs no more than reltol=1e-3, which halves the run. Gear at
 * that tolerance reads the rail 11% low. Plain trapezoidal integration rang on
 * the inverter after the trip flop until the step fell below its minimum, so
-* xmu=0.4 damps it. It read 72.4 uA against 71.5 uA from gear at 1e-4, in a
-* sixth of the time.
+* xmu=0.4 damps it. It read 72.4 uA in 624 CPU seconds, and gear at 1e-4
+* 71.5 uA in 1,602.
 .options reltol=1e-3 method=trap xmu=0.4
 
 .control
