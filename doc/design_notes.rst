@@ -155,6 +155,9 @@ Each note below records one failure met while the blocks were designed, its caus
 4.6 Density rules on a lone block
    The kit's minimal KLayout deck reports global density and 800 um window coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) on ramp_ctrl alone, which has no fill of its own. Those rules hold for the assembled chip. flow/flow.py counts every other rule and prints each density item that it leaves out.
 
+4.7 Codes depended on the reset history
+   RESET rose at cycle 0 of the next conversion, 8 cycles after the counting window closed, so a back-to-back ramp was reset for 340 ns that ended on the tail of the previous ramp's fall, and the first conversion after a pause was reset for as long as the pause (see 6.1). RESET now rises at cycle 292, as the window closes, so every ramp is reset for at least 42 cycles and the ramp's top is 80 ns lower. SAMPLE keeps its timing, and the testbench's reference model checks RESET high at cycle 292 and low at cycle 291. In the adc bench at tt (commit b5e4081, schematic netlists with the extracted amplifier) the first conversion after power-up tripped at 116.46 clock periods and the back-to-back one after it at 116.33, 0.13 LSB apart. make history compares the first conversion after a 1 us pause with a back-to-back one at every corner (doc/reset_history.rst).
+
 5. Converter benches
 ====================
 
@@ -177,6 +180,15 @@ Each note below records one failure met while the blocks were designed, its caus
    The first CI run of the drawn amplifier (commit 31bc1f6, fresh clone, 8 cores) took 1,851 s, and 184 CPU minutes. Runs start in the order of the specification's rows, so power, the longest single run at 11.4 minutes, began 17.5 minutes in, behind 20 supply_step and 40 opamp runs. The opamp bench now leaves its two transients (the follower step and the coarse ramp for headroom) out of the mismatch samples, which only the psrr row reads, and supply_step takes the 0.2 ns print step of 5.4. The CI run of commit af72912 then took 1,768 s and 160 CPU minutes, with power starting 11.7 minutes in and taking 13.6 minutes of ngspice time beside the other runs.
 
 
+5.7 Most of each converter run went on the clock's edges
+   In the converter benches the 100 MHz clock reached ramp_ctrl's RTL only, through an adc_bridge, yet its analog pulse put four breakpoints in every period. supply_step at slow with the step at 1650 ns (signoff sim, commit 011787e, one run each) took 181 CPU seconds at its 0.2 ns print step, 103 s at 1 ns and 94 s at 1 ns with xtrtol=7, since ngspice lowers trtol to 1 as soon as any XSPICE device is present. The same run with the clock made by a digital oscillator (d_osc) took 34 s, with 11,035 time points against 27,875. code_shift_lsb moved by 0.0015 LSB from the 0.2 ns to the 1 ns print step. It moved by more, from 0.621 to 0.489 LSB, when the oscillator's edges fell 4.85 ns later than the pulse's, because that run's ENABLE edge coincided with a clock edge and the stepped conversion started one cycle later against the step. The converter testbench now makes the clock as digital events, rising at 5 ns and every 10 ns after, every converter deck sets xtrtol=7 and prints at 1 ns, and RST_N and ENABLE change between clock edges. The power bench keeps an analog clock, since its logic runs on transistors.
+
+5.8 Every converter bench takes a warm-up conversion
+   The adc bench read the first conversion after power-up, convert mixed a first conversion with back-to-back ones, and supply_step compared two conversions after pauses (5.4), while the model reads back-to-back conversions only. Each converter bench now runs one conversion that is discarded before those it reads, so every figure comes from the free-running state, and its measure fails a run without one. supply_step runs a warm-up, the reference and the stepped conversion back to back, and stops 2.2 us into the stepped one, past its trip at every corner, since code_shift_lsb is read from the trip times. With the clock of 5.7, supply_step at slow and 1650 ns took 37 CPU seconds, the adc bench at tt 30 s and convert at tt 52 s (signoff sim, commit b5e4081). supply_step read 0.628 LSB there, against 0.619 LSB on the bench of commit 011787e.
+
+5.9 Power bench stopped in the logic
+   With a warm-up conversion the power deck simulated 6.65 us of the whole converter with ramp_ctrl's 1,800 logic transistors. On the gate netlist with RESET at cycle 292 it stopped with "timestep too small" on the inverter that follows the trip flop, 2.27 us in, after 452 CPU seconds. One conversion of the logic alone took 552 CPU seconds, so the logic is most of the cost, and it does not depend on the analog history. The power bench now splits the circuit at ramp_ctrl's pins: a converter run with ramp_ctrl in Icarus and a warm-up conversion gives the macro's and the kit buffers' currents from both rails, and a run of ramp_ctrl's gates alone, loaded by the kit buffers on a rail of their own, gives the logic's current over one conversion, with COMP's edges placed in its cycle as the converter run gave them. The same logic run stopped with "timestep too small" on the same inverter at 2.9 us with plain trapezoidal integration, and passed at 1e-3 with xmu=0.4, which damps the trapezoidal rule's ringing, and with 2 fF on every net. xmu=0.4 read 72.4 uA, gear at 1e-4 71.5 uA and plain trapezoidal integration with the wire loads 75.4 uA (scratch decks of the logic run at tt, loaded machine). The logic run keeps xmu=0.4. At tt the two runs gave 0.924 mW from the converter and 0.087 mW from the logic.
+
 6. Model
 ========
 
@@ -188,3 +200,6 @@ Each note below records one failure met while the blocks were designed, its caus
 
 6.3 Code rule one count low at fast
    The first rule from trip time to code gave 93 for the adc bench's trip code 93.94 at fast, where the logic read 94. It left out the 1 ns output delay that d_cosim gives ramp_ctrl by default. The rule now adds a clock-to-RESET lead of 1.111 ns, which the agreement bench prints beside the latency that it measures in its own transistor conversion.
+
+6.4 Logic lead of the digital clock
+   With the clock of 5.7 the agreement bench at tt measured 1.179 ns from the clock edge to RESET's fall at the macro, against 1.240 ns from the model's lead of 1.111 ns and the buffer's 0.129 ns. The lead is now 1.051 ns, the oscillator's 1 ps, d_cosim's 1 ns output delay and half the dac_bridge's 100 ps edge, and the code rule adds 9 ps because COMP enters the logic through a 10 ps adc_bridge while the clock arrives after 1 ps. The lead enters only the integer code rule. The agreement bench at tt gave a trip_error_lsb of -0.015 LSB and equal codes (116).
