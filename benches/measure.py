@@ -341,6 +341,37 @@ def bench_supply_step(folder):
     return figures
 
 
+def bench_hold_droop(folder):
+    table = read_table(folder / "hold_droop.dat")
+    done = conversions(table)
+    if len(done) < 3:
+        raise MeasureError(f"{len(done)} conversions finished, not a warm-up and 2 more")
+    return droop_figures(table, done[-2], done[-1])
+
+
+def droop_figures(table, held, dropped):
+    """Code change and held-voltage change between a conversion of a still input and
+    one whose input fell during the hold.
+
+    The held voltage and the input are compared one clock period before the held
+    conversion's trip, at the same time after each conversion's start.
+    """
+    if not (math.isfinite(held["trip_code"]) and math.isfinite(dropped["trip_code"])):
+        raise MeasureError("a conversion of the pair never tripped")
+    time = column(table, "time")
+    offset = (held["trip_code"] - 1) * CLOCK_PERIOD
+    vhold, vin = column(table, "vhold"), column(table, "vin")
+    return {
+        "code_held": held["code"],
+        "code_dropped": dropped["code"],
+        "code_difference": dropped["code"] - held["code"],
+        "trip_shift_codes": dropped["trip_code"] - held["trip_code"],
+        "vhold_shift_mv": (value_at(time, vhold, dropped["start"] + offset)
+                           - value_at(time, vhold, held["start"] + offset)) * 1e3,
+        "input_shift_v": value_at(time, vin, dropped["start"] + offset) - value_at(time, vin, held["start"] + offset),
+    }
+
+
 def ramp_deviation(time, ramp, start, bottom, top, fit_from):
     """Worst distance in volts of a ramp from its straight line, between its first
     crossings of bottom and top after start. The line is fitted from fit_from to top."""

@@ -159,6 +159,48 @@ def test_step_shift_in_typical_lsb_both_orders():
     assert up["code_shift_codes"] == down["code_shift_codes"] == 1
 
 
+def droop_run(trips, codes, fall_volts, hold_volts):
+    """Three conversions whose input and held voltage move by the given steps during the last one."""
+    columns = converter_run(trips, codes)
+    time = columns["time"]
+    moved = time > 2 * 300 * PERIOD + 100e-9
+    columns["v(vin)"] = np.where(moved, 1.05 + fall_volts, 1.05)
+    columns["v(xdut.vhold)"] = np.where(moved, 1.05 + hold_volts, 1.05)
+    return columns
+
+
+def test_hold_droop_compares_the_last_two(tmp_path):
+    write_table(tmp_path / "hold_droop.dat", droop_run([201.7, 200.3, 190.9], [201, 200, 190], -0.5, -0.02))
+    figures = measure.bench_hold_droop(tmp_path)
+    assert (figures["code_held"], figures["code_dropped"], figures["code_difference"]) == (200, 190, -10)
+    assert figures["trip_shift_codes"] == pytest.approx(-9.4, abs=0.01)
+    assert figures["vhold_shift_mv"] == pytest.approx(-20, abs=0.01)
+    assert figures["input_shift_v"] == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_hold_droop_keeps_the_sign_of_a_rise(tmp_path):
+    write_table(tmp_path / "hold_droop.dat", droop_run([150.2, 150.2, 151.6], [150, 150, 151], 0.3, 0.003))
+    figures = measure.bench_hold_droop(tmp_path)
+    assert figures["code_difference"] == 1
+    assert figures["trip_shift_codes"] == pytest.approx(1.4, abs=0.01)
+    assert figures["vhold_shift_mv"] == pytest.approx(3, abs=0.01)
+
+
+def test_hold_droop_needs_a_warm_up(tmp_path):
+    columns = droop_run([200.3, 190.9], [200, 190], -0.5, -0.02)
+    write_table(tmp_path / "hold_droop.dat", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_hold_droop(tmp_path)
+
+
+def test_hold_droop_without_held_voltage_fails(tmp_path):
+    columns = droop_run([201.7, 200.3, 190.9], [201, 200, 190], -0.5, -0.02)
+    del columns["v(xdut.vhold)"]
+    write_table(tmp_path / "hold_droop.dat", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_hold_droop(tmp_path)
+
+
 def test_ramp_deviation_sees_a_late_start():
     time = np.linspace(0, 3e-6, 30001)
     lag = 2e-3 * np.exp(-time / 100e-9)
