@@ -405,8 +405,9 @@ def droop_figures(table, held, dropped):
     The held voltage and the input are compared one clock period before the held
     conversion's trip, at the same time after each conversion's start.
     """
-    if not (math.isfinite(held["trip_code"]) and math.isfinite(dropped["trip_code"])):
-        raise MeasureError("a conversion of the pair never tripped")
+    for name, one in (("held", held), ("dropped", dropped)):
+        if not math.isfinite(one["trip_code"]):
+            raise MeasureError(f"the {name} conversion never tripped and read {one['code']}")
     time = column(table, "time")
     offset = (held["trip_code"] - 1) * CLOCK_PERIOD
     vhold, vin = column(table, "vhold"), column(table, "vin")

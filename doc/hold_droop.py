@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RANGES  = {"fine": "0", "coarse": "1"}
+NOMINAL_TRIM = 7
 FIGURES = ("code_held", "code_dropped", "code_difference", "trip_shift_codes", "vhold_shift_mv")
 LINE    = re.compile(r"^hold_droop (\w+)((?: [\w.]+=[^\s:]+)*): (.*)$")
 
@@ -32,7 +33,7 @@ def commit_stamp():
 # Logs of signoff sim
 # ----------------------------------------------------------------------------
 def parse_log(text):
-    """Figures of each run, keyed by corner, range and input."""
+    """Figures of each run, keyed by corner, range, input and trim code."""
     runs = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -42,7 +43,7 @@ def parse_log(text):
         if "vin" not in settings:
             raise DroopError(f"a run without its input: {line}")
         coarse = str(int(float(settings.get("coarse", "0"))))
-        key = (match[1], coarse, float(settings["vin"]))
+        key = (match[1], coarse, float(settings["vin"]), int(float(settings.get("trim", NOMINAL_TRIM))))
         pairs = dict(re.findall(r"(\w+)=([^,\s]+)", match[3]))
         missing = [name for name in FIGURES if name not in pairs]
         if missing:
@@ -57,21 +58,25 @@ def parse_log(text):
 
 
 def read_state(folder):
-    """Commit and runs of one state of the design, from a folder of fine.log, coarse.log and commit."""
+    """Commit and runs of one state of the design, from a folder holding its commit and
+    the logs of signoff sim (*.log), which together must cover both ranges."""
     folder = Path(folder)
-    paths = [folder / "commit"] + [folder / f"{name}.log" for name in RANGES]
-    for path in paths:
-        if not path.is_file():
-            raise DroopError(f"{path} is missing")
-    commit = paths[0].read_text().strip()
+    stamp = folder / "commit"
+    if not stamp.is_file():
+        raise DroopError(f"{stamp} is missing")
+    commit = stamp.read_text().strip()
     if not re.fullmatch(r"[0-9a-f]{7,40}\+?", commit):
-        raise DroopError(f"{paths[0]} holds no commit")
+        raise DroopError(f"{stamp} holds no commit")
     runs = {}
-    for name, coarse in RANGES.items():
-        found = parse_log((folder / f"{name}.log").read_text())
-        if any(key[1] != coarse for key in found):
-            raise DroopError(f"{name}.log holds a run of the other range")
+    for path in sorted(folder.glob("*.log")):
+        found = parse_log(path.read_text())
+        twice = set(found) & set(runs)
+        if twice:
+            raise DroopError(f"{path.name} repeats a run of another log: {sorted(twice)[0]}")
         runs.update(found)
+    missing = [name for name, coarse in RANGES.items() if not any(key[1] == coarse for key in runs)]
+    if missing:
+        raise DroopError(f"no {' or '.join(missing)} run in {folder}")
     return commit, runs
 
 
@@ -98,21 +103,22 @@ def document(before, after):
            "schematic netlists with the drawn amplifier extracted. The first conversion is a warm-up and is not "
            "read. The second holds the input still, and in the third the input falls by 0.5 V in 20 ns from 10 ns "
            "after SAMPLE falls at cycle 32. The code with the fall must equal the held code within 1 LSB. These runs "
-           "are not part of CI. Each state was run by signoff sim commands/review.toml hold_droop --corner tt,slow "
-           "--samples 0, once with --at vin=1.05 --at coarse=0 and once with --at vin=1.55 --at coarse=1, and "
-           "doc/hold_droop.py wrote this page from the two logs of each state.", "",
+           "are not part of CI. Each state was run by signoff sim commands/review.toml hold_droop --samples 0 at tt "
+           "and slow with --at vin=1.05 --at coarse=0, and with --at vin=1.55 --at coarse=1, and doc/hold_droop.py "
+           "wrote this page from the logs. Untrimmed, the slow corner reads 255 for 1.55 V in the coarse range, so "
+           "that case runs at the trim code that the trim search finds there (--at trim=1).", "",
            f"The table below gives each run on commit {first}, with the PMOS switch's well on VIN, and on commit "
            f"{second}, with the well switched by SAMPLE. The difference is the code with the fall less the held code, and "
            "the VHOLD shift is taken one clock period before the held conversion's trip.", ""]
     lines = []
-    for corner, coarse, vin in sorted(old, key=lambda key: (key[1], key[0] != "tt", key[0], key[2])):
+    for corner, coarse, vin, trim in sorted(old, key=lambda key: (key[1], key[0] != "tt", key[0], key[2], key[3])):
         for commit, runs in ((first, old), (second, new)):
-            figures = runs[(corner, coarse, vin)]
-            lines.append([corner, "coarse" if coarse == "1" else "fine", f"{vin:g}", commit,
+            figures = runs[(corner, coarse, vin, trim)]
+            lines.append([corner, "coarse" if coarse == "1" else "fine", f"{vin:g}", f"{trim}", commit,
                           f"{figures['code_held']:.0f}", f"{figures['code_dropped']:.0f}",
                           f"{figures['code_difference']:+.0f}", f"{figures['trip_shift_codes']:+.2f}",
                           f"{figures['vhold_shift_mv']:+.3f}"])
-    out += list_table(["Corner", "Range", "Input (V)", "Commit", "Held code", "Code with the fall",
+    out += list_table(["Corner", "Range", "Input (V)", "Trim", "Commit", "Held code", "Code with the fall",
                        "Difference", "Trip shift (codes)", "VHOLD shift (mV)"], lines)
     out += ["A trailing + on a commit marks a tree with uncommitted changes.", ""]
     return "\n".join(out)

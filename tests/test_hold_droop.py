@@ -18,7 +18,7 @@ hold_droop tt coarse=0.0 vin=1.05: code_held=200, code_dropped=200, code_differe
 Not a sign-off. Schematic of bias; runs in /tmp/spec
 """
 COARSE = """hold_droop tt coarse=1.0 vin=1.55: code_held=207, code_dropped=207, code_difference=0, trip_shift_codes=0.01, vhold_shift_mv=0.02, input_shift_v=-0.5
-hold_droop slow coarse=1.0 vin=1.55: code_held=252, code_dropped=241, code_difference=-11, trip_shift_codes=-11.2, vhold_shift_mv=-38.9, input_shift_v=-0.5
+hold_droop slow coarse=1.0 trim=1.0 vin=1.55: code_held=252, code_dropped=241, code_difference=-11, trip_shift_codes=-11.2, vhold_shift_mv=-38.9, input_shift_v=-0.5
 """
 
 
@@ -32,9 +32,10 @@ def state(folder, commit, fine=FINE, coarse=COARSE):
 
 def test_log_gives_each_run():
     runs = hold_droop.parse_log(FINE)
-    assert runs[("slow", "0", 1.05)]["code_difference"] == -21
-    assert runs[("tt", "0", 1.05)]["vhold_shift_mv"] == pytest.approx(-0.35)
+    assert runs[("slow", "0", 1.05, 7)]["code_difference"] == -21
+    assert runs[("tt", "0", 1.05, 7)]["vhold_shift_mv"] == pytest.approx(-0.35)
     assert len(runs) == 2
+    assert ("slow", "1", 1.55, 1) in hold_droop.parse_log(COARSE)
 
 
 def test_table_keeps_both_states_apart(tmp_path):
@@ -71,9 +72,14 @@ def test_missing_log_fails(tmp_path):
         hold_droop.read_state(folder)
 
 
-def test_range_mixed_up_fails(tmp_path):
+def test_state_without_a_range_fails(tmp_path):
     with pytest.raises(hold_droop.DroopError):
-        hold_droop.read_state(state(tmp_path / "before", "1566d64", fine=COARSE, coarse=FINE))
+        hold_droop.read_state(state(tmp_path / "before", "1566d64", coarse=FINE.replace("tt coarse", "slow_cold coarse")))
+
+
+def test_run_in_two_logs_fails(tmp_path):
+    with pytest.raises(hold_droop.DroopError):
+        hold_droop.read_state(state(tmp_path / "before", "1566d64", coarse=COARSE + FINE))
 
 
 def test_states_with_other_runs_fail(tmp_path):

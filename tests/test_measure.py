@@ -249,6 +249,16 @@ def test_hold_droop_keeps_the_sign_of_a_rise(tmp_path):
     assert figures["vhold_shift_mv"] == pytest.approx(3, abs=0.01)
 
 
+def test_hold_droop_over_the_top_fails(tmp_path):
+    columns = droop_run([201.7, 200.3, 190.9], [255, 255, 190], -0.5, -0.02)
+    start = 300 * PERIOD + 340e-9
+    columns["v(comp)"] = np.where((columns["time"] > start) & (columns["time"] < 2 * 300 * PERIOD + 2e-9), 0.0,
+                                  columns["v(comp)"])
+    write_table(tmp_path / "hold_droop.dat", columns)
+    with pytest.raises(MeasureError, match="held conversion never tripped"):
+        measure.bench_hold_droop(tmp_path)
+
+
 def test_hold_droop_needs_a_warm_up(tmp_path):
     columns = droop_run([200.3, 190.9], [200, 190], -0.5, -0.02)
     write_table(tmp_path / "hold_droop.dat", columns)
