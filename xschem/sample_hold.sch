@@ -26,10 +26,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -500 -380 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model
 C {lab_pin.sym} -480 -350 0 1 {name=l5 lab=VHOLD}
 C {lab_pin.sym} -520 -380 0 0 {name=l6 lab=SAMPLE_B}
 C {lab_pin.sym} -480 -410 0 1 {name=l7 lab=VIN}
-C {lab_pin.sym} -480 -380 0 1 {name=l8 lab=VIN}
-T {Well on VIN, so no body effect and no junction to VDDA.
-At the start of sampling M1 pulls VHOLD down
-before the drain diode can conduct} -530 -338 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 -380 0 1 {name=l8 lab=WELL}
+T {Well on WELL, which M5 ties to VIN while
+sampling, so no body effect} -530 -338 0 0 0.2 0.2 {}
 T {half-size dummies
 ----------------------------------------} -80 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -600 0 0 {name=M3 l=0.6u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -43,8 +42,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -20 -380 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 0 -350 0 1 {name=l13 lab=VHOLD}
 C {lab_pin.sym} -40 -380 0 0 {name=l14 lab=SAMPLE}
 C {lab_pin.sym} 0 -410 0 1 {name=l15 lab=VHOLD}
-C {lab_pin.sym} 0 -380 0 1 {name=l16 lab=VIN}
-T {half of M2, well on VIN} -50 -338 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -380 0 1 {name=l16 lab=WELL}
+T {half of M2, on the same well} -50 -338 0 0 0.2 0.2 {}
 T {hold capacitor
 ----------------------------------------} 400 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 460 -600 0 0 {name=C1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
@@ -65,3 +64,24 @@ C {sg13g2_pr/cap_cpara.sym} 940 -600 0 0 {name=C5 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 940 -630 0 1 {name=l25 lab=VHOLD}
 C {lab_pin.sym} 940 -570 0 1 {name=l26 lab=VSS}
 T {VHOLD wire to the comparator} 910 -558 0 0 0.2 0.2 {}
+T {sampled well
+----------------------------------------} -560 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -80 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -110 0 1 {name=l27 lab=VIN}
+C {lab_pin.sym} -520 -80 0 0 {name=l28 lab=SAMPLE_B}
+C {lab_pin.sym} -480 -50 0 1 {name=l29 lab=WELL}
+C {lab_pin.sym} -480 -80 0 1 {name=l30 lab=WELL}
+T {Ties the well to VIN while sampling and opens
+with M2. Small, as it only recharges C6. Below
+about 0.7 V it leaves the well up to 0.1 V above
+VIN, where M2 is off anyway} -530 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -20 -80 0 0 {name=C6 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -20 -110 0 1 {name=l31 lab=WELL}
+C {lab_pin.sym} -20 -50 0 1 {name=l32 lab=VSS}
+T {Holds the well at the sampled level in hold.
+M2's gate then lifts it by 40 to 90 mV, and by
+26 to 37 mV per 0.6 V VDDA step. Bottom plate on VSS} -50 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -20 120 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -20 90 0 1 {name=l33 lab=WELL}
+C {lab_pin.sym} -20 150 0 1 {name=l34 lab=VSS}
+T {n-well to substrate, estimate} -50 162 0 0 0.2 0.2 {}
