@@ -75,12 +75,12 @@ T {Ties the well to VIN while sampling and opens
 with M2. Small, as it only recharges C6. Below
 about 0.7 V it leaves the well up to 0.1 V above
 VIN, where M2 is off anyway} -530 -38 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -20 -80 0 0 {name=C6 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -80 0 0 {name=C6 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -110 0 1 {name=l31 lab=WELL}
 C {lab_pin.sym} -20 -50 0 1 {name=l32 lab=VSS}
 T {Holds the well at the sampled level in hold.
-M2's gate then lifts it by 40 to 90 mV, and by
-26 to 37 mV per 0.6 V VDDA step. Bottom plate on VSS} -50 -38 0 0 0.2 0.2 {}
+M2's gate then lifts it by 30 to 75 mV, and by
+22 to 32 mV per 0.6 V VDDA step. Bottom plate on VSS} -50 -38 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -20 120 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} -20 90 0 1 {name=l33 lab=WELL}
 C {lab_pin.sym} -20 150 0 1 {name=l34 lab=VSS}
