@@ -91,6 +91,12 @@ def list_table(header, lines):
     return out + [""]
 
 
+def signed(value, places):
+    """A figure with its sign, and a bare 0 where it rounds to zero."""
+    text = f"{value:+.{places}f}"
+    return "0" if float(text) == 0 else text
+
+
 def document(before, after):
     (first, old), (second, new) = before, after
     if set(old) != set(new):
@@ -107,17 +113,19 @@ def document(before, after):
            "and slow with --at vin=1.05 --at coarse=0, and with --at vin=1.55 --at coarse=1, and doc/hold_droop.py "
            "wrote this page from the logs. Untrimmed, the slow corner reads 255 for 1.55 V in the coarse range, so "
            "that case runs at the trim code that the trim search finds there (--at trim=1).", "",
-           f"The table below gives each run on commit {first}, with the PMOS switch's well on VIN, and on commit "
-           f"{second}, with the well switched by SAMPLE. The difference is the code with the fall less the held code, and "
-           "the VHOLD shift is taken one clock period before the held conversion's trip.", ""]
+           "1. Codes with the fall", "======================", "",
+           f"The table below gives each run on commit {first}, with the PMOS wells of the sample switch on VIN, and "
+           f"on commit {second}, with the wells sampled with the input and held on their own capacitor. The "
+           "difference is the code with the fall less the held code, and the VHOLD shift is taken one clock period "
+           "before the held conversion's trip.", ""]
     lines = []
     for corner, coarse, vin, trim in sorted(old, key=lambda key: (key[1], key[0] != "tt", key[0], key[2], key[3])):
         for commit, runs in ((first, old), (second, new)):
             figures = runs[(corner, coarse, vin, trim)]
             lines.append([corner, "coarse" if coarse == "1" else "fine", f"{vin:g}", f"{trim}", commit,
                           f"{figures['code_held']:.0f}", f"{figures['code_dropped']:.0f}",
-                          f"{figures['code_difference']:+.0f}", f"{figures['trip_shift_codes']:+.2f}",
-                          f"{figures['vhold_shift_mv']:+.3f}"])
+                          signed(figures["code_difference"], 0), signed(figures["trip_shift_codes"], 3),
+                          signed(figures["vhold_shift_mv"], 3)])
     out += list_table(["Corner", "Range", "Input (V)", "Trim", "Commit", "Held code", "Code with the fall",
                        "Difference", "Trip shift (codes)", "VHOLD shift (mV)"], lines)
     out += ["A trailing + on a commit marks a tree with uncommitted changes.", ""]

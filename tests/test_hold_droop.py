@@ -46,8 +46,14 @@ def test_table_keeps_both_states_apart(tmp_path):
     rows = text.split("   * - ")[1:]
     slow_fine = [row for row in rows if row.startswith("slow\n") and "- fine" in row]
     assert "1566d64" in slow_fine[0] and "- -21" in slow_fine[0]
-    assert "abcdef1" in slow_fine[1] and "- +0" in slow_fine[1]
+    assert "abcdef1" in slow_fine[1] and "     - 0\n" in slow_fine[1]
     assert rows[1].startswith("tt\n") and "- fine" in rows[1]
+
+
+def test_signed_figures():
+    assert hold_droop.signed(-0.0004, 3) == "0"
+    assert hold_droop.signed(-0.0024, 3) == "-0.002"
+    assert hold_droop.signed(6, 0) == "+6"
 
 
 def test_run_without_a_figure_fails():
