@@ -114,7 +114,7 @@ Each note below records one failure met while the blocks were designed, its caus
    The first level shifter hung 6 um and 3 um output inverters straight on its cross-coupled nodes, with 1 um PMOS loads. It took 11.6 to 16.6 ns at slow_cold and did not switch at 3.6 V, because the pull-downs could not beat the PMOS at VDD 1.08 V. Weak 0.5/0.7 um loads, 8 um pull-downs and a small inverter ahead of each output inverter bring the worst delay to 3.06 ns and its change from VDDA 3.0 to 3.6 V to 0.18 ns (scratch deck, 100 fF loads).
 
 3.2 Sample switch with its PMOS wells on VDDA
-   Ron reached 3.74 kOhm at 1.6 V at slow, because the PMOS with 1.4 V of back bias barely conducted, and its well junctions coupled 0.38 to 0.50 mV of a VDDA step into VHOLD. The PMOS switch and its dummy now have their wells on VIN, and the NMOS is 1.5 um wide, which gives 2.64 kOhm and at most 0.26 mV of coupling.
+   Ron reached 3.74 kOhm at 1.6 V at slow, because the PMOS with 1.4 V of back bias barely conducted, and its well junctions coupled 0.38 to 0.50 mV of a VDDA step into VHOLD. The PMOS switch and its dummy now have their wells on VIN, and the NMOS is 1.5 um wide, which gives 2.64 kOhm and at most 0.26 mV of coupling. Note 3.10 replaces the well on VIN.
 
 3.3 Single-stage comparator too slow
    With hysteresis made in the load of one stage, the delay was 21 to 22 ns at tt, and the 1.04 load ratio needed for 3 mV was smaller than the output-conductance error of the holding device, so the trip wandered by several mV. A resistor-loaded preamp now feeds a separate cross-coupled decision stage with a 1.12 ratio, which gives 6 to 9 ns and 2.8 to 3.0 mV of hysteresis over the corners.
@@ -130,6 +130,18 @@ Each note below records one failure met while the blocks were designed, its caus
 
 3.7 level_up drove X_B 0.45 V below VSS at fast
    One conversion at fast with every node saved (voltages bench) put 4.07 V from gate to drain on M5 and M6 of the sample and reset shifters. IN falls in about 90 ps from the kit buffer, M3 turned off before M4 had pulled X down, and X_B floated with both M3 and M5 off while M3's channel charge took it to -0.37 V. Two cross-coupled NMOS keepers (M15, M16, 2/0.6 um) now hold the low side while its pull-down turns off, and M2 is 1 um wide so that IN_B falls more slowly. X_B stays within 0.08 V of VSS, and the worst level_up device sees 3.71 V for about 0.1 ns as IN rises, through M3's gate-drain capacitance. A scratch deck with 100 fF loads gives 3.64 ns of worst delay at ss, -20 C, VDD 1.08 V, and 0.36 ns of delay change from VDDA 3.0 to 3.6 V.
+
+3.8 Falling input discharged VHOLD through the PMOS wells
+   With the wells of M2 and M4 on VIN, an input that falls by more than about 0.4 V during the hold forward-biases their p+ junctions on VHOLD into the well, which clamps VHOLD near VIN plus one junction drop. The hold_droop bench (commands/review.toml, schematic netlists, commit 1d60df7) drops VIN by 0.5 V in 20 ns just after SAMPLE falls in the third of three conversions and compares its code with the second one's. At slow, VHOLD had fallen by 30.5 mV (1.05 V, fine) and 28.2 mV (1.55 V, coarse, TRIM = 1) one period before the trip, and the codes by 15 and 6. At tt the junctions conduct little, VHOLD fell by 0.36 and 0.37 mV and the codes by 1 and 0. Untrimmed, 1.55 V reads 255 at slow in the coarse range, so that case runs at the trim search's code. The kit's MOS model has no p+/n-well/p-substrate transistor, so the share of the junction current that would go into the substrate is not simulated.
+
+3.9 Well tied to VHOLD during the hold
+   The first fix tied the well to VIN while SAMPLE was high and to VHOLD in the hold, with two small PMOS switches. In a scratch deck of sample_hold behind level_up and a kit buffer, the falling input then moved VHOLD by 0.1 mV at slow, but two other faults appeared. M2's gate is on SAMPLE_B, which is at VDDA in the hold, and with the channel off the gate is in accumulation over the well, 8.4 fF at 4 x 0.5 um. Tied to VHOLD, that capacitance raised the coupling of a 0.6 V VDDA step from 0.22 to 0.95 mV at tt and from 0.19 to 0.81 mV at slow, against the budget of 0.35 mV, and moved the pedestal from -0.18 to +1.23 mV (tt, 1.05 V). An input rising by 0.5 V in the hold forward-biased M2's p+ on VIN into the well, and that current charged VHOLD through the hold-side switch by 4.1 mV (from 0.6 V) and 6.1 mV (from 1.05 V) within 0.55 us at slow, still growing. The well is therefore not tied to VHOLD.
+
+3.10 Well sampled with the input
+   M5 ties the well to VIN while sampling and opens with M2, whose gate and source it shares. The well then keeps its sampled level on its own capacitance through the hold, so it sits at the held voltage and no junction on VHOLD can forward-bias, whichever way the input moves. VHOLD sees the well only through those junctions. With the well's own capacitance alone (about 30 fF, of which 15 fF is an estimate of the n-well to the substrate), M2's rising gate lifted the well by 0.45 V, and the VDDA coupling reached 0.358 mV at fast. C6 (11 x 11 um) limits the lift to 30 to 75 mV and the well's VDDA step to 22 to 32 mV, and the coupling is then 0.201 to 0.277 mV over the four corners from 0.6 to 1.6 V, against 0.189 to 0.259 mV with the well on VIN. In the same deck at slow and 1.05 V, a 0.5 V fall in the hold moves VHOLD by -0.002 mV and a 0.5 V rise by +0.023 mV. The pedestal changes by at most 0.10 mV from 0.6 to 1.6 V (0.12 mV before), and Ron is unchanged (2.64 kOhm at 1.6 V at slow). SAMPLE falls 0.6 to 1.4 ns before SAMPLE_B rises, so the charge of M4's falling gate leaves through M5 before it opens. Below about 0.7 V, M5 leaves the well up to 0.11 V above VIN at the end of sampling (slow_cold, after a step down from 1.6 V), where M2 does not conduct. An input that rises by more than about 0.45 V during the hold forward-biases M2's p+ on VIN into the well until the well follows, and that charge comes from VIN, not from VHOLD. On commit 526abcf the hold_droop bench gives the held code with the fall at tt and slow in both ranges, and VHOLD moves by -0.002 mV (doc/hold_droop.rst). The supply_step bench at slow then gives 0.622 LSB with the step at 1650 ns and 0.003 LSB at 200 ns, against 0.628 and 0.020 LSB on commit 3f748d9, and the agreement bench at slow still gives 0 codes, with the model's pedestal at -0.017 mV against -0.096 mV before (signoff sim, one run each).
+
+3.11 Timestep too small at fast in the adc bench
+   With C6 at 10 x 10 um, both adc runs at fast in the coarse range (0.6 V and 1.6 V, signoff sim) stopped with timestep too small on the VDD source, at RESET's fall and at SAMPLE's fall, and so did the same 150 fF as a plain capacitor. At 11 x 11 um the 1.6 V run passes and the 0.6 V run stops at RESET's fall of the measured conversion (4.386 us, commit 526abcf). The stop does not need the switched well. The old circuit with its well node tied to VIN through 1 Ohm, and M5 and the new capacitors on that node, stops as well (3.966 us), while the old circuit with 150 fF added on VIN or VHOLD runs through. Every stop is at the start of an edge of a logic bridge, which the solver reaches in 1 ns steps, and with a maximum step of 0.2 ns the same netlists finish with code 6 both before and after the change (trip code 6.234 and 6.269 periods), in 104 and 107 CPU seconds against about 35 s. The CI rows that simulate the sample-and-hold all ran on commit 526abcf (convert at every corner, supply_step at every corner and step time, and adc with ten mismatch samples at tt), and met their limits.
 
 4. Control logic
 ================
