@@ -27,6 +27,13 @@ PAUSE = 1e-6
 # Ramp levels between which a run's own slope is read, by range
 SPAN_LEVELS = {0: (0.7, 1.0), 1: (0.7, 1.4)}
 
+# Start-up: final state against the settled reference
+SETTLE_SHARE = 0.01
+FOLLOWER_VOLTS = 10e-3
+SETTLED_SHARE = 0.25
+LIVE_VG12 = 0.3
+LIVE_DUMMY = 1e-6
+
 
 # Log lines by which ngspice gives up on a run
 NGSPICE_FAILURE = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small")
@@ -312,6 +319,43 @@ def settle_time(time, signal, start, tolerance):
     return max(0.0, time[last + 1] - start)
 
 
+def startup_ends(table):
+    """Last values of a start-up table, with the bias current as a magnitude."""
+    ends = {name: float(column(table, name)[-1]) for name in ("out", "vstart", "vg12", "dummy")}
+    ends["ibias"] = abs(float(column(table, "ibias")[-1]))
+    return ends
+
+
+def settled_reference(table):
+    """Last values of the settled run, which must be live and hold still over its second half."""
+    ends = startup_ends(table)
+    if not (ends["vg12"] >= LIVE_VG12 and ends["dummy"] >= LIVE_DUMMY):
+        raise MeasureError(f"the settled reference is dead: vg12 {ends['vg12']:.3g} V and dummy copy "
+                           f"{ends['dummy'] * 1e6:.3g} uA, against at least {LIVE_VG12} V and {LIVE_DUMMY * 1e6:g} uA")
+    time = column(table, "time")
+    later = time >= time[-1] / 2
+    for name in ("ibias", "dummy", "vg12"):
+        values = np.abs(column(table, name)[later])
+        if np.any(np.abs(values - values[-1]) > SETTLE_SHARE * values[-1]):
+            raise MeasureError(f"the settled reference's {name} still moves over its second half")
+    return ends
+
+
+def startup_failures(final, settled):
+    """Conditions that the final state of a start-up run misses against the settled reference."""
+    failures = []
+    offset = final["out"] - final["vstart"]
+    if not abs(offset) <= FOLLOWER_VOLTS:
+        failures.append(f"OUT ends {offset * 1e3:.1f} mV from VSTART (within {FOLLOWER_VOLTS * 1e3:g} mV)")
+    for name, label, unit, scale in (("ibias", "bias current", "uA", 1e6),
+                                     ("dummy", "dummy copy current", "uA", 1e6),
+                                     ("vg12", "vg12", "V", 1)):
+        if not abs(final[name] - settled[name]) <= SETTLED_SHARE * abs(settled[name]):
+            failures.append(f"{label} ends at {final[name] * scale:.3g} {unit} against {settled[name] * scale:.3g} "
+                            f"{unit} settled (within {SETTLED_SHARE:.0%})")
+    return failures
+
+
 # ----------------------------------------------------------------------------
 # Bench entries
 # ----------------------------------------------------------------------------
@@ -461,25 +505,34 @@ def bench_amplifier(folder):
 
 
 def bench_startup(folder):
+    """Settling after the VDDA ramp, and the final state against the settled reference.
+
+    A run that ends outside its settled state never settled in the time observed, so its
+    settle_us is that whole time after VDDA's top, which fails the row as a figure, and
+    settled is 0. The missed conditions are printed on standard error.
+    """
     table = read_table(folder / "startup.dat")
+    settled = settled_reference(read_table(folder / "settled.dat"))
+    final = startup_ends(table)
+    failures = startup_failures(final, settled)
+
     time, supply = column(table, "time"), column(table, "vdda")
     top = crossings(time, supply, 0.999 * supply[-1])
     if not len(top):
         raise MeasureError("VDDA never reaches its final value")
-    current = settle_time(time, np.abs(column(table, "ibias")), top[0], 0.01)
-    amplifier = settle_time(time, np.abs(column(table, "iamp")), top[0], 0.01)
-    output = settle_time(time, column(table, "out"), top[0], 0.01)
-    return {"settle_us": max(current, amplifier, output) * 1e6, "bias_settle_us": current * 1e6,
-            "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6}
+    state = {"out_offset_mv": (final["out"] - final["vstart"]) * 1e3,
+             "bias_ua": final["ibias"] * 1e6, "settled_bias_ua": settled["ibias"] * 1e6,
+             "dummy_copy_ua": final["dummy"] * 1e6, "settled_dummy_copy_ua": settled["dummy"] * 1e6,
+             "vg12_v": final["vg12"], "settled_vg12_v": settled["vg12"]}
+    if failures:
+        print("Wrong final state: " + "; ".join(failures), file=sys.stderr)
+        return {"settle_us": (time[-1] - top[0]) * 1e6, "settled": 0, **state}
 
-
-def bench_power(folder):
-    values = read_values(folder / "run.log")
-    missing = [name for name in ("ivdda_avg", "ivdd_avg", "vdda_avg", "vdd_avg") if name not in values]
-    if missing:
-        raise MeasureError(f"run.log lacks {', '.join(missing)}")
-    watts = abs(values["ivdda_avg"]) * values["vdda_avg"] + abs(values["ivdd_avg"]) * values["vdd_avg"]
-    return {"power_mw": watts * 1e3}
+    current = settle_time(time, np.abs(column(table, "ibias")), top[0], SETTLE_SHARE)
+    amplifier = settle_time(time, np.abs(column(table, "iamp")), top[0], SETTLE_SHARE)
+    output = settle_time(time, column(table, "out"), top[0], SETTLE_SHARE)
+    return {"settle_us": max(current, amplifier, output) * 1e6, "settled": 1, "bias_settle_us": current * 1e6,
+            "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6, **state}
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
