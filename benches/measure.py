@@ -436,6 +436,36 @@ def bench_history(folder):
             "trip_after_pause": after_pause["trip_code"]}
 
 
+def bench_hold_droop(folder):
+    table = read_table(folder / "hold_droop.dat")
+    held, dropped = measured(conversions(table), 2)
+    return droop_figures(table, held, dropped)
+
+
+def droop_figures(table, held, dropped):
+    """Code change and held-voltage change between a conversion of a still input and
+    one whose input fell during the hold.
+
+    The held voltage and the input are compared one clock period before the held
+    conversion's trip, at the same time after each conversion's start.
+    """
+    for name, one in (("held", held), ("dropped", dropped)):
+        if not math.isfinite(one["trip_code"]):
+            raise MeasureError(f"the {name} conversion never tripped and read {one['code']}")
+    time = column(table, "time")
+    offset = (held["trip_code"] - 1) * CLOCK_PERIOD
+    vhold, vin = column(table, "vhold"), column(table, "vin")
+    return {
+        "code_held": held["code"],
+        "code_dropped": dropped["code"],
+        "code_difference": dropped["code"] - held["code"],
+        "trip_shift_codes": dropped["trip_code"] - held["trip_code"],
+        "vhold_shift_mv": (value_at(time, vhold, dropped["start"] + offset)
+                           - value_at(time, vhold, held["start"] + offset)) * 1e3,
+        "input_shift_v": value_at(time, vin, dropped["start"] + offset) - value_at(time, vin, held["start"] + offset),
+    }
+
+
 def ramp_deviation(time, ramp, start, bottom, top, fit_from):
     """Worst distance in volts of a ramp from its straight line, between its first
     crossings of bottom and top after start. The line is fitted from fit_from to top."""
