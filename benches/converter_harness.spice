@@ -21,8 +21,10 @@ aclock  clock_control clk_d clock
 * Control logic
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ramp_ctrl/ramp_ctrl_cosim.vvp"]
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=10p fall_delay=10p
-.model to_cells dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=100p t_fall=100p
-.model to_meter dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+* The logic's outputs take 200 ps edges, as the clock did. With 100 ps edges
+* the step into an edge at the fast corner fell below ngspice's minimum.
+.model to_cells dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=200p t_fall=200p
+.model to_meter dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=200p t_fall=200p
 ainputs [rst_a enable_a range_a comp_l] [rst_n_d enable_d range_d comp_d] to_logic
 alogic  [clk_d rst_n_d enable_d range_d comp_d] [sample_d reset_d coarse_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d over_d] ctrl
 acells  [sample_d reset_d coarse_d] [sample_a reset_a coarse_a] to_cells

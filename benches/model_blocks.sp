@@ -19,10 +19,10 @@ vin     vin_source 0 pwl({vin_steps})
 rin     vin_source vin 500
 
 * Controls as ramp_ctrl drives them: 300 cycles of 10 ns from 1 us, SAMPLE
-* falling at cycle 32, RESET low from cycle 34 to 292, with the 100 ps edges of the
-* converter testbench's logic bridges
-vsample sample_a 0 pulse(0 {vdd_logic} 1u 100p 100p 319.9n 3u)
-vreset  reset_a  0 pulse({vdd_logic} 0 1.34u 100p 100p 2579.9n 3u)
+* falling at cycle 32, RESET low from cycle 34 to 292, with the 200 ps edges of
+* the converter testbench's logic bridges
+vsample sample_a 0 pulse(0 {vdd_logic} 1u 200p 200p 319.8n 3u)
+vreset  reset_a  0 pulse({vdd_logic} 0 1.34u 200p 200p 2579.8n 3u)
 vrange  coarse_a 0 {coarse*vdd_logic}
 
 * Kit buffers between the logic and the macro

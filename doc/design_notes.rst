@@ -144,7 +144,7 @@ Each note below records one failure met while the blocks were designed, its caus
    M5 ties the well to VIN while sampling and opens with M2, whose gate and source it shares. The well then keeps its sampled level on its own capacitance through the hold, so it sits at the held voltage and no junction on VHOLD can forward-bias, whichever way the input moves. VHOLD sees the well only through those junctions. With the well's own capacitance alone (about 30 fF, of which 15 fF is an estimate of the n-well to the substrate), M2's rising gate lifted the well by 0.45 V, and the VDDA coupling reached 0.358 mV at fast. C6 (11 x 11 um) limits the lift to 30 to 75 mV and the well's VDDA step to 22 to 32 mV, and the coupling is then 0.201 to 0.277 mV over the four corners from 0.6 to 1.6 V, against 0.189 to 0.259 mV with the well on VIN. In the same deck at slow and 1.05 V, a 0.5 V fall in the hold moves VHOLD by -0.002 mV and a 0.5 V rise by +0.023 mV. The pedestal changes by at most 0.10 mV from 0.6 to 1.6 V (0.12 mV before), and Ron is unchanged (2.64 kOhm at 1.6 V at slow). SAMPLE falls 0.6 to 1.4 ns before SAMPLE_B rises, so the charge of M4's falling gate leaves through M5 before it opens. Below about 0.7 V, M5 leaves the well up to 0.11 V above VIN at the end of sampling (slow_cold, after a step down from 1.6 V), where M2 does not conduct. An input that rises by more than about 0.45 V during the hold forward-biases M2's p+ on VIN into the well until the well follows, and that charge comes from VIN, not from VHOLD. On commit 526abcf the hold_droop bench gives the held code with the fall at tt and slow in both ranges, and VHOLD moves by -0.002 mV (doc/hold_droop.rst). The supply_step bench at slow then gives 0.622 LSB with the step at 1650 ns and 0.003 LSB at 200 ns, against 0.628 and 0.020 LSB on commit 3f748d9, and the agreement bench at slow still gives 0 codes, with the model's pedestal at -0.017 mV against -0.096 mV before (signoff sim, one run each).
 
 3.11 Timestep too small at fast in the adc bench
-   With C6 at 10 x 10 um, both adc runs at fast in the coarse range (0.6 V and 1.6 V, signoff sim) stopped with timestep too small on the VDD source, at RESET's fall and at SAMPLE's fall, and so did the same 150 fF as a plain capacitor. At 11 x 11 um the 1.6 V run passes and the 0.6 V run stops at RESET's fall of the measured conversion (4.386 us, commit 526abcf). The stop does not need the switched well. The old circuit with its well node tied to VIN through 1 Ohm, and M5 and the new capacitors on that node, stops as well (3.966 us), while the old circuit with 150 fF added on VIN or VHOLD runs through. Every stop is at the start of an edge of a logic bridge, which the solver reaches in 1 ns steps, and with a maximum step of 0.2 ns the same netlists finish with code 6 both before and after the change (trip code 6.234 and 6.269 periods), in 104 and 107 CPU seconds against about 35 s. The CI rows that simulate the sample-and-hold all ran on commit 526abcf (convert at every corner, supply_step at every corner and step time, and adc with ten mismatch samples at tt), and met their limits.
+   With C6 at 10 x 10 um, both adc runs at fast in the coarse range (0.6 V and 1.6 V, signoff sim) stopped with timestep too small on the VDD source, at RESET's fall and at SAMPLE's fall, and so did the same 150 fF as a plain capacitor. At 11 x 11 um the 1.6 V run passes and the 0.6 V run stops at RESET's fall of the measured conversion (4.386 us, commit 526abcf). The stop does not need the switched well. The old circuit with its well node tied to VIN through 1 Ohm, and M5 and the new capacitors on that node, stops as well (3.966 us), while the old circuit with 150 fF added on VIN or VHOLD runs through. Every stop is at the start of an edge of a logic bridge, which the solver reaches in 1 ns steps, and with a maximum step of 0.2 ns the same netlists finish with code 6 both before and after the change (trip code 6.234 and 6.269 periods), in 104 and 107 CPU seconds against about 35 s. The CI rows that simulate the sample-and-hold all ran on commit 526abcf (convert at every corner, supply_step at every corner and step time, and adc with ten mismatch samples at tt), and met their limits. The converter testbench's logic bridges now take 200 ps edges, as the clock did before it became digital (5.7). The same adc run at fast, 0.6 V coarse, then finished at the 1 ns step in 37 CPU seconds with code 6, as did the adc bench at fast at 0.6, 0.85 and 1.6 V in both ranges and supply_step at fast at every step time (signoff sim after the merge of this change). The model's block runs take the same edges, and the model's logic lead grew by the 50 ps of half an edge (6.4).
 
 4. Control logic
 ================
@@ -214,4 +214,4 @@ Each note below records one failure met while the blocks were designed, its caus
    The first rule from trip time to code gave 93 for the adc bench's trip code 93.94 at fast, where the logic read 94. It left out the 1 ns output delay that d_cosim gives ramp_ctrl by default. The rule now adds a clock-to-RESET lead of 1.111 ns, which the agreement bench prints beside the latency that it measures in its own transistor conversion.
 
 6.4 Logic lead of the digital clock
-   With the clock of 5.7 the agreement bench at tt measured 1.179 ns from the clock edge to RESET's fall at the macro, against 1.240 ns from the model's lead of 1.111 ns and the buffer's 0.129 ns. The lead is now 1.051 ns, the oscillator's 1 ps, d_cosim's 1 ns output delay and half the dac_bridge's 100 ps edge, and the code rule adds 9 ps because COMP enters the logic through a 10 ps adc_bridge while the clock arrives after 1 ps. The lead enters only the integer code rule. The agreement bench at tt gave a trip_error_lsb of -0.015 LSB and equal codes (116).
+   With the clock of 5.7 the agreement bench at tt measured 1.179 ns from the clock edge to RESET's fall at the macro, against 1.240 ns from the model's lead of 1.111 ns and the buffer's 0.129 ns. The lead is now 1.101 ns, the oscillator's 1 ps, d_cosim's 1 ns output delay and half of the 200 ps edge that the logic bridges took after 3.11, and the code rule adds 9 ps because COMP enters the logic through a 10 ps adc_bridge while the clock arrives after 1 ps. The agreement bench at tt then measured a latency of 1.250 ns against the model's 1.251 ns, a trip_error_lsb of -0.016 LSB and equal codes (116). The lead enters only the integer code rule.

@@ -21,10 +21,10 @@ MISSING_WIDTH = 0.1
 
 # Clock edge to RESET at mid-level before the kit buffer, in the converter
 # testbench: the oscillator's 1 ps, the 1 ns output delay that d_cosim gives
-# ramp_ctrl by default, and half the dac_bridge's 100 ps edge. The agreement
-# bench at tt read 1.050 ns. COMP enters the logic through a 10 ps adc_bridge
-# while the clock's edge comes after 1 ps, so COMP lags by 9 ps more.
-LOGIC_LEAD      = 1.051e-9
+# ramp_ctrl by default, and half the dac_bridge's 200 ps edge. COMP enters the
+# logic through a 10 ps adc_bridge while the clock's edge comes after 1 ps, so
+# COMP lags by 9 ps more.
+LOGIC_LEAD      = 1.101e-9
 COMP_BRIDGE_LAG = 9e-12
 
 
