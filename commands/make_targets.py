@@ -91,8 +91,9 @@ def run_adc(arguments):
     vin = check_vin(arguments.vin, vdda)
     trim = check_trim(arguments.trim)
     figures, source = simulate("adc", arguments.corner, [("vin", vin), ("coarse", coarse), ("trim", trim)])
-    trip = figures.get("trip_code", "none")
-    trip = "none, no trip in the window" if trip in ("none", "nan") else trip
+    periods, level = figures.get("trip_periods", "none"), figures.get("trip_code", "none")
+    trip = ("none, no trip in the window" if periods in ("none", "nan")
+            else f"{periods} periods, {level} typical LSB")
     if "over" not in figures:
         raise RuntimeError("the adc bench printed no over figure")
     try:

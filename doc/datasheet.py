@@ -402,13 +402,14 @@ The control block ramp_ctrl has the ports below.
 A conversion is 300 cycles of CLK. The sequence below repeats while ENABLE is high. While RST_N or ENABLE is low, RESET is high and SAMPLE is low.
 
 {table(["Cycle", "Event"], [
-    ["0", "SAMPLE and RESET rise, RANGE is registered into COARSE"],
+    ["0", "SAMPLE rises, RANGE is registered into COARSE, RESET is high"],
     ["32", "SAMPLE falls, the input is held"],
     ["34", "RESET falls, the ramp leaves VSTART"],
     ["36 to 291", "256 counts, the first synchronised COMP edge latches the count"],
+    ["292", "RESET rises as the counting window closes, the ramp returns to VSTART"],
     ["299", "CODE, OVER and VALID are updated"],
 ])}
-The count starts two cycles after RESET falls, which is the synchroniser's latency, so the count at the synchronised edge is the code. A COMP already high when counting starts gives code 0, and a window without a trip gives 255 with OVER set.
+The count starts two cycles after RESET falls, which is the synchroniser's latency, so the count at the synchronised edge is the code. A COMP already high when counting starts gives code 0, and a window without a trip gives 255 with OVER set. RESET rises at cycle 292 rather than at the next cycle 0, so every ramp is reset for at least 42 cycles, and a conversion after a pause reads as one run back to back.
 
 4. Transfer function
 ====================

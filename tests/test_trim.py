@@ -171,7 +171,7 @@ def test_adc_passes_trim_and_shows_over(over, shown, capsys, monkeypatch):
 
     def simulate(bench, corner, settings=()):
         calls.append(settings)
-        return {"code": "255", "trip_code": "nan", "over": over}, "Schematic of bias"
+        return {"code": "255", "trip_code": "nan", "trip_periods": "nan", "over": over}, "Schematic of bias"
     monkeypatch.setattr(commands, "simulate", simulate)
     assert commands.main(["adc", "--range", "coarse", "--vin", "1.6", "--trim", "1", "--corner", "slow_cold"]) == 0
     assert ("trim", 1) in calls[0] and ("coarse", 1) in calls[0]
@@ -182,6 +182,13 @@ def test_adc_passes_trim_and_shows_over(over, shown, capsys, monkeypatch):
 def test_adc_without_over_fails(monkeypatch):
     monkeypatch.setattr(commands, "simulate", lambda *args: ({"code": "12", "trip_code": "12.5"}, "x"))
     assert commands.main(["adc"]) == 1
+
+
+def test_adc_shows_the_trip_in_periods_and_typical_lsb(capsys, monkeypatch):
+    figures = {"code": "142", "trip_code": "115.6", "trip_periods": "142.4", "over": "0"}
+    monkeypatch.setattr(commands, "simulate", lambda *args: (figures, "x"))
+    assert commands.main(["adc", "--corner", "slow"]) == 0
+    assert "code 142 (trip code 142.4 periods, 115.6 typical LSB)" in capsys.readouterr().out
 
 
 def test_trim_command_prints_the_code(capsys, monkeypatch):
