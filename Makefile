@@ -88,7 +88,7 @@ rules: venv layout
 	$(PYTHON) layout/rules.py build/layout/opamp.gds
 
 # ----------------------------------------------------------------------------
-# Runs outside CI: device voltages and corner crossings
+# Runs outside CI: device voltages, corner crossings and temperature
 # ----------------------------------------------------------------------------
 .PHONY: voltages crossings
 
@@ -113,6 +113,13 @@ crossings: all layout
 	    $(CROSSED) --corner $$crossing adc --at vin=1.6 --at coarse=1 --out build/signoff/crossings.$$crossing.coarse > build/crossings/$$crossing.coarse.log 2>&1; \
 	done; true
 	$(PYTHON) -m commands.crossings table build/crossings --crossings $(CROSSINGS) --out doc/crossings.rst
+
+# Fine codes at -20, 27 and 110 C with the trim code found at 27 C held, at tt
+# and at ss with wcs passives (review finding R16), into doc/temperature.rst
+.PHONY: temperature
+
+temperature: all layout
+	$(PYTHON) -m commands.temperature run build/temperature --out doc/temperature.rst
 
 # ----------------------------------------------------------------------------
 # Drawn amplifier and its picture

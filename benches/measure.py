@@ -355,22 +355,55 @@ def ramp_deviation(time, ramp, start, bottom, top, fit_from):
     return float(np.max(np.abs(ramp[span] - (slope * time[span] + intercept))))
 
 
+TRIM_CODES_FINE = (0, 15)
+TRIM_WINDOW = (RANGE_BOTTOM, 0.7, 0.8)   # deviation from 0.60 V to 0.80 V, line fitted from 0.70 V
+
+
+def fine_ramp_start(table):
+    """Time RESET falls before the one fine ramp of a trim step."""
+    time, reset = column(table, "time"), column(table, "reset")
+    starts = crossings(time, reset, midway(reset), rising=False)
+    if not len(starts):
+        raise MeasureError("no ramp started")
+    return starts[0]
+
+
+def trim_figures(table, start, code):
+    """Worst deviation of a fine ramp from its line over TRIM_WINDOW, in LSB, and its slope."""
+    time, ramp = column(table, "time"), column(table, "ramp")
+    bottom, fit_from, top = TRIM_WINDOW
+    return {f"fine_deviation_trim{code}_lsb": ramp_deviation(time, ramp, start, bottom, top, fit_from) / lsb_volts(0),
+            f"fine_v_per_us_trim{code}": ramp_slope(time, ramp, start, fit_from, top) / 1e6}
+
+
 def bench_slope(folder):
     table = read_table(folder / "slope.dat")
     time, ramp, coarse = column(table, "time"), column(table, "ramp"), column(table, "coarse")
     starts = crossings(time, column(table, "reset"), midway(column(table, "reset")), rising=False)
     if len(starts) < 2:
         raise MeasureError(f"{len(starts)} ramps started, not 2")
-    slopes, deviations = {}, {}
+    slopes, deviations, fine_start = {}, {}, None
     for start in starts[:2]:
         mode = int(value_at(time, coarse, start) > midway(coarse))
         slopes[mode] = ramp_slope(time, ramp, start, 0.7, 1.0)
         top = RANGE_BOTTOM + SPAN_VOLTS[mode]
         deviations[mode] = ramp_deviation(time, ramp, start, RANGE_BOTTOM, top, 0.7) / lsb_volts(mode)
+        if mode == 0:
+            fine_start = start
     if set(slopes) != {0, 1}:
         raise MeasureError("the run holds no fine and coarse ramp pair")
-    return {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6,
-            "fine_deviation_lsb": deviations[0], "coarse_deviation_lsb": deviations[1]}
+    figures = {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6,
+               "fine_deviation_lsb": deviations[0], "coarse_deviation_lsb": deviations[1]}
+
+    # The deck's own code (7 unless the run sets trim) and the fine ramps at codes 0 and 15
+    deck_code = int(float(os.environ.get("SIGNOFF_TRIM", "7")))
+    figures.update(trim_figures(table, fine_start, deck_code))
+    for code in TRIM_CODES_FINE:
+        if code == deck_code:
+            continue
+        step = read_table(folder / f"slope_trim{code}.dat")
+        figures.update(trim_figures(step, fine_ramp_start(step), code))
+    return figures
 
 
 def bench_amplifier(folder):

@@ -1,5 +1,5 @@
 * ============================================================================
-* slope.sp  fine and coarse ramps of ramp_gen
+* slope.sp  fine and coarse ramps of ramp_gen, and fine ramps at trim codes 0 and 15
 * ============================================================================
 .param vdd=3.3 vdd_logic=1.2 trim=7
 
@@ -26,13 +26,45 @@ vhold   vhold 0 1.6
 
 .include ../spice/ramp_gen.spice
 
+* The fine ramps at codes 0 and 15 run in the same session, so that a
+* mismatch sample keeps its draw. RESET falls at 0.2 us in them, since the
+* operating point is already the settled reset state, and each run stops
+* once the slowest corner's ramp has passed 0.8 V (code 0 at 0.24 V/us and
+* code 15 at 0.15 V/us at slow), with a 5 ns print step. The deviation
+* figures of all three codes are read from 0.60 V to 0.80 V
+* (benches/measure.py, bench_slope).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(reset_l) v(coarse_l)
+let logic = @vlogic[dc]
 tran 2n 8u
 let reset = v(reset_l)
 let coarse = v(coarse_l)
 wrdata slope.dat v(ramp) reset coarse
+destroy all
+
+alter @vreset[pwl] = [ 0 $&logic 0.2u $&logic 0.2002u 0 ]
+foreach code 0 15
+  let code = $code
+  let volts = logic*(floor(code/8) - 2*floor(code/16))
+  alter vtrim3 dc = $&volts
+  let volts = logic*(floor(code/4) - 2*floor(code/8))
+  alter vtrim2 dc = $&volts
+  let volts = logic*(floor(code/2) - 2*floor(code/4))
+  alter vtrim1 dc = $&volts
+  let volts = logic*(code - 2*floor(code/2))
+  alter vtrim0 dc = $&volts
+  if code = 0
+    tran 5n 1.35u
+  else
+    tran 5n 1.9u
+  end
+  let reset = v(reset_l)
+  let coarse = v(coarse_l)
+  set name = slope_trim{$code}.dat
+  wrdata $name v(ramp) reset coarse
+  destroy all
+end
 .endc
 .end

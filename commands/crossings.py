@@ -34,31 +34,44 @@ def commit_stamp():
 # ----------------------------------------------------------------------------
 # Logs of signoff sim, one crossing each
 # ----------------------------------------------------------------------------
-def parse_log(text, crossing):
-    """Figures of each run ({(bench, settings): {name: value} or the message of a run that
-    gave none}) and signoff's own row verdicts ([(row, verdict, detail)])."""
-    runs, rows = {}, []
+RUN_LINE = re.compile(r"^(\w+) (\w+)((?: [\w.]+=[^\s:]+)*)( mismatch)?: (.*)$")
+
+
+def parse_lines(text):
+    """Runs and row verdicts of a signoff sim log: [(bench, corner, settings, figures or the
+    message of a run that gave none, mismatch)] and [(row, verdict, detail)]."""
+    runs, rows = [], []
     for line in text.splitlines():
         row = re.match(r"^row (\w+), ([^:]+?): (.*)$", line)
         if row:
             rows.append((row[1], row[2], row[3]))
             continue
-        match = re.match(r"^(\w+) (\w+)((?: [\w.]+=[^\s:]+)*)( mismatch)?: (.*)$", line)
+        match = RUN_LINE.match(line)
         if not match:
             continue
-        if match[2] != crossing:
-            raise CrossingError(f"a run at {match[2]} in the log of {crossing}: {line}")
-        if match[4]:
-            raise CrossingError(f"a mismatch run in place of a nominal one: {line}")
         pairs = re.findall(r"(?:^|, )(\w+)=([^,\s]+)", match[5])
-        key = (match[1], match[3].strip())
         if not pairs:
-            runs[key] = match[5].strip()
-            continue
-        try:
-            runs[key] = {name: float(word) for name, word in pairs}
-        except ValueError:
-            raise CrossingError(f"a figure that is not a number in: {line}") from None
+            found = match[5].strip()
+        else:
+            try:
+                found = {name: float(word) for name, word in pairs}
+            except ValueError:
+                raise CrossingError(f"a figure that is not a number in: {line}") from None
+        runs.append((match[1], match[2], match[3].strip(), found, bool(match[4])))
+    return runs, rows
+
+
+def parse_log(text, crossing):
+    """Figures of each run ({(bench, settings): {name: value} or the message of a run that
+    gave none}) and signoff's own row verdicts ([(row, verdict, detail)])."""
+    lines, rows = parse_lines(text)
+    runs = {}
+    for bench, corner, settings, found, mismatch in lines:
+        if corner != crossing:
+            raise CrossingError(f"a run at {corner} in the log of {crossing}: {bench} {corner} {settings}")
+        if mismatch:
+            raise CrossingError(f"a mismatch run in place of a nominal one: {bench} {corner} {settings}")
+        runs[(bench, settings)] = found
     if not runs:
         raise CrossingError(f"the log of {crossing} holds no run")
     return runs, rows

@@ -174,6 +174,47 @@ def test_ramp_deviation_sees_a_late_start():
         measure.ramp_deviation(time, ramp, 0, 0.60, 1.60, 0.7)
 
 
+def slope_run(folder, lags, slopes=(0.2344e6, 0.2955e6, 0.1895e6)):
+    """The slope bench's files: fine and coarse ramps at the deck's code, then one fine ramp a trim step."""
+    time = np.linspace(0, 8e-6, 16001)
+    reset = step(time, [1e-6, 4e-6, 5e-6], start_high=True)
+    coarse = step(time, [4.2e-6])
+    ramp = np.full_like(time, 0.59)
+    for start, end, slope in ((1e-6, 4e-6, slopes[0]), (5e-6, 8e-6, 2 * slopes[0])):
+        on = (time >= start) & (time < end)
+        ramp[on] = 0.59 + slope * (time[on] - start) - lags[0] * np.exp(-(time[on] - start) / 100e-9)
+    write_table(folder / "slope.dat", {"time": time, "v(ramp)": ramp, "reset": reset, "coarse": coarse})
+    short = np.linspace(0, 2e-6, 4001)
+    since = np.clip(short - 0.2e-6, 0, None)
+    for code, lag, slope in zip((0, 15), lags[1:], slopes[1:]):
+        fine = 0.59 + slope * since - lag * np.exp(-since / 100e-9) * (short >= 0.2e-6)
+        write_table(folder / f"slope_trim{code}.dat", {"time": short, "v(ramp)": fine,
+                                                        "reset": step(short, [0.2e-6], start_high=True),
+                                                        "coarse": np.zeros_like(short)})
+
+
+def test_slope_bench_reads_the_three_trim_codes(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIM", raising=False)
+    slope_run(tmp_path, (0.0, 2e-3, 0.0))
+    figures = measure.bench_slope(tmp_path)
+    assert figures["ratio"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["fine_v_per_us_trim0"] == pytest.approx(0.2955, rel=1e-3)
+    assert figures["fine_v_per_us_trim15"] == pytest.approx(0.1895, rel=1e-3)
+    assert figures["fine_deviation_trim7_lsb"] < 0.01 and figures["fine_deviation_trim15_lsb"] < 0.01
+    assert 0.1 < figures["fine_deviation_trim0_lsb"] < 2e-3 / measure.lsb_volts(0)
+
+
+def test_slope_bench_names_the_decks_own_code_and_needs_the_steps(tmp_path, monkeypatch):
+    slope_run(tmp_path, (0.0, 0.0, 0.0))
+    monkeypatch.setenv("SIGNOFF_TRIM", "15")
+    figures = measure.bench_slope(tmp_path)
+    assert figures["fine_v_per_us_trim15"] == pytest.approx(0.2344, rel=1e-3)
+    assert "fine_deviation_trim7_lsb" not in figures and "fine_deviation_trim0_lsb" in figures
+    (tmp_path / "slope_trim0.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_slope(tmp_path)
+
+
 def test_ramp_slope():
     time = np.linspace(0, 3e-6, 3001)
     ramp = 0.58 + 0.2344e6 * time

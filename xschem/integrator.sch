@@ -44,19 +44,26 @@ C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
 T {2 pF, 150 ns with the divider, filters VREF noise} -220 -30 0 0 0.2 0.2 {}
 
 T {Ramp resistor} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=N}
 C {lab_pin.sym} 20 -310 0 0 {name=l12 lab=R1}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=R1}
 C {lab_pin.sym} 20 -210 0 0 {name=l14 lab=R2}
-C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=R2}
 C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=46.39e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
-C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=T8}
-T {4 x 48.7 kOhm, 0.79 of R_int at trim code 0} 50 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=R4}
+T {4 x 44.9 kOhm rppd and 15.2 kOhm rhigh,
+0.79 of R_int at trim code 0} 50 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 160 -340 0 0 {name=RINTH w=1e-6 l=10.175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -370 0 0 {name=l500 lab=R4}
+C {lab_pin.sym} 160 -310 0 0 {name=l501 lab=T8}
+T {Every segment of R_int is 92.2% rppd (+170 ppm/K) and
+7.8% rhigh (-2300 ppm/K) at 27 C, so the first-order
+temperature term cancels at every trim code} 190 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MRET l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l19 lab=RRET}
 C {lab_pin.sym} -20 80 0 0 {name=l20 lab=RESET_B}
@@ -144,41 +151,86 @@ C {lab_pin.sym} 1220 -310 0 0 {name=l64 lab=VSS}
 T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}
 
 T {Reset pre-bias} 1380 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -370 0 0 {name=l300 lab=OUT}
 C {lab_pin.sym} 1400 -310 0 0 {name=l301 lab=P1}
-C {sg13g2_pr/rppd.sym} 1400 -240 0 0 {name=RPRE2 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -240 0 0 {name=RPRE2 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -270 0 0 {name=l302 lab=P1}
 C {lab_pin.sym} 1400 -210 0 0 {name=l303 lab=P2}
-C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RPRE3 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RPRE3 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -170 0 0 {name=l304 lab=P2}
 C {lab_pin.sym} 1400 -110 0 0 {name=l305 lab=P3}
-C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RPRE4 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RPRE4 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -70 0 0 {name=l306 lab=P3}
 C {lab_pin.sym} 1400 -10 0 0 {name=l307 lab=P4}
-C {sg13g2_pr/rppd.sym} 1600 -340 0 0 {name=RPRE5 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -340 0 0 {name=RPRE5 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1600 -370 0 0 {name=l308 lab=P4}
 C {lab_pin.sym} 1600 -310 0 0 {name=l309 lab=P5}
-C {sg13g2_pr/rppd.sym} 1600 -240 0 0 {name=RPRE6 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -240 0 0 {name=RPRE6 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1600 -270 0 0 {name=l310 lab=P5}
 C {lab_pin.sym} 1600 -210 0 0 {name=l311 lab=P6}
-C {sg13g2_pr/rppd.sym} 1600 -140 0 0 {name=RPRE7 w=1e-6 l=59.0e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -140 0 0 {name=RPRE7 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1600 -170 0 0 {name=l312 lab=P6}
-C {lab_pin.sym} 1600 -110 0 0 {name=l313 lab=PRET}
-T {7 units of R_int, 4/7 of the ramp current drawn
-from OUT in reset} 1630 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -110 0 0 {name=l313 lab=P7}
+C {sg13g2_pr/rhigh.sym} 1600 -40 0 0 {name=RPREH w=1e-6 l=22.671e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -70 0 0 {name=l314 lab=P7}
+C {lab_pin.sym} 1600 -10 0 0 {name=l315 lab=PX}
+T {7/4 of R_int: 7 units of 43.9 kOhm rppd and 33.7 kOhm rhigh
+make 0.79 x 7/4, and the string below adds 7/4 of each trim
+segment, so the pre-bias draws 4/7 of the ramp current from
+OUT in reset at every trim code. The rhigh share of R_int at
+code 7 sits whole in RPREH, which keeps the 4/7 within 0.5%
+over temperature and corners at every code} 1630 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -340 0 0 {name=RPTRIM8 w=1e-6 l=99.815e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1900 -370 0 0 {name=l316 lab=PT8}
+C {lab_pin.sym} 1900 -310 0 0 {name=l317 lab=PT4}
+C {sg13g2_pr/rppd.sym} 1900 -240 0 0 {name=RPTRIM4 w=1e-6 l=49.398e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1900 -270 0 0 {name=l318 lab=PT4}
+C {lab_pin.sym} 1900 -210 0 0 {name=l319 lab=PT2}
+C {sg13g2_pr/rppd.sym} 1900 -140 0 0 {name=RPTRIM2 w=1e-6 l=49.647e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1900 -170 0 0 {name=l320 lab=PT2}
+C {lab_pin.sym} 1900 -110 0 0 {name=l321 lab=PT1}
+C {sg13g2_pr/rppd.sym} 1900 -40 0 0 {name=RPTRIM1 w=1e-6 l=50.145e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -70 0 0 {name=l322 lab=PT1}
+C {lab_pin.sym} 1900 -10 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -340 0 0 {name=MPTRIM3 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -370 0 0 {name=l324 lab=PT8}
+C {lab_pin.sym} 2060 -340 0 0 {name=l325 lab=G3}
+C {lab_pin.sym} 2100 -310 0 0 {name=l326 lab=PT4}
+C {lab_pin.sym} 2100 -340 0 0 {name=l327 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -240 0 0 {name=MPTRIM2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -270 0 0 {name=l328 lab=PT4}
+C {lab_pin.sym} 2060 -240 0 0 {name=l329 lab=G2}
+C {lab_pin.sym} 2100 -210 0 0 {name=l330 lab=PT2}
+C {lab_pin.sym} 2100 -240 0 0 {name=l331 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -140 0 0 {name=MPTRIM1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -170 0 0 {name=l332 lab=PT2}
+C {lab_pin.sym} 2060 -140 0 0 {name=l333 lab=G1}
+C {lab_pin.sym} 2100 -110 0 0 {name=l334 lab=PT1}
+C {lab_pin.sym} 2100 -140 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -40 0 0 {name=MPTRIM0 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -70 0 0 {name=l336 lab=PT1}
+C {lab_pin.sym} 2060 -40 0 0 {name=l337 lab=G0}
+C {lab_pin.sym} 2100 -10 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 2100 -40 0 0 {name=l339 lab=VSS}
+T {gates of the slope trim, 10 um switches, under 1% of this string} 2130 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1580 80 0 0 {name=MPRE l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 50 0 1 {name=l314 lab=PRET}
-C {lab_pin.sym} 1560 80 0 0 {name=l315 lab=RESET}
-C {lab_pin.sym} 1600 110 0 1 {name=l316 lab=VSS}
-C {lab_pin.sym} 1600 80 0 1 {name=l317 lab=VSS}
-T {closed in reset, copy of MRET} 1630 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 50 0 1 {name=l390 lab=PX}
+C {lab_pin.sym} 1560 80 0 0 {name=l391 lab=RESET}
+C {lab_pin.sym} 1600 110 0 1 {name=l392 lab=PT8}
+C {lab_pin.sym} 1600 80 0 1 {name=l393 lab=VSS}
+T {closed in reset, copy of MRET, above the trim string of the
+pre-bias, so that only the upper part charges from OUT when
+RESET falls and the switches' junctions stay at VSS} 1630 90 0 0 0.2 0.2 {}
 
 T {Slope trim} -560 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -540 300 0 0 {name=RTRIM8 w=1e-6 l=56.60e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -540 300 0 0 {name=RTRIM8 w=1e-6 l=52.106e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -540 270 0 0 {name=l400 lab=T8}
-C {lab_pin.sym} -540 330 0 0 {name=l401 lab=T4}
-T {8 x 7.40 kOhm, largest next to R_int} -510 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} -540 330 0 0 {name=l401 lab=T8H}
+C {sg13g2_pr/rhigh.sym} -420 300 0 0 {name=RTRIMH8 w=1e-6 l=3.016e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -420 270 0 0 {name=l502 lab=T8H}
+C {lab_pin.sym} -420 330 0 0 {name=l503 lab=T4}
+T {8 x 7.40 kOhm, largest next to R_int} -510 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -560 420 0 0 {name=MTRIM3 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 390 0 0 {name=l402 lab=T8}
 C {lab_pin.sym} -580 420 0 0 {name=l403 lab=G3}
@@ -194,10 +246,13 @@ C {lab_pin.sym} -540 610 0 0 {name=l410 lab=G3}
 C {lab_pin.sym} -580 640 0 0 {name=l411 lab=TRIM3}
 C {lab_pin.sym} -540 670 0 0 {name=l412 lab=VSS}
 C {lab_pin.sym} -540 640 0 0 {name=l413 lab=VSS}
-C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=RTRIM4 w=1e-6 l=56.85e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=RTRIM4 w=1e-6 l=52.356e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} -280 270 0 0 {name=l414 lab=T4}
-C {lab_pin.sym} -280 330 0 0 {name=l415 lab=T2}
-T {4 x 7.40 kOhm} -250 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 330 0 0 {name=l415 lab=T4H}
+C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=RTRIMH4 w=1e-6 l=1.454e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 270 0 0 {name=l504 lab=T4H}
+C {lab_pin.sym} -160 330 0 0 {name=l505 lab=T2}
+T {4 x 7.40 kOhm} -250 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 420 0 0 {name=MTRIM2 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 390 0 0 {name=l416 lab=T4}
 C {lab_pin.sym} -320 420 0 0 {name=l417 lab=G2}
@@ -213,10 +268,13 @@ C {lab_pin.sym} -280 610 0 0 {name=l424 lab=G2}
 C {lab_pin.sym} -320 640 0 0 {name=l425 lab=TRIM2}
 C {lab_pin.sym} -280 670 0 0 {name=l426 lab=VSS}
 C {lab_pin.sym} -280 640 0 0 {name=l427 lab=VSS}
-C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=57.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=52.856e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 270 0 0 {name=l428 lab=T2}
-C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T1}
-T {2 x 7.40 kOhm} 10 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T2H}
+C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2 w=2e-6 l=1.517e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 270 0 0 {name=l506 lab=T2H}
+C {lab_pin.sym} 100 330 0 0 {name=l507 lab=T1}
+T {2 x 7.40 kOhm} 10 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=MTRIM1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 390 0 0 {name=l430 lab=T2}
 C {lab_pin.sym} -60 420 0 0 {name=l431 lab=G1}
@@ -232,10 +290,13 @@ C {lab_pin.sym} -20 610 0 0 {name=l438 lab=G1}
 C {lab_pin.sym} -60 640 0 0 {name=l439 lab=TRIM1}
 C {lab_pin.sym} -20 670 0 0 {name=l440 lab=VSS}
 C {lab_pin.sym} -20 640 0 0 {name=l441 lab=VSS}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=28.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=26.293e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l442 lab=T1}
-C {lab_pin.sym} 240 330 0 0 {name=l443 lab=RRET}
-T {7.40 kOhm, 3% of R_int} 270 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 330 0 0 {name=l443 lab=T1H}
+C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1 w=4e-6 l=1.549e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 270 0 0 {name=l508 lab=T1H}
+C {lab_pin.sym} 360 330 0 0 {name=l509 lab=RRET}
+T {7.40 kOhm, 3% of R_int} 270 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 420 0 0 {name=MTRIM0 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 390 0 0 {name=l444 lab=T1}
 C {lab_pin.sym} 200 420 0 0 {name=l445 lab=G0}
@@ -252,4 +313,5 @@ C {lab_pin.sym} 200 640 0 0 {name=l453 lab=TRIM0}
 C {lab_pin.sym} 240 670 0 0 {name=l454 lab=VSS}
 C {lab_pin.sym} 240 640 0 0 {name=l455 lab=VSS}
 T {60 um switches stay under 0.2% of R_int at ss, gate 1.08 V, source 0.12 V} -540 470 0 0 0.2 0.2 {}
-T {A high TRIM bit opens its switch and adds its segment, so R_int is 0.79 + 0.03 x code} -540 690 0 0 0.2 0.2 {}
+T {A high TRIM bit opens its switch and adds its segment, so R_int is 0.79 + 0.03 x code.
+Each segment is rppd with a 7.8% rhigh share, like the main resistor.} -540 690 0 0 0.2 0.2 {}
