@@ -9,9 +9,10 @@ vlogic  vdd  0 {vdd_logic}
 vref    vref_source 0 1.2
 rref    vref_source vref 100
 
-* Fine ramp from 1 us, coarse ramp from 5 us
-vreset  reset_in  0 pwl(0 {vdd_logic} 1u {vdd_logic} 1.0002u 0 4u 0 4.0002u {vdd_logic} 5u {vdd_logic} 5.0002u 0)
-vcoarse coarse_in 0 pwl(0 0 4.2u 0 4.2002u {vdd_logic})
+* Fine ramp from 0.2 us, coarse ramp from 4.2 us. The operating point is the
+* settled reset state, so the fine ramp needs no longer reset before it.
+vreset  reset_in  0 pwl(0 {vdd_logic} 0.2u {vdd_logic} 0.2002u 0 3.2u 0 3.2002u {vdd_logic} 4.2u {vdd_logic} 4.2002u 0)
+vcoarse coarse_in 0 pwl(0 0 3.4u 0 3.4002u {vdd_logic})
 xbuf_reset  reset_l  reset_in  vdd 0 sg13g2_buf_1
 xbuf_coarse coarse_l coarse_in vdd 0 sg13g2_buf_1
 xreset_up   vdda vdd 0 reset_l  reset_h  reset_h_b  level_up
@@ -27,8 +28,7 @@ vhold   vhold 0 1.6
 .include ../spice/ramp_gen.spice
 
 * The fine ramps at codes 0 and 15 run in the same session, so that a
-* mismatch sample keeps its draw. RESET falls at 0.2 us in them, since the
-* operating point is already the settled reset state, and each run stops
+* mismatch sample keeps its draw. RESET falls at 0.2 us in them too, and each run stops
 * once the slowest corner's ramp has passed 0.8 V (code 0 at 0.24 V/us and
 * code 15 at 0.15 V/us at slow), with a 5 ns print step. The deviation
 * figures of all three codes are read from 0.60 V to 0.80 V
@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ramp) v(reset_l) v(coarse_l)
 let logic = @vlogic[dc]
-tran 2n 8u
+tran 2n 7.2u
 let reset = v(reset_l)
 let coarse = v(coarse_l)
 wrdata slope.dat v(ramp) reset coarse
@@ -56,9 +56,9 @@ foreach code 0 15
   let volts = logic*(code - 2*floor(code/2))
   alter vtrim0 dc = $&volts
   if code = 0
-    tran 5n 1.35u
+    tran 5n 1.25u
   else
-    tran 5n 1.9u
+    tran 5n 1.75u
   end
   let reset = v(reset_l)
   let coarse = v(coarse_l)

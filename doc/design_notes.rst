@@ -105,7 +105,21 @@ Each note below records one failure met while the blocks were designed, its caus
    The trim bench's first check of the switch source voltages read 0.32 V at tt. While RESET is high the return switch is open, so the trim string floats up to VSTART, and after RESET falls it discharges within about 8 counts (0.37 V at count 1, 0.15 V at count 4 and 0.124 V at count 8 at slow, code 7). The check now starts at count 16, and the settled figure is 0.123 V at code 7 at every corner, as review finding M8 expects. While the string settles the ramp current is a little low, and the slope bench's deviation figure, measured from the 0.60 V crossing, includes that.
 
 2.6 supply_step at slow grew with the trim string
-   The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test.
+   The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test. After the composite R_int and the pre-bias of 2.8 (commit e22aaf9) the same run gives 0.47 LSB (signoff sim of supply_step at slow with step_ns = 1650, one run, the bench as it stands on this branch). The path was not traced in that change either.
+
+2.7 Conversion gain drifted 2.5% over temperature (review finding R16)
+   The slope is VSTART/(R_int C), VSTART is a ratio of VREF and cap_cmim drifts 3.6 ppm/K, so rppd set the drift. The slope bench at tt on commit 7e4845e (schematic netlists, extracted amplifier, one run each) gave 0.23623, 0.23442 and 0.23038 V/us at -20, 27 and 110 C, 2.54% from end to end, of which the resistor makes 2.39%. rhigh was first checked in ngspice on this kit (scratch decks, op and .noise of lone resistors). A 2 x 10 um rhigh reads 7,163 Ohm at 27 C with 0.05 V across it, which is the model's 1,360 Ohm/sq over W - 0.08 um plus two 40 Ohm heads. Its resistance is 1.1127 times the 27 C value at -20 C and 0.8236 times at 110 C (-2,370 and -2,130 ppm/K) at tt, wcs and bcs alike, and its sheet is 1.247 (wcs) and 0.753 (bcs) times typical, against 1.100 and 0.900 for rppd, whose -20 and 110 C ratios are 0.9930 and 1.0167. In .noise with no DC current a lone rhigh gives 1.090e-8 V/sqrt(Hz) at 10 kHz, which is 4kTR to 0.1%, so it makes thermal noise. With R_int's 2.8 uA through it, its flicker noise raises the current noise of the composite R_int over that of rppd alone by 32% at 100 Hz, 6% at 1 kHz and 1% at 10 kHz, below the band that a 2.6 us ramp gathers.
+
+   Every segment of R_int, the 0.79 part and each trim segment, is now rppd in series with rhigh that makes 7.8% of it at 27 C, typical (RINTH and RTRIMH8 to RTRIMH1), so the first-order term cancels at every trim code, and the balance sets the residual curvature equal at both ends. The rppd lengths were shortened to keep each segment's value, so the fine slope at tt and code 7 stays at 0.23443 V/us (slope bench, commit e22aaf9). The resistors alone (ngspice op, code 7) move by +0.23% and +0.16% from 27 C to -20 and 110 C at typical, +0.35% and -0.02% with wcs sheets, and +0.10% and +0.38% with bcs sheets, against -0.70% and +1.67% for rppd alone. The composite's sheet is 1.111 (wcs) and 0.889 (bcs) of typical. The trim search (signoff sim of the trim bench, commit e22aaf9) finds codes 7, 1, 1 and 15 at tt, slow, slow_cold and fast with slope errors of +0.01, -0.68, -0.79 and +0.96%. Fast needs about 1.25 of nominal resistance against 1.24 at code 15, which leaves it within half a step, so the trim range and step stay. The run over temperature is make temperature (doc/temperature.rst), and its result is in 2.10.
+
+2.8 Reset pre-bias followed only the nominal trim code (review finding M10)
+   The pre-bias string of seven R_int/4 units drew 4/7 of the ramp current only at code 7, and 0.45 to 0.71 of it at codes 0 to 15. The string is now 7/4 of the trimmed R_int: seven rppd units (RPRE1 to RPRE7) and an rhigh unit (RPREH) that make 7/4 of R_int's 0.79 part and carry R_int's rhigh share at code 7, and below MPRE a trim string of 7/4 of each trim segment (RPTRIM8 to RPTRIM1) whose 10 um switches take the gates of the slope trim. The ratio is 1.750 at 27 C, typical, at every code, and 1.738 to 1.760 over the corners, codes and -20 to 110 C (ngspice op of the resistors). In the first version MPRE stayed at the bottom of the whole string. When it opened, the string charged from OUT, and the switches' junctions at its bottom swing about 0.5 V, so the ramp lagged its line by 1.5 LSB at 75 ns and the linearity bench at slow gave 0.78 LSB of INL from 0.6 V (fine), against 0.36 LSB before (block-run deck with N saved and signoff sim of linearity, slow, code 1). MPRE now sits between the upper part and the trim string, which stays at VSS when RESET falls, so only the upper part charges from OUT, with less capacitance than the old string. The linearity bench at slow then gives 0.04 LSB (fine) and 0.28 LSB (coarse) from 0.6 V, with the ramp 0.07 LSB off its line at 0.6 V (commit e22aaf9). The slope bench's deviation from the 0.60 V crossing at codes 0, 7 and 15 is 0.088, 0.115 and 0.069 LSB at tt, where the old string gave 0.59, 0.20 and 0.29 LSB (the same bench on commit 7e4845e), and at most 0.35 LSB (fast, code 0) over the four corners with ten mismatch samples each.
+
+2.9 Slope bench at trim codes 0 and 15 within its time
+   The slope bench runs 80 times in CI, so its fine ramps at codes 0 and 15 had to cost little. They run in the same ngspice session after the code 7 ramps, with the TRIM sources altered and RESET's PWL altered to fall at 0.2 us, since the operating point is already the settled reset state, and each stops once the slowest corner's ramp has passed 0.8 V, with a 5 ns print step. The bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb, each the worst deviation from the 0.60 V crossing to 0.80 V against the line fitted from 0.70 V, with the slopes fine_v_per_us_trim0, 7 and 15 beside them (the code 7 pair comes from the deck's own code, which a run may set with trim). The same ramps with a 2 ns print step and a 0.9 V top cost 61% more than the old bench, and 0.9 V with 5 ns steps 36%. One slope run at tt without mismatch took 14.0 to 15.1 CPU seconds with the old deck and circuit (commit 7e4845e) and 18.7 to 19.3 s with this deck and circuit, in three interleaved runs each on a machine shared with other simulations (medians 14.7 and 18.9 s, 29% more). The new devices of the integrator cost little (the old deck on the new netlists took 14.0 to 14.8 s), and the two operating points of the added runs take about 1.2 s each. The code 7 ramps now start at 0.2 us in place of 1 us, which takes 0.8 us off the run and left every figure of the tt run unchanged to five digits.
+
+2.10 Codes over temperature after one trim at 27 C
+   make temperature (commands/temperature.py, commit e22aaf9, doc/temperature.rst) ran the trim search at 27 C, which gave code 7 at tt and code 1 at ss with wcs passives and VDDA 3.0 V, and then converted 0.85 V and 1.05 V in the fine range on transistors (the adc bench as it stands on this branch, the first conversion after power-up, amplifier extracted) at -20, 27 and 110 C with that code held. No code moved: 116 and 202 at tt, 117 and 203 at ss, and the fractional trip codes moved by at most 0.31 (tt) and 0.41 counts (ss, -20 C, 1.05 V). The same run on the rppd integrator of commit 7e4845e (scratch copy of the tree) moved the codes by -1 and +2 at 0.85 V and by -2 and +3 at 1.05 V at both processes (115, 116, 118 and 200, 202, 205 at tt). The slope bench at tt gives 0.23405, 0.23443 and 0.23382 V/us at -20, 27 and 110 C, 0.26% apart at most, against 2.54% before.
 
 3. Front end and comparator
 ===========================
@@ -185,3 +199,14 @@ Each note below records one failure met while the blocks were designed, its caus
 
 6.3 Code rule one count low at fast
    The first rule from trip time to code gave 93 for the adc bench's trip code 93.94 at fast, where the logic read 94. It left out the 1 ns output delay that d_cosim gives ramp_ctrl by default. The rule now adds a clock-to-RESET lead of 1.111 ns, which the agreement bench prints beside the latency that it measures in its own transistor conversion.
+
+6.4 Bottom codes after RESET at cycle 292, and three attempts at them
+   Re-measured with the model's block runs (signoff sim of linearity at slow, coarse = 0 and 1, commit 7e4845e, trim code 1), the fine range missed 4 codes with 3.58 LSB of INL and of DNL over the transitions 1 to 255 (first code at or above 0.6 V: 11), and the coarse range missed 4 codes with 2.84 LSB of INL and 0.94 LSB of DNL (first code 8). The block run's deck with N and VSTART saved (back to back, slow, code 1) put the ramp 11.8 mV (5.0 LSB) above its fitted line when RESET fell in the fine range and 24.1 mV (5.2 LSB) in the coarse range, and it dipped 9.9 and 10.0 mV to its lowest at 28 ns while N fell 15 mV, 5 mV below its ramping sag, and met the line after about 100 ns. The line lies below the reset level because N must sag by slope/(2 pi GBW) before the first stage carries the compensation current, about 10 mV fine and 17 mV coarse at slow, and the ramp can only reach that line by falling. With the pre-bias of 2.8 (commit e22aaf9), the same bench gives 4 and 3 missing codes, 3.78 and 2.27 LSB over 1 to 255, and the ramp starts 5.1 LSB above its line and dips 8.3 mV within 25 ns (fine). Three attempts followed, and none kept both the row and every code.
+
+   Attempt 1, more pre-bias: the pre-bias string of 2.8 made 0.8 of R_int, so that it draws 1.25 times the ramp current at every code. The linearity bench at slow (signoff sim, trim code 1) gave every code in both ranges, with 2.60 and 1.88 LSB of INL and 0.43 and 1.40 LSB of DNL over 1 to 255, but 1.55 and 1.47 LSB of INL from 0.6 V, so the row failed: the output stage starts above its ramping current, and the ramp lags its line by 1.57 LSB (fine) at 0.6 V, which is the lag of 2.3 come back. Block-run decks of the old string at shares of 1.0, 1.25 and 1.5 showed the same trade: the dip goes at 1.25 and above, and the ramp then starts 4.7 to 5.0 LSB above its line and joins it only after 200 to 300 ns.
+
+   Attempt 2, a start charge: 200 fF (CINJ) from N to a node tied to OUT in reset and returned through 500 kOhm to RRET, so that when RESET falls CINJ draws VSTART x 200 fF from N over about 100 ns and OUT rises by that charge over C while N sags, with the pre-bias at 7/4 of the ramp current and MPRE at the top of the string. Block-run decks at slow, tt and fast (back to back, codes 1, 7 and 15) gave a rising ramp at slow that kept within 2.1 LSB (fine) and 1.0 LSB (coarse) of its line, but at tt and fast the ramp led its line by 2.0 and 1.3 LSB at 20 ns and then dipped 1.4 and 1.9 mV at 40 ns, so codes went missing there, and MPRE's charge at the top of the string dropped OUT by 43 to 57 mV for 3 ns when RESET fell.
+
+   Attempt 3, a start charge and a larger pre-bias: CINJ of 150 fF, MPRE at the bottom of the string with 10 um trim switches, and a pre-bias of twice the ramp current. Block-run decks gave every code at all four corners in both ranges (least DNL -0.50 LSB, slow, coarse), and the linearity bench at slow gave no missing code in either range, but 1.14 LSB of INL from 0.6 V in the fine range, so the row failed (coarse 0.28 LSB), and 6.72 and 1.88 LSB over 1 to 255, because the ramp starts below its line and leads it by 1.6 LSB at 40 to 75 ns. The injected charge also raised the fine zero point by 10 mV to 0.590 V (first code in range 5), which leaves too little of R2's margin below 0.6 V.
+
+   The design keeps the pre-bias of 2.8 (4/7 of the ramp current) without a start charge, and the row keeps its definition from the first transition at or above 0.6 V, with the figures over 1 to 255 printed beside it. bottom_codes stays in signoff/pending with these three records. A cure needs the ramp to start on its line: either N sags at once when RESET falls, which is a matter of the amplifier, or counting starts after the sag, which is a matter of ramp_ctrl and of the zero point.

@@ -13,8 +13,8 @@ The whole converter runs on transistors, and the amplifier is drawn by script an
                |                  |                     wide-swing, start-up]
                |              +---+----------------+          | NB NC PB PC
   VIN --[sample_hold]--VHOLD  |  integrator        |          v
-          TG + 8 pF      |    |  R_int to VSS, opened in reset
-                         |    |  R_int replica from OUT, closed in reset
+          TG + 8 pF      |    |  R_int (rppd + rhigh) to VSS, opened in reset
+                         |    |  7/4 R_int from OUT, closed in reset
                          |    |  C1 N-OUT, C2 N-X, range and reset switches
                          |    +--[opamp: mirror-biased two-stage cascode]--RAMP
                          |                                                  |
@@ -98,7 +98,7 @@ RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER 
 
 `make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table.
 
-Two runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. Both use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
+Three runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion, and `make temperature` runs the trim search at 27 C at tt and at ss with wcs passives, holds its code, and converts 0.85 V and 1.05 V on transistors at -20, 27 and 110 C into doc/temperature.rst. All three use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
 ## 4. Testing
 
