@@ -209,4 +209,6 @@ Each note below records one failure met while the blocks were designed, its caus
 
    Attempt 3, a start charge and a larger pre-bias: CINJ of 150 fF, MPRE at the bottom of the string with 10 um trim switches, and a pre-bias of twice the ramp current. Block-run decks gave every code at all four corners in both ranges (least DNL -0.50 LSB, slow, coarse), and the linearity bench at slow gave no missing code in either range, but 1.14 LSB of INL from 0.6 V in the fine range, so the row failed (coarse 0.28 LSB), and 6.72 and 1.88 LSB over 1 to 255, because the ramp starts below its line and leads it by 1.6 LSB at 40 to 75 ns. The injected charge also raised the fine zero point by 10 mV to 0.590 V (first code in range 5), which leaves too little of R2's margin below 0.6 V.
 
+   A fourth try in block-run decks only, a 10 or 20 fF capacitor from RESET to N with a pre-bias of 1.0 or 1.25 times the ramp current, so that N drops by its sag while RESET falls, sent N 34 to 59 mV down at slow and then 1 mV above its sag at 30 ns, so the ramp led its line by 2.6 to 3.6 LSB at 20 to 50 ns, and tt lost a code in two of the three cases.
+
    The design keeps the pre-bias of 2.8 (4/7 of the ramp current) without a start charge, and the row keeps its definition from the first transition at or above 0.6 V, with the figures over 1 to 255 printed beside it. bottom_codes stays in signoff/pending with these three records. A cure needs the ramp to start on its line: either N sags at once when RESET falls, which is a matter of the amplifier, or counting starts after the sag, which is a matter of ramp_ctrl and of the zero point.
