@@ -108,7 +108,7 @@ Each note below records one failure met while the blocks were designed, its caus
    The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test. After the composite R_int and the pre-bias of 2.8 (commit e22aaf9) the same run gives 0.47 LSB (signoff sim of supply_step at slow with step_ns = 1650, one run, the bench as it stands on this branch). The path was not traced in that change either.
 
 2.7 Conversion gain drifted 2.5% over temperature (review finding R16)
-   The slope is VSTART/(R_int C), VSTART is a ratio of VREF and cap_cmim drifts 3.6 ppm/K, so rppd set the drift. The slope bench at tt on commit 7e4845e (schematic netlists, extracted amplifier, one run each) gave 0.23623, 0.23442 and 0.23038 V/us at -20, 27 and 110 C, 2.54% from end to end, of which the resistor makes 2.39%. rhigh was first checked in ngspice on this kit (scratch decks, op and .noise of lone resistors). A 2 x 10 um rhigh reads 7,163 Ohm at 27 C with 0.05 V across it, which is the model's 1,360 Ohm/sq over W - 0.08 um plus two 40 Ohm heads. Its resistance is 1.1127 times the 27 C value at -20 C and 0.8236 times at 110 C (-2,370 and -2,130 ppm/K) at tt, wcs and bcs alike, and its sheet is 1.247 (wcs) and 0.753 (bcs) times typical, against 1.100 and 0.900 for rppd, whose -20 and 110 C ratios are 0.9930 and 1.0167. In .noise with no DC current a lone rhigh gives 1.090e-8 V/sqrt(Hz) at 10 kHz, which is 4kTR to 0.1%, so it makes thermal noise. With R_int's 2.8 uA through it, its flicker noise raises the current noise of the composite R_int over that of rppd alone by 32% at 100 Hz, 6% at 1 kHz and 1% at 10 kHz, below the band that a 2.6 us ramp gathers.
+   The slope is VSTART/(R_int C), VSTART is a ratio of VREF and cap_cmim drifts 3.6 ppm/K, so rppd set the drift. The slope bench at tt on commit 7e4845e (schematic netlists, extracted amplifier, one run each) gave 0.23623, 0.23442 and 0.23038 V/us at -20, 27 and 110 C, 2.54% from end to end, of which the resistor makes 2.39%. rhigh was first checked in ngspice on this kit (scratch decks, op and .noise of lone resistors). A 2 x 10 um rhigh reads 7,163 Ohm at 27 C with 0.05 V across it, which is the model's 1,360 Ohm/sq over W - 0.08 um plus two 40 Ohm heads. Its resistance is 1.1127 times the 27 C value at -20 C and 0.8236 times at 110 C (-2,370 and -2,130 ppm/K) at tt, wcs and bcs alike, and its sheet is 1.247 (wcs) and 0.753 (bcs) times typical, against 1.100 and 0.900 for rppd, whose -20 and 110 C ratios are 0.9930 and 1.0167. In .noise with no DC current a lone rhigh gives 1.090e-8 V/sqrt(Hz) at 10 kHz, which is 4kTR to 0.1%, so it makes thermal noise. With 0.59 V across the 0.79 part of R_int (2.8 uA), rhigh's flicker noise raises the current noise of the composite R_int over that of rppd alone by 32% at 100 Hz, 6% at 1 kHz and 1% at 10 kHz, below the band that a 2.6 us ramp gathers.
 
    Every segment of R_int, the 0.79 part and each trim segment, is now rppd in series with rhigh that makes 7.8% of it at 27 C, typical (RINTH and RTRIMH8 to RTRIMH1), so the first-order term cancels at every trim code, and the balance sets the residual curvature equal at both ends. The rppd lengths were shortened to keep each segment's value, so the fine slope at tt and code 7 stays at 0.23443 V/us (slope bench, commit e22aaf9). The resistors alone (ngspice op, code 7) move by +0.23% and +0.16% from 27 C to -20 and 110 C at typical, +0.35% and -0.02% with wcs sheets, and +0.10% and +0.38% with bcs sheets, against -0.70% and +1.67% for rppd alone. The composite's sheet is 1.111 (wcs) and 0.889 (bcs) of typical. The trim search (signoff sim of the trim bench, commit e22aaf9) finds codes 7, 1, 1 and 15 at tt, slow, slow_cold and fast with slope errors of +0.01, -0.68, -0.79 and +0.96%. Fast needs about 1.25 of nominal resistance against 1.24 at code 15, which leaves it within half a step, so the trim range and step stay. The run over temperature is make temperature (doc/temperature.rst), and its result is in 2.10.
 
