@@ -88,9 +88,10 @@ rules: venv layout
 	$(PYTHON) layout/rules.py build/layout/opamp.gds
 
 # ----------------------------------------------------------------------------
-# Runs outside CI: device voltages and corner crossings
+# Runs outside CI: device voltages, corner crossings, reset history and
+# temperature
 # ----------------------------------------------------------------------------
-.PHONY: voltages crossings history
+.PHONY: voltages crossings history temperature
 
 EXTRA     := commands/review.toml
 CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
@@ -126,6 +127,11 @@ history: all layout
 	        --out build/signoff/history.$$corner > build/history/$$corner.log 2>&1; \
 	done; true
 	$(PYTHON) -m commands.history table build/history --out doc/reset_history.rst
+
+# Fine codes at -20, 27 and 110 C with the trim code found at 27 C held, at tt
+# and at ss with wcs passives (review finding R16), into doc/temperature.rst
+temperature: all layout
+	$(PYTHON) -m commands.temperature run build/temperature --out doc/temperature.rst
 
 # ----------------------------------------------------------------------------
 # Drawn amplifier and its picture
