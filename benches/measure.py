@@ -501,7 +501,9 @@ def trim_figures(table, start, code):
             f"fine_v_per_us_trim{code}": ramp_slope(time, ramp, start, fit_from, top) / 1e6}
 
 
-def bench_slope(folder):
+def bench_slope(folder, trims=True):
+    """Slope ratio and deviations of a fine and a coarse ramp, and with trims the fine ramps
+    at the ends of the trim range from their own tables."""
     table = read_table(folder / "slope.dat")
     time, ramp, coarse = column(table, "time"), column(table, "ramp"), column(table, "coarse")
     starts = crossings(time, column(table, "reset"), midway(column(table, "reset")), rising=False)
@@ -523,7 +525,7 @@ def bench_slope(folder):
     # The deck's own code (7 unless the run sets trim) and the fine ramps at codes 0 and 15
     deck_code = int(float(os.environ.get("SIGNOFF_TRIM", "7")))
     figures.update(trim_figures(table, fine_start, deck_code))
-    for code in TRIM_CODES_FINE:
+    for code in TRIM_CODES_FINE if trims else ():
         if code == deck_code:
             continue
         step = read_table(folder / f"slope_trim{code}.dat")

@@ -40,8 +40,10 @@ xdut vdda vdd 0 vin vref sample reset coarse comp trim3 trim2 trim1 trim0 tumble
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* A 5 ns print step moved the model's trip code at tt by 0.011 periods and its
+* ramp bend at 0.6 V by 0.009 LSB from a 2 ns step, and took 28% off the run.
 save v(vin_source) v(reset_a) v(reset) v(comp) v(comp_l) v(xdut.ramp) v(xdut.vhold)
-tran 2n {stop}
+tran 5n {stop}
 let vin = v(vin_source)
 let reset_logic = v(reset_a)
 let reset = v(reset)

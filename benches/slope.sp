@@ -1,7 +1,13 @@
 * ============================================================================
 * slope.sp  fine and coarse ramps of ramp_gen, and fine ramps at trim codes 0 and 15
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 trim=7
+* Written into the run folder by benches/slope_bench.py, which fills in the
+* path of ramp_gen. Mismatch samples after the first run it without the ramps
+* at codes 0 and 15.
+
+.include header.spice
+.include cells.spice
+.param trim=7
 
 * Supplies and reference
 vdda    vdda 0 {vdd}
@@ -25,25 +31,28 @@ xramp   vdda 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc vdd t
 xcompare vdda vdd 0 ramp vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold   vhold 0 1.6
 
-.include ../spice/ramp_gen.spice
+.include {ramp_gen}
 
 * The fine ramps at codes 0 and 15 run in the same session, so that a
-* mismatch sample keeps its draw. RESET falls at 0.2 us in them too, and each run stops
-* once the slowest corner's ramp has passed 0.8 V (code 0 at 0.24 V/us and
-* code 15 at 0.15 V/us at slow), with a 5 ns print step. The deviation
-* figures of all three codes are read from 0.60 V to 0.80 V
-* (benches/measure.py, bench_slope).
+* mismatch sample keeps its draw. RESET falls at 0.2 us in them too, and each
+* run stops once the slowest corner's ramp has passed 0.8 V (code 0 at
+* 0.24 V/us and code 15 at 0.15 V/us at slow). The deviation figures of all
+* three codes are read from 0.60 V to 0.80 V (benches/measure.py,
+* bench_slope). Every run prints at 5 ns, which moved the ratio at slow by
+* less than 1e-4 from a 2 ns step and took a third off the run.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(reset_l) v(coarse_l)
 let logic = @vlogic[dc]
-tran 2n 7.2u
+tran 5n 7.2u
 let reset = v(reset_l)
 let coarse = v(coarse_l)
 wrdata slope.dat v(ramp) reset coarse
 destroy all
 
+* Fine ramps at trim codes 0 and 15, which mismatch samples after the first leave out
 alter @vreset[pwl] = [ 0 $&logic 0.2u $&logic 0.2002u 0 ]
 foreach code 0 15
   let code = $code
@@ -66,5 +75,6 @@ foreach code 0 15
   wrdata $name v(ramp) reset coarse
   destroy all
 end
+echo slope done
 .endc
 .end

@@ -330,6 +330,16 @@ def test_slope_bench_names_the_decks_own_code_and_needs_the_steps(tmp_path, monk
         measure.bench_slope(tmp_path)
 
 
+def test_slope_bench_of_a_sample_reads_its_own_code_alone(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIM", raising=False)
+    slope_run(tmp_path, (0.0, 0.0, 0.0))
+    for code in (0, 15):
+        (tmp_path / f"slope_trim{code}.dat").unlink()
+    figures = measure.bench_slope(tmp_path, trims=False)
+    assert figures["ratio"] == pytest.approx(2.0, rel=1e-3) and "fine_deviation_trim7_lsb" in figures
+    assert "fine_deviation_trim0_lsb" not in figures
+
+
 def test_ramp_slope():
     time = np.linspace(0, 3e-6, 3001)
     ramp = 0.58 + 0.2344e6 * time

@@ -350,7 +350,7 @@ def test_block_deck_takes_its_fields(tmp_path):
     assert levels[2:] == list(model_bench.RELEASE) + list(model_bench.LEVELS[1])
     assert ".param trim=3 coarse=1" in text
     assert "{trim_code}" not in text and "{vin_steps}" not in text
-    assert f"tran 2n {model_bench.FIRST_START + len(levels) * model_bench.CONVERSION:.6g}" in text
+    assert f"tran 5n {model_bench.FIRST_START + len(levels) * model_bench.CONVERSION:.6g}" in text
 
 
 def test_template_without_a_field_fails(tmp_path):

@@ -1,0 +1,56 @@
+# ============================================================================
+# slope_bench.py  command bench of the fine and coarse ramps
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from benches import measure
+from benches.command import ROOT, fill, prepare, run_ngspice
+from benches.measure import MeasureError
+
+DECK       = ROOT / "benches" / "slope.sp"
+RAMP_GEN   = ROOT / "spice" / "ramp_gen.spice"
+SAMPLE_END = "* Fine ramps at trim codes 0 and 15, which mismatch samples after the first leave out"
+DONE_MARK  = "slope done"
+
+# Mismatch samples after the first run only the fine and coarse ramps at the
+# deck's own code, which the slope ratio reads. The ramps at codes 0 and 15
+# give the deviation at the ends of the trim range, which the nominal run and
+# the first sample of each corner show, at a third of a sample's time each.
+FULL_SEEDS = ("", "1")
+
+
+def write_deck(folder, short):
+    text = fill(DECK, {"ramp_gen": RAMP_GEN})
+    if short:
+        if SAMPLE_END not in text:
+            raise MeasureError(f"{DECK.name} has no line '{SAMPLE_END}'")
+        text = text[:text.index(SAMPLE_END)] + f"echo {DONE_MARK}\n.endc\n.end\n"
+    (folder / "slope.sp").write_text(text)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"Error: slope: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    trims = os.environ.get("SIGNOFF_SEED", "") in FULL_SEEDS
+    try:
+        prepare(folder, header, netlist)
+        write_deck(folder, not trims)
+        run_ngspice(folder, "slope.sp", DONE_MARK)
+        found = measure.bench_slope(folder, trims=trims)
+    except MeasureError as error:
+        print(f"Error: slope: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
