@@ -91,7 +91,7 @@ rules: venv layout
 # Runs outside CI: device voltages, corner crossings, reset history and
 # temperature
 # ----------------------------------------------------------------------------
-.PHONY: voltages crossings history temperature
+.PHONY: voltages crossings history temperature hold_droop
 
 EXTRA     := commands/review.toml
 CROSSINGS := slow_cold,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,tt_high_low,tt_low_high
@@ -127,6 +127,23 @@ history: all layout
 	        --out build/signoff/history.$$corner > build/history/$$corner.log 2>&1; \
 	done; true
 	$(PYTHON) -m commands.history table build/history --out doc/reset_history.rst
+
+# An input that falls 0.5 V in the hold, at tt and slow, fine at 1.05 V and
+# coarse at 1.55 V (trim code 1 at slow, where 1.55 V reads 255 untrimmed).
+# The table sets these runs against the logs of an earlier state of the
+# sample switch, which HOLD_BEFORE names (a folder this target wrote then).
+hold_droop: all layout
+	rm -rf build/hold_droop
+	$(PYTHON) -m commands.hold_droop stamp build/hold_droop
+	signoff sim $(EXTRA) hold_droop --corner tt --at vin=1.05 --at coarse=0 --samples 0 \
+	    --out build/signoff/hold_droop.tt_fine > build/hold_droop/tt_fine.log 2>&1; \
+	signoff sim $(EXTRA) hold_droop --corner slow --at vin=1.05 --at coarse=0 --samples 0 \
+	    --out build/signoff/hold_droop.slow_fine > build/hold_droop/slow_fine.log 2>&1; \
+	signoff sim $(EXTRA) hold_droop --corner tt --at vin=1.55 --at coarse=1 --samples 0 \
+	    --out build/signoff/hold_droop.tt_coarse > build/hold_droop/tt_coarse.log 2>&1; \
+	signoff sim $(EXTRA) hold_droop --corner slow --at vin=1.55 --at coarse=1 --at trim=1 --samples 0 \
+	    --out build/signoff/hold_droop.slow_coarse > build/hold_droop/slow_coarse.log 2>&1; true
+	$(PYTHON) -m commands.hold_droop table $(HOLD_BEFORE) build/hold_droop --out doc/hold_droop.rst
 
 # Fine codes at -20, 27 and 110 C with the trim code found at 27 C held, at tt
 # and at ss with wcs passives (review finding R16), into doc/temperature.rst

@@ -2,16 +2,9 @@
 # test_hold_droop.py  table of the falling-input review runs
 # ============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-
-specification = importlib.util.spec_from_file_location("hold_droop", ROOT / "doc" / "hold_droop.py")
-hold_droop = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(hold_droop)
+from commands import hold_droop
 
 FINE = """hold_droop slow coarse=0.0 vin=1.05: code_held=247, code_dropped=226, code_difference=-21, trip_shift_codes=-20.6, vhold_shift_mv=-39.2, input_shift_v=-0.5
 hold_droop tt coarse=0.0 vin=1.05: code_held=200, code_dropped=200, code_difference=0, trip_shift_codes=-0.02, vhold_shift_mv=-0.35, input_shift_v=-0.5
