@@ -24,6 +24,8 @@ sys.path.insert(0, str(ROOT))
 from benches import measure  # noqa: E402
 from benches.measure import MeasureError, column, read_table  # noqa: E402
 from commands import make_targets as commands  # noqa: E402
+from commands import temperature  # noqa: E402
+from commands.crossings import CrossingError  # noqa: E402
 
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 RANGE_NAMES = {0: "fine", 1: "coarse"}
@@ -318,6 +320,17 @@ def trim_lines():
     return lines
 
 
+def drift_lines(folder):
+    """Gain change over temperature with one trim at 27 C, from the logs of make temperature."""
+    stamp = folder / "commit"
+    if not stamp.is_file():
+        raise DatasheetError(f"{stamp} is missing; run make temperature")
+    lines = []
+    for process, (trim, changes) in temperature.gain_drift(folder).items():
+        lines.append([temperature.ABOUT[process], str(trim)] + [f"{changes[degrees]:+.2f}" for degrees in (-20, 110)])
+    return stamp.read_text().strip(), lines
+
+
 def noise_lines(folder):
     runs = bench_values(folder, "noise", "")
     lines = []
@@ -341,7 +354,7 @@ def opamp_figures(folder):
     return float(area[1]), float(wiring[1])
 
 
-def document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending):
+def document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending, drifts):
     run = f"the sign-off run of commit {stamp['commit']} on {stamp['date']}"
     opamp_run = f"the sign-off run of commit {opamp_stamp['commit']} on {opamp_stamp['date']}"
     verdicts = (f"That run gave SIGNOFF {stamp['verdict']} on signoff/adc.toml, and {opamp_run} "
@@ -425,6 +438,9 @@ The table below holds every row of the specification with its worst figure over 
 The stretch rows below are printed and gate nothing.
 
 {table(header, [row_cells(line) for line in stretch], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
+The gain holds over temperature. With the trim search's code at 27 C held, the span of the fine trip from 0.85 V to 1.05 V changes from its value at 27 C as the table below gives, from transistor conversions by make temperature on commit {drifts[0]} (doc/temperature.rst).
+
+{table(["Process and supply", "Trim code", "Gain change at -20 C (%)", "Gain change at 110 C (%)"], drifts[1])}
 The drawn amplifier alone gives the figures below, from {opamp_run}.
 
 {table(["Figure", "Value"], [
@@ -450,7 +466,7 @@ The drawn amplifier alone gives the figures below, from {opamp_run}.
 6. Slope trim
 =============
 
-TRIM[3:0] shorts binary rppd segments at the VSS end of R_int, so the slope moves by about 3% a step. The trim search finds the code whose fine slope is nearest the typical one at each corner, and gives the input ranges that read neither 0 nor 255 after trim, as the table below shows. The last column gives the first input that reads 255 before trim (TRIM = 7). These figures come from the trim bench, run at each corner without mismatch by make datasheet on commit {stamp['commit']}.
+TRIM[3:0] shorts binary segments at the VSS end of R_int, so the slope moves by about 3% a step. Every segment, like the rest of R_int, is rppd in series with a 7.8% share of rhigh, whose temperature coefficient is opposite, so the gain holds over temperature at every code. The trim search finds the code whose fine slope is nearest the typical one at each corner, and gives the input ranges that read neither 0 nor 255 after trim, as the table below shows. The last column gives the first input that reads 255 before trim (TRIM = 7). These figures come from the trim bench, run at each corner without mismatch by make datasheet on commit {stamp['commit']}.
 
 {table(["Corner", "Code", "Fine slope error (%)", "Fine range after trim (V)", "Coarse range after trim (V)", "255 before trim, fine / coarse (V)"], trims)}
 7. Noise
@@ -484,6 +500,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/datasheet.py")
     parser.add_argument("--adc", default=str(ROOT / "build" / "signoff" / "adc"))
     parser.add_argument("--opamp", default=str(ROOT / "build" / "signoff" / "opamp"))
+    parser.add_argument("--temperature", default=str(ROOT / "build" / "temperature"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -492,13 +509,15 @@ def main(argv=None):
         lines = results(rows, read_summary(Path(arguments.adc) / "spec" / "table.md"))
         stamp, opamp_stamp = run_stamp(arguments.adc), run_stamp(arguments.opamp)
         trims, noises = trim_lines(), noise_lines(arguments.adc)
+        drifts = drift_lines(Path(arguments.temperature))
         area, wiring = opamp_figures(arguments.opamp)
         plot_ramps(arguments.adc, out / "datasheet_ramps.png")
         plot_transfer(read_transfers(arguments.adc), out / "datasheet_transfer.png")
         plot_psrr(arguments.opamp, out / "datasheet_psrr.png")
         plot_startup(arguments.adc, out / "datasheet_startup.png")
-        text = document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending_rows(ROOT / "signoff" / "pending"))
-    except (DatasheetError, MeasureError, KeyError) as error:
+        text = document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending_rows(ROOT / "signoff" / "pending"),
+                        drifts)
+    except (DatasheetError, MeasureError, KeyError, CrossingError, temperature.TemperatureError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
     (out / "datasheet.rst").write_text(text)

@@ -115,4 +115,38 @@ The plan was reviewed against the specification by working concrete cases throug
      - Minor
      - Switches of 60 um, the largest segment next to R_int, each gate driven by an hv inverter on VDD so that a high bit adds its segment (design note 2.4).
      - The trim bench prints the highest switch source voltage from count 16 on. It read 0.123 V (MTRIM3 at code 7) at every corner and at two crossings, and 0.023 V at slow's trimmed code 1. Before count 8 the string is still discharging from VSTART, since the return switch opens it in reset. Fast needs code 15, which leaves +0.51% of slope error.
-
+   * - R12
+     - The start-up row cannot fail for a circuit that settles in a wrong state, such as the dummy stage locked in its zero-current state.
+     - Serious
+     - The startup bench runs a settled reference of the same circuit (VDDA held, operating point steered to the live state, 20 us transient, itself checked live) and holds the ramp run's final state to it: OUT within 10 mV of VSTART, the bias current, the dummy copy current through R19 and vg12 within 25%. A run that misses gives the whole observed time as settle_us (design note 1.14).
+     - CI: the startup row at every corner after both ramps, and the planted fault kick_gate_vss (MK3's gate on VSS in layout and schematic), which fails the row at all four corners (signoff sim at slow_cold: settle_us 8.0 us, OUT 593 mV below VSTART, no dummy current). The measure's tests give it flat wrong states (OUT at 3 mV or at VDDA, vg12 at 0.05 V or 1.5 V, no dummy current).
+   * - R13
+     - The code depends on the reset history, because RESET rose at cycle 0 and a back-to-back ramp was reset for 340 ns on the tail of the last one.
+     - Serious
+     - RESET rises at cycle 292, as the counting window closes. Every converter bench takes a discarded warm-up conversion, and the model's block runs follow the new edge (design notes 4.7 and 5.8).
+     - The logic testbench checks RESET at cycles 291 and 292 (CI, logic_bench). make history compares the first conversion after a 1 us pause with a back-to-back one at 0.60, 0.65 and 0.85 V in both ranges at every corner (doc/reset_history.rst).
+   * - R14
+     - A falling input discharges the hold capacitor through the wells of the PMOS switch and its dummy, which sat on VIN (slow, 1.05 V: 15 codes low).
+     - Serious
+     - The well of M2 and M4 is sampled with the input by M5 and held on C6 (11 x 11 um MIM) during the hold. Tying it to VHOLD during the hold was tried and rejected, because it coupled 0.95 mV of a VDDA step into VHOLD and passed a rising input into it (design notes 3.8 to 3.11).
+     - make hold_droop at tt and slow, 1.05 V fine and 1.55 V coarse (trim code 1 at slow): the code with a 0.5 V fall equals the held code in all four cases (doc/hold_droop.rst).
+   * - R15
+     - Codes are marked valid while the analog side is still starting.
+     - Serious
+     - A READY output with the power-down mode, which needs the same signal.
+     - Not built yet. It comes with the power-down mode.
+   * - R16
+     - The gain drifts by 2.4% over temperature, which a trim at one temperature cannot follow.
+     - Serious
+     - R_int and each trim segment are rppd with a 7.8% share of rhigh, so the first-order temperature term cancels at every trim code, and the trim range is unchanged. rhigh's noise and operating point were checked in ngspice first (design note 2.7).
+     - make temperature: trimmed once at 27 C, the fine codes for 0.85 V and 1.05 V move by 0 LSB from -20 C to 110 C at tt and at ss with wcs passives (doc/temperature.rst). The same run on the all-rppd integrator moved them by up to 3 LSB.
+   * - M9
+     - offset_sigma reads trip codes in clock periods and calls them LSB, which holds at tt only.
+     - Minor
+     - The adc bench prints trip_code in typical LSB, the trip in clock periods times the run's own fine slope over a period, and the periods beside it as trip_periods.
+     - The measure's tests give the same trip at the tt, slow and fast slopes and check the scaling. CI: offset_sigma at tt with ten samples.
+   * - M10
+     - The reset pre-bias is 4/7 of the ramp current only at TRIM = 7.
+     - Minor
+     - The pre-bias string is 7/4 of the trimmed R_int, with its own trim string on the slope trim's gates and MPRE above it (design note 2.8).
+     - The slope bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb from the 0.60 V crossing (nominal runs and the first sample of each corner in CI), and make linearity CORNER=slow gives 0.04 and 0.28 LSB from 0.6 V. Every code from 1 to 255 is not yet present: below 0.6 V the model at slow misses 4 fine and 3 coarse codes after three recorded attempts (design note 6.4, signoff/pending bottom_codes).

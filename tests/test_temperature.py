@@ -53,3 +53,21 @@ def test_document_gives_the_verdict_and_needs_every_log(tmp_path):
     (tmp_path / "ss.log").unlink()
     with pytest.raises(TemperatureError):
         temperature.document(tmp_path, "abc1234")
+
+
+def test_gain_drift_is_the_span_against_27_c(tmp_path):
+    (tmp_path / "tt.log").write_text(adc_log([(116, 202), (116, 202), (116, 204)]))
+    (tmp_path / "ss.log").write_text(adc_log([(117, 222), (117, 221), (117, 221)], trim=1,
+                                             corners=("slow_cold", "ss_room", "slow")))
+    drifts = temperature.gain_drift(tmp_path)
+    assert drifts["tt"][0] == 7 and drifts["tt"][1][27] == 0
+    assert drifts["tt"][1][110] == pytest.approx(((204.3 - 116.4) / (202.3 - 116.4) - 1) * 100)
+    assert drifts["ss"][1][-20] == pytest.approx(((222.3 - 117.4) / (221.3 - 117.4) - 1) * 100)
+
+
+def test_gain_drift_needs_every_trip(tmp_path):
+    (tmp_path / "tt.log").write_text(adc_log([(116, 202), (116, 202)]))
+    (tmp_path / "ss.log").write_text(adc_log([(117, 222), (117, 221), (117, 221)], trim=1,
+                                             corners=("slow_cold", "ss_room", "slow")))
+    with pytest.raises(TemperatureError):
+        temperature.gain_drift(tmp_path)
