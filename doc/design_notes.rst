@@ -216,7 +216,7 @@ Each note below records one failure met while the blocks were designed, its caus
    With a warm-up conversion the power deck simulated 6.65 us of the whole converter with ramp_ctrl's 1,800 logic transistors. On the gate netlist with RESET at cycle 292 it stopped with "timestep too small" on the inverter that follows the trip flop, 2.27 us in, after 452 CPU seconds. One conversion of the logic alone took 552 CPU seconds, so the logic is most of the cost, and it does not depend on the analog history. The power bench now splits the circuit at ramp_ctrl's pins: a converter run with ramp_ctrl in Icarus and a warm-up conversion gives the macro's and the kit buffers' currents from both rails, and a run of ramp_ctrl's gates alone, loaded by the kit buffers on a rail of their own, gives the logic's current over one conversion, with COMP's edges placed in its cycle as the converter run gave them. The same logic run stopped with "timestep too small" on the same inverter at 2.9 us with plain trapezoidal integration, and passed at 1e-3 with xmu=0.4, which damps the trapezoidal rule's ringing, and with 2 fF on every net. xmu=0.4 read 72.4 uA, gear at 1e-4 71.5 uA and plain trapezoidal integration with the wire loads 75.4 uA (scratch decks of the logic run at tt, loaded machine). The logic run keeps xmu=0.4. At tt the two runs gave 0.924 mW from the converter and 0.087 mW from the logic.
 
 5.10 mrst_long no longer moved the model's agreement
-   The planted fault mrst_long lengthens the reset switch tenfold, so each ramp starts on a residue of the one before. It was caught by the agreement row because the model reads back-to-back conversions and the agreement bench's transistor conversion was the first after power-up. Once that conversion followed a warm-up (5.8), both saw the same residue, and the agreement bench at tt gave 1 code (limit 1) with the fault planted. The convert bench with the fault read 0 for 0.65 V at slow, and missed the function row there (headroom 0 codes) and the linearity row (19.4 LSB). mrst_long is now aimed at the function row. The fault that moves a figure of the model is the new cstart_on_out, the VSTART filter capacitor's bottom plate wired to OUT, which the linearity bench at slow reads as 102.9 LSB of INL in the fine range (signoff sim in patched copies of the tree that merged the integrator's repairs, before commit a993c21).
+   The planted fault mrst_long lengthens the reset switch tenfold, so each ramp starts on a residue of the one before. It was caught by the agreement row because the model reads back-to-back conversions and the agreement bench's transistor conversion was the first after power-up. Once that conversion followed a warm-up (5.8), both saw the same residue, and the agreement bench at tt gave 1 code (limit 1) with the fault planted. The convert bench with the fault read 0 for 0.65 V at slow, and missed the function row there (headroom 0 codes) and the linearity row (19.4 LSB), so mrst_long is now aimed at the function row. A circuit fault that moves a figure of the model was then needed. The first one tried, cstart_on_out (the VSTART filter capacitor's bottom plate on OUT), read 102.9 LSB of INL in the fine range, but in the coarse range the model's block run at slow found no level that tripped at release and stopped, so CI's fault check counted no catch (CI run of commit 3f28fc9). That fault is kept, aimed at function_typ, where the coarse code span at tt falls 90.6% short, and the model's limit stands in signoff/pending (model_bent_ramp). The fault on the model is prebias_gate_swapped, MPRE's gate on RESET_B, so the pre-bias string draws current during the ramp and none in reset. The linearity bench at slow then read 2.13 LSB (fine) and 1.08 LSB (coarse) of INL, with the ramp 2.27 and 1.16 LSB below its line at 0.6 V (signoff sim in patched copies of commit 3f28fc9).
 
 5.11 Slope bench runs in CI
    The slope bench runs forty times for the slope ratio and forty more under the planted fault c2_trim_plate, all as mismatch samples. At slow one run took 25.4 CPU seconds at a 2 ns print step and 18.2 s at 5 ns, with the ratio unchanged at 1.9972 and the deviations within 0.004 LSB. The bench is now a command bench, so that mismatch samples after the first leave out the fine ramps at trim codes 0 and 15, which only the deviation figures read. Ten samples at tt then took 104 CPU seconds.

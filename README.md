@@ -94,11 +94,11 @@ make linearity RANGE=coarse CORNER=slow
 make datasheet
 ```
 
-RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make adc` also takes TRIM=0 to 15 (default 7) and prints OVER beside the code when no trip came in the window. `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
+RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make adc` also takes TRIM=0 to 15 (default 7), converts once as a discarded warm-up and then reads the second conversion, so the code is the free-running one. It prints OVER beside the code when no trip came in the window, and gives the trip in clock periods and in typical LSB. `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
 
 `make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table.
 
-Three runs stay outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion, and `make temperature` runs the trim search at 27 C at tt and at ss with wcs passives, holds its code, and converts 0.85 V and 1.05 V on transistors at -20, 27 and 110 C into doc/temperature.rst. All three use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
+Five runs stay outside CI, and each writes its table into doc/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. `make history` compares the first conversion after a 1 us pause with a back-to-back one at 0.60, 0.65 and 0.85 V in both ranges at every corner (doc/reset_history.rst). `make temperature` runs the trim search at 27 C at tt and at ss with wcs passives, holds its code, and converts 0.85 V and 1.05 V on transistors at -20, 27 and 110 C (doc/temperature.rst). `make hold_droop HOLD_BEFORE=folder` drops VIN by 0.5 V just after SAMPLE falls at tt and slow, fine at 1.05 V and coarse at 1.55 V, and sets the codes against those of an earlier state of the sample switch (doc/hold_droop.rst). They all use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
 ## 4. Testing
 
@@ -139,7 +139,7 @@ The repository is laid out by view.
 | flow/ | synthesis and write_cdl scripts, the SDC, the ORFS configuration, and the logic and flow benches |
 | benches/ | ngspice decks, one a bench, the measurements that read their output, and the command benches of the amplifier and the trim search |
 | model/ | the model of errors and noise and the block runs that feed it |
-| commands/ | the make commands' printing, and the review runs outside CI (review.toml, crossings, device voltages) |
+| commands/ | the make commands' printing, and the review runs outside CI with their table writers (review.toml, crossings, device voltages, reset history, temperature, falling input) |
 | signoff/ | adc.toml, opamp.toml, their locked limits, and pending |
 | tests/ | tests of the Python code, and tests/faults with the planted faults |
 | doc/ | datasheet and its generator, design review table, design notes, crossings table and the layout picture |
