@@ -2,9 +2,11 @@
 # command.py  run folders and ngspice for the command benches
 # ============================================================================
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from benches.measure import NGSPICE_FAILURE, MeasureError
@@ -56,3 +58,23 @@ def run_ngspice(folder, deck, done):
     if finished.returncode != 0 or FAILURE.search(text) or done not in text:
         raise MeasureError(f"ngspice failed in {log_path}")
     return text
+
+
+def bench_main(name, work, extra=()):
+    """Entry of a command bench. work(folder, header, netlist, *extra) gives its figures,
+    extra naming further SIGNOFF_ variables that must be set. A failure exits with 1."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        values = [os.environ[f"SIGNOFF_{key}"] for key in extra]
+    except KeyError as error:
+        print(f"Error: {name}: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        found = work(folder, header, netlist, *values)
+    except MeasureError as error:
+        print(f"Error: {name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
+from benches.command import bench_main
 from benches.measure import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -162,24 +163,14 @@ def figures(folder, units, values, sample):
     return found
 
 
+def run(folder, header, netlist, logic):
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    units, values = run_deck(folder, header, netlist, logic, sample)
+    return figures(folder, units, values, sample)
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        logic = os.environ["SIGNOFF_VDD_LOGIC"]
-    except KeyError as error:
-        print(f"Error: opamp: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        sample = bool(os.environ.get("SIGNOFF_SEED"))
-        units, values = run_deck(folder, header, netlist, logic, sample)
-        found = figures(folder, units, values, sample)
-    except MeasureError as error:
-        print(f"Error: opamp: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("opamp", run, extra=("VDD_LOGIC",))
 
 
 if __name__ == "__main__":

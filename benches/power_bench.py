@@ -3,12 +3,10 @@
 # ============================================================================
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from benches import measure
-from benches.command import ROOT, fill, prepare, run_ngspice, write_harness
+from benches.command import ROOT, bench_main, fill, prepare, run_ngspice, write_harness
 from benches.measure import MeasureError, read_table
 
 CONVERTER_DECK = ROOT / "benches" / "power_converter.sp"
@@ -75,20 +73,7 @@ def run(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"Error: power: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        found = run(folder, header, netlist)
-    except MeasureError as error:
-        print(f"Error: power: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("power", run)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,9 @@
 
 import os
 import sys
-from pathlib import Path
 
 from benches import measure
-from benches.command import ROOT, fill, prepare, run_ngspice
+from benches.command import ROOT, bench_main, fill, prepare, run_ngspice
 from benches.measure import MeasureError
 
 DECK       = ROOT / "benches" / "slope.sp"
@@ -31,25 +30,16 @@ def write_deck(folder, short):
     (folder / "slope.sp").write_text(text)
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"Error: slope: {error.args[0]} is not set", file=sys.stderr)
-        return 1
+def run(folder, header, netlist):
     trims = os.environ.get("SIGNOFF_SEED", "") in FULL_SEEDS
-    try:
-        prepare(folder, header, netlist)
-        write_deck(folder, not trims)
-        run_ngspice(folder, "slope.sp", DONE_MARK)
-        found = measure.bench_slope(folder, trims=trims)
-    except MeasureError as error:
-        print(f"Error: slope: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    prepare(folder, header, netlist)
+    write_deck(folder, not trims)
+    run_ngspice(folder, "slope.sp", DONE_MARK)
+    return measure.bench_slope(folder, trims=trims)
+
+
+def main():
+    return bench_main("slope", run)
 
 
 if __name__ == "__main__":

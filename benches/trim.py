@@ -2,7 +2,6 @@
 # trim.py  slope trim search of the ramp generator
 # ============================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.command import bench_main
 from benches.measure import (CLOCK_PERIOD, NGSPICE_FAILURE, MeasureError, column, crossings, midway, ramp_slope,
                            read_table, value_at)
 
@@ -292,25 +292,16 @@ def search(folder: Path, header: str, netlist: str, vdd_logic: float) -> dict:
     return {name: found[name] for name in SEARCH_KEYS}
 
 
-def main():
+def run(folder, header, netlist, logic):
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-    except KeyError as error:
-        print(f"Error: trim: {error.args[0]} is not set", file=sys.stderr)
-        return 1
+        level = float(logic)
     except ValueError:
-        print(f"Error: trim: SIGNOFF_VDD_LOGIC is {os.environ['SIGNOFF_VDD_LOGIC']!r}", file=sys.stderr)
-        return 1
-    try:
-        found = run_search(folder, header, netlist, logic)
-    except MeasureError as error:
-        print(f"Error: trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        raise MeasureError(f"SIGNOFF_VDD_LOGIC is {logic!r}") from None
+    return run_search(folder, header, netlist, level)
+
+
+def main():
+    return bench_main("trim", run, extra=("VDD_LOGIC",))
 
 
 if __name__ == "__main__":
