@@ -221,6 +221,115 @@ Each note below records one failure met while the blocks were designed, its caus
 5.11 Slope bench runs in CI
    The slope bench runs forty times for the slope ratio and forty more under the planted fault c2_trim_plate, all as mismatch samples. At slow one run took 25.4 CPU seconds at a 2 ns print step and 18.2 s at 5 ns, with the ratio unchanged at 1.9972 and the deviations within 0.004 LSB. The bench is now a command bench, so that mismatch samples after the first leave out the fine ramps at trim codes 0 and 15, which only the deviation figures read. Ten samples at tt then took 104 CPU seconds.
 
+5.12 CI inside its CPU budget
+   CI of commit 011787e on a slower machine of this workplace took 63 minutes and about 350 CPU minutes, and the agreement bench at slow_cold passed its 8-minute limit. The changes of 5.7 to 5.11, the split power bench (5.9) and the opamp bench's mismatch samples that run only the supply rejection took the CI run of commit 82d18ee to 1,448 s on 8 cores and 88.1 CPU minutes (user and system time of .ci/run). The table below gives, for each bench and fault, the sum of its runs' times in that run. Runs overlap beyond 8 cores while the two configurations and the faults run together, so the sums (114 minutes) exceed the CPU time. The earlier figures are those of the slower machine, read from its run folders.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench or fault
+        - Runs
+        - Minutes, commit 011787e, slower machine
+        - Minutes, commit 82d18ee
+        - Longest run (min)
+        - Limit (min)
+      * - supply_step
+        - 20
+        - 134
+        - 16.9
+        - 1.05
+        - 3
+      * - convert
+        - 5
+        - 56
+        - 7.1
+        - 1.69
+        - 5
+      * - adc
+        - 10
+        - 42
+        - 4.9
+        - 0.52
+        - 3
+      * - slope
+        - 40
+        - 27, with c2_trim_plate
+        - 9.2
+        - 0.49
+        - 3
+      * - agreement
+        - 4
+        - 26, with mrst_long
+        - 6.9
+        - 2.16
+        - 8
+      * - opamp
+        - 44
+        - 23
+        - 4.8
+        - 0.89
+        - 3
+      * - power
+        - 1
+        - 19
+        - 10.2
+        - 10.2
+        - 35
+      * - startup
+        - 8
+        - 10
+        - 2.0
+        - 0.39
+        - 3
+      * - linearity
+        - 2
+        - 9
+        - 4.1
+        - 2.08
+        - 10
+      * - noise, flow, logic
+        - 6
+        - not given
+        - 1.9
+        - 1.17
+        - 3, 6, 2
+      * - amplifier (opamp.toml)
+        - 40
+        - not given
+        - 5.3
+        - 0.21
+        - 3
+      * - fault c2_trim_plate (slope)
+        - 40
+        - with slope
+        - 16.1
+        - 0.76
+        - 3
+      * - fault mrst_long (convert)
+        - 4
+        - with agreement
+        - 9.2
+        - 2.57
+        - 5
+      * - fault cstart_on_out (convert)
+        - 2
+        - new
+        - 4.3
+        - 2.13
+        - 5
+      * - fault prebias_gate_swapped (linearity)
+        - 2
+        - new
+        - 7.1
+        - 4.79
+        - 10
+      * - fault kick_gate_vss (startup)
+        - 8
+        - new
+        - 4.3
+        - 0.63
+        - 3
+
 6. Model
 ========
 

@@ -42,27 +42,27 @@ The analog macro `tumble_ramp` has the ports below. Every logic signal is a 1.2 
 
 ## 2. Results
 
-Every figure below comes from the CI run of commit 8314968 in a fresh clone on 8 cores (`.ci/run`, which calls `make test`), made on 2026-12-25. Each is the worst over the corners and samples that the row names. The amplifier is simulated from its extracted layout (C only) in both configurations, and every other block from its schematic. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). signoff prints "met on the schematic" for the transistor rows because the other blocks stay schematic. Their schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and they carry estimated wire loads (cap_cpara), while the amplifier's extraction gives its own junctions and wiring. Every row is judged before trim, at TRIM = 7. doc/datasheet.rst gives the same run in full, with its plots.
+Every figure below comes from the CI run of commit 82d18ee in a fresh clone on 8 cores (`.ci/run`, which calls `make test`), made on 2026-12-26. Each is the worst over the corners and samples that the row names. The amplifier is simulated from its extracted layout (C only) in both configurations, and every other block from its schematic. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). signoff prints "met on the schematic" for the transistor rows because the other blocks stay schematic. Their schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and they carry estimated wire loads (cap_cpara), while the amplifier's extraction gives its own junctions and wiring. Every row is judged before trim, at TRIM = 7. Every converter bench discards one warm-up conversion, so each figure comes from conversions run back to back. doc/datasheet.rst gives the same run in full, with its plots.
 
 The converter's configuration, signoff/adc.toml, gave SIGNOFF PASS, with the rows in the table below.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| function_typ: code span 0.65 to 1.05 V | within 3% | 0.78% (fine: 0.20%) | tt, coarse | convert | transistors |
-| function: headroom of the fine codes | at least 4 codes | 8 codes | slow | convert | transistors |
-| linearity_typ: 0.85 V code from the line | at most 1 LSB | 0.50 LSB | tt, fine | convert | transistors |
-| linearity: same, fine range | at most 2 LSB | 0.50 LSB | tt | convert | transistors |
-| slope_ratio, 10 mismatch samples | 1.98 to 2.02 | 1.9957 to 1.9989 | slow | slope | transistors |
-| supply_step: VDDA 3.0 to 3.6 V, five step times | at most 1 LSB | 0.62 LSB | slow, 1650 ns | supply_step | transistors |
-| psrr at 1 kHz, 10 mismatch samples | at least 60 dB | 89.6 dB | slow | opamp | transistors |
-| inl_model: INL at slow after trim, from 0.6 V | at most 1 LSB | 0.36 LSB (fine: 0.21) | slow, coarse | linearity | model |
-| power while converting | at most 3 mW | 1.013 mW | tt | power | transistors |
-| follower_pm in ramp reset | at least 60 deg | 64.2 deg | fast | opamp | transistors |
-| startup after a VDDA ramp of 1 and 100 us | at most 5 us | 0.92 us | slow, 1 us | startup | transistors |
+| function_typ: code span 0.65 to 1.05 V | within 3% | 0.78% (coarse: -0.39%) | tt, fine | convert | transistors |
+| function: headroom of the fine codes | at least 4 codes | 8 codes | slow_cold | convert | transistors |
+| linearity_typ: 0.85 V code from the line | at most 1 LSB | 0.50 LSB | tt, coarse | convert | transistors |
+| linearity: same, fine range | at most 2 LSB | 0.41 LSB | slow | convert | transistors |
+| slope_ratio, 10 mismatch samples | 1.98 to 2.02 | 1.9966 to 2.0003 | slow | slope | transistors |
+| supply_step: VDDA 3.0 to 3.6 V, five step times | at most 1 LSB | 0.56 LSB | slow_cold, 1650 ns | supply_step | transistors |
+| psrr at 1 kHz, 10 mismatch samples | at least 60 dB | 86.8 dB | slow | opamp | transistors |
+| inl_model: INL at slow after trim, from 0.6 V | at most 1 LSB | 0.28 LSB (fine: 0.04) | slow, coarse | linearity | model |
+| power while converting | at most 3 mW | 1.011 mW | tt | power | transistors |
+| follower_pm in ramp reset | at least 60 deg | 64.3 deg | fast | opamp | transistors |
+| startup after a VDDA ramp of 1 and 100 us | at most 5 us | 0.91 us | slow, 1 us | startup | transistors |
 | agreement: model against one conversion of 0.85 V, fine | at most 1 LSB | 0 codes | every corner | agreement | model and transistors |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic | RTL in Icarus |
-| flow_routed, flow_setup, flow_hold | 0, at least 0 ns | 0 violations, 4.716 ns setup, 0.136 ns hold | slow and fast Liberty | flow | OpenROAD |
-| offset_sigma, stretch | at most 2 LSB | 0.82 LSB | tt, 10 samples | adc | transistors |
+| flow_routed, flow_setup, flow_hold | 0, at least 0 ns | 0 violations, 4.716 ns setup, 0.140 ns hold | slow and fast Liberty | flow | OpenROAD |
+| offset_sigma, stretch, in typical LSB | at most 2 LSB | 1.32 LSB | tt, 10 samples | adc | transistors |
 | noise, stretch, estimate from .noise | at most 0.5 LSB | 0.27 LSB | tt | noise | model |
 
 The drawn amplifier's configuration, signoff/opamp.toml, gave SIGNOFF PASS, with the results in the table below.
@@ -71,16 +71,24 @@ The drawn amplifier's configuration, signoff/opamp.toml, gave SIGNOFF PASS, with
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
 | LVS | match |
-| psrr at 1 kHz, extracted, 10 mismatch samples at 4 corners | 89.6 dB worst (slow, sample 10), at least 60 dB |
+| psrr at 1 kHz, extracted, 10 mismatch samples at 4 corners | 86.8 dB worst (slow, sample 6), at least 60 dB |
 | area, stretch | 41,841 um2 (bounding box) |
 | wiring capacitance, extracted | 1,187 fF |
 | layout/rules.py, LU.b and wide-metal spacing | 0 violations (make rules) |
 
-Every planted fault was caught in that run: C2's trim unit wired to OUT moves slope_ratio below 1.98, a reset switch MRST of 6 um length breaks the model's agreement with the transistors, a one-flop COMP synchroniser fails the logic testbench, and C3 drawn with its plates swapped fails LVS.
+Every planted fault was caught in that run. C2's trim unit wired to OUT moves slope_ratio below 1.98. A reset switch MRST of 6 um length leaves a residue on every ramp, so 0.65 V reads 0 at slow and the function row fails. The VSTART filter capacitor with its plate on OUT bends the ramp, so the coarse code span at tt fails function_typ. The pre-bias switch MPRE with its gate on RESET_B lets the ramp lag its line at the start, so the model's INL at slow passes 1 LSB in both ranges. The dummy stage's start-up kick with its gate on VSS leaves the amplifier dead after a VDDA ramp, so the startup row fails at every corner. A one-flop COMP synchroniser fails the logic testbench, and C3 drawn with its plates swapped fails LVS.
 
-The benches print more than their rows read. In that run the agreement bench's fractional trip codes differed from the transistors' by at most 0.25 LSB (slow), and the linearity bench gave 0.08 and 0.03 LSB of DNL (fine, coarse) from 0.6 V up. Below 0.6 V the model at slow misses five codes (design note 6.2 and signoff/pending, bottom_codes). The flow bench gave 7.81 ns of recovery and 0.268 ns of removal slack on RST_N (run outside CI). The trim search, run by make datasheet, finds codes 7, 1, 1 and 15 at tt, slow, slow_cold and fast, and leaves the fine slope within 1.3% of typical.
+The benches print more than their rows read. In that run the agreement bench's fractional trip codes differed from the transistors' by at most 0.04 LSB (slow_cold), and the linearity bench gave 0.02 and 0.03 LSB of DNL (fine, coarse) from 0.6 V up. Below 0.6 V the model at slow misses 4 fine and 3 coarse codes (design note 6.4 and signoff/pending, bottom_codes). The start-up bench's final state matched its settled reference at every corner. The trim search, run by make datasheet, finds codes 7, 1, 1 and 15 at tt, slow, slow_cold and fast.
 
-Outside CI, make crossings ran every block's shortest bench at seven crossings of the specification's ranges (doc/crossings.rst, commit 5bafaba, before the trim). Every row that they bear on is met except follower_pm at ss, 110 C, 3.0 V with bcs passives (52.6 degrees), which stands in signoff/pending. Where a 1.6 V input read 255 before trim, the trim search at the crossings ss -20 C 3.6 V and ff with wcs passives now finds code 1, and the coarse range then reaches 1.777 and 1.780 V.
+The runs outside CI gave the results below, each on the schematic netlists with the extracted amplifier, and each table names its commit.
+
+| Run | Result |
+|---|---|
+| make history: first conversion after a 1 us pause against a back-to-back one, 0.60, 0.65 and 0.85 V, both ranges, every corner | at most 0.18 LSB apart (fast, coarse, 0.60 V), doc/reset_history.rst |
+| make temperature: fine codes for 0.85 and 1.05 V at -20, 27 and 110 C, trimmed once at 27 C, tt and ss with wcs passives | 0 LSB of move, gain within 0.21% of its value at 27 C, doc/temperature.rst |
+| make hold_droop: VIN falls 0.5 V in 20 ns just after SAMPLE falls, tt and slow, 1.05 V fine and 1.55 V coarse | code equal to the held one in all four cases (15 codes low at slow before the repair), doc/hold_droop.rst |
+
+Outside CI, make crossings ran every block's shortest bench at seven crossings of the specification's ranges (doc/crossings.rst, commit 5bafaba, before the trim and before the repairs of the second review). Every row that they bear on was met except follower_pm at ss, 110 C, 3.0 V with bcs passives (52.6 degrees), which stands in signoff/pending.
 
 ## 3. Commands
 
@@ -108,7 +116,9 @@ The test command, which CI runs in a fresh clone, is:
 make test
 ```
 
-It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl (Yosys and OpenROAD's write_cdl), runs the Python tests, draws the amplifier and measures it with layout/rules.py, and then runs `signoff run` whole on every configuration in signoff/ (adc.toml and opamp.toml). `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. The CI run of section 2 took 2,210 s (36.8 minutes) on 8 cores and 202 CPU minutes, which misses the aim of 30 minutes. Its longest single run is power, which runs ramp_ctrl as 139 kit cells on transistors and took 15.0 minutes of ngspice time there, started 13.2 minutes into the converter's sign-off, and the planted faults then took 7.8 minutes.
+It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl (Yosys and OpenROAD's write_cdl), runs the Python tests, draws the amplifier and measures it with layout/rules.py, and then runs `signoff run` whole on every configuration in signoff/ (adc.toml and opamp.toml), side by side, each into its own log. `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints.
+
+The CI run of section 2 took 1,448 s (24.1 minutes) on 8 cores and 88.1 CPU minutes (user and system time of .ci/run), against an aim of 30 minutes and 150 CPU minutes. Its longest single run is power, whose converter run with ramp_ctrl in Icarus is short and whose run of ramp_ctrl's 139 kit cells on transistors took 10.2 minutes. It started 5.7 minutes in, and the planted faults ran after it. Each bench's time limit in signoff/adc.toml is about three times its longest run there.
 
 ## 5. Tools
 
