@@ -222,7 +222,7 @@ Each note below records one failure met while the blocks were designed, its caus
    The slope bench runs forty times for the slope ratio and forty more under the planted fault c2_trim_plate, all as mismatch samples. At slow one run took 25.4 CPU seconds at a 2 ns print step and 18.2 s at 5 ns, with the ratio unchanged at 1.9972 and the deviations within 0.004 LSB. The bench is now a command bench, so that mismatch samples after the first leave out the fine ramps at trim codes 0 and 15, which only the deviation figures read. Ten samples at tt then took 104 CPU seconds.
 
 5.12 CI inside its CPU budget
-   CI of commit 011787e on a slower machine of this workplace took 63 minutes and about 350 CPU minutes, and the agreement bench at slow_cold passed its 8-minute limit. The changes of 5.7 to 5.11, the split power bench (5.9) and the opamp bench's mismatch samples that run only the supply rejection took the CI run of commit 82d18ee to 1,448 s on 8 cores and 88.1 CPU minutes (user and system time of .ci/run). The table below gives, for each bench and fault, the sum of its runs' times in that run. Runs overlap beyond 8 cores while the two configurations and the faults run together, so the sums (114 minutes) exceed the CPU time. The earlier figures are those of the slower machine, read from its run folders.
+   CI of commit 011787e on a slower machine of this workplace took 63 minutes and about 350 CPU minutes, and the agreement bench at slow_cold passed its 8-minute limit. The changes of 5.7 to 5.11, the split power bench (5.9) and the opamp bench's mismatch samples that run only the supply rejection took the CI run of commit 82d18ee to 1,448 s on 8 cores and 88.1 CPU minutes (user and system time of .ci/run). The table below gives, for each bench and fault, the sum of its runs' times in that run, and the time limit of each run, which is now about three times the longest run of the bench in that run, the planted faults' included. Runs overlap beyond 8 cores while the two configurations and the faults run together, so the sums (114 minutes) exceed the CPU time. The earlier figures are those of the slower machine, read from its run folders.
 
    .. list-table::
       :header-rows: 1
@@ -238,13 +238,13 @@ Each note below records one failure met while the blocks were designed, its caus
         - 134
         - 16.9
         - 1.05
-        - 3
+        - 4
       * - convert
         - 5
         - 56
         - 7.1
         - 1.69
-        - 5
+        - 8
       * - adc
         - 10
         - 42
@@ -286,7 +286,7 @@ Each note below records one failure met while the blocks were designed, its caus
         - 9
         - 4.1
         - 2.08
-        - 10
+        - 15
       * - noise, flow, logic
         - 6
         - not given
@@ -310,19 +310,19 @@ Each note below records one failure met while the blocks were designed, its caus
         - with agreement
         - 9.2
         - 2.57
-        - 5
+        - 8
       * - fault cstart_on_out (convert)
         - 2
         - new
         - 4.3
         - 2.13
-        - 5
+        - 8
       * - fault prebias_gate_swapped (linearity)
         - 2
         - new
         - 7.1
         - 4.79
-        - 10
+        - 15
       * - fault kick_gate_vss (startup)
         - 8
         - new
