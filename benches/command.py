@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.measure import NGSPICE_FAILURE, MeasureError
+from benches.measure import NGSPICE_FAILURE, MeasureError, print_figures
 
 ROOT        = Path(__file__).resolve().parent.parent
 HARNESS     = ROOT / "benches" / "converter_harness.spice"
@@ -75,6 +75,5 @@ def bench_main(name, work, extra=()):
     except MeasureError as error:
         print(f"Error: {name}: {error}", file=sys.stderr)
         return 1
-    for figure, value in found.items():
-        print(f"{figure} = {value:.6g}")
+    print_figures(found)
     return 0

@@ -570,6 +570,12 @@ def bench_startup(folder):
             "amp_settle_us": amplifier * 1e6, "out_settle_us": output * 1e6, **state}
 
 
+def print_figures(figures):
+    """A bench's figures as signoff reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
@@ -583,8 +589,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"Error: {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

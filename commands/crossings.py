@@ -31,6 +31,20 @@ def commit_stamp():
     return git("rev-parse", "--short", "HEAD") + ("+" if git("status", "--porcelain") else "")
 
 
+def write_stamp(folder):
+    """Record in a run folder the commit that its runs start from."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text(commit_stamp() + "\n")
+
+
+def read_stamp(folder):
+    stamp = Path(folder) / "commit"
+    if not stamp.is_file():
+        raise CrossingError(f"{stamp} is missing")
+    return stamp.read_text().strip()
+
+
 # ----------------------------------------------------------------------------
 # Logs of signoff sim, one crossing each
 # ----------------------------------------------------------------------------
@@ -157,13 +171,10 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         if args.command == "stamp":
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "commit").write_text(commit_stamp() + "\n")
+            write_stamp(folder)
             return 0
-        if not (folder / "commit").is_file():
-            raise CrossingError(f"{folder / 'commit'} is missing")
         crossings = [name for name in args.crossings.split(",") if name]
-        text = document(folder, crossings, (folder / "commit").read_text().strip())
+        text = document(folder, crossings, read_stamp(folder))
     except CrossingError as error:
         print(f"Error: crossings: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from commands.crossings import CrossingError, commit_stamp, list_table, number, parse_log
+from commands.crossings import CrossingError, list_table, parse_log, read_stamp, write_stamp
 
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 RANGES  = {0: "fine", 1: "coarse"}
@@ -83,12 +83,9 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         if args.command == "stamp":
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "commit").write_text(commit_stamp() + "\n")
+            write_stamp(folder)
             return 0
-        if not (folder / "commit").is_file():
-            raise CrossingError(f"{folder / 'commit'} is missing")
-        text = document(folder, (folder / "commit").read_text().strip())
+        text = document(folder, read_stamp(folder))
     except CrossingError as error:
         print(f"Error: history: {error}", file=sys.stderr)
         return 1

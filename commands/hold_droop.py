@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from commands.crossings import CrossingError, commit_stamp, list_table
+from commands.crossings import CrossingError, list_table, read_stamp, write_stamp
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -53,12 +53,9 @@ def read_state(folder):
     """Commit and runs of one state of the design, from a folder holding its commit and
     the logs of signoff sim (*.log), which together must cover both ranges."""
     folder = Path(folder)
-    stamp = folder / "commit"
-    if not stamp.is_file():
-        raise DroopError(f"{stamp} is missing")
-    commit = stamp.read_text().strip()
+    commit = read_stamp(folder)
     if not re.fullmatch(r"[0-9a-f]{7,40}\+?", commit):
-        raise DroopError(f"{stamp} holds no commit")
+        raise DroopError(f"{folder / 'commit'} holds no commit")
     runs = {}
     for path in sorted(folder.glob("*.log")):
         found = parse_log(path.read_text())
@@ -128,8 +125,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "stamp":
-            Path(args.folder).mkdir(parents=True, exist_ok=True)
-            (Path(args.folder) / "commit").write_text(commit_stamp() + "\n")
+            write_stamp(args.folder)
             return 0
         text = document(read_state(args.before), read_state(args.after))
     except CrossingError as error:

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from commands.crossings import CrossingError, commit_stamp, list_table, parse_lines
+from commands.crossings import CrossingError, list_table, parse_lines, read_stamp, write_stamp
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "commands/review.toml"
@@ -55,8 +55,7 @@ def trim_codes(text):
 
 
 def run(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "commit").write_text(commit_stamp() + "\n")
+    write_stamp(folder)
     rooms = [room for room, _ in PROCESSES.values()]
     codes = trim_codes(simulate(["trim", "--corner", ",".join(rooms), "-j", str(len(rooms)),
                                  "--out", "build/signoff/temperature.trim"], folder / "trim.log"))
@@ -186,9 +185,7 @@ def main(argv=None):
     try:
         if args.command == "run":
             run(folder)
-        if not (folder / "commit").is_file():
-            raise TemperatureError(f"{folder / 'commit'} is missing")
-        text = document(folder, (folder / "commit").read_text().strip())
+        text = document(folder, read_stamp(folder))
     except (TemperatureError, CrossingError) as error:
         print(f"Error: temperature: {error}", file=sys.stderr)
         return 1

@@ -338,8 +338,7 @@ def main(argv=None):
         print(f"Error: {args.bench}: {error}", file=sys.stderr)
         return 1
     print(f"* source: {SOURCES[args.bench]}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
