@@ -366,7 +366,7 @@ def _folder():
     return Path(folder)
 
 
-def _coarse():
+def coarse_setting():
     word = os.environ.get("SIGNOFF_COARSE", "0")
     try:
         return int(float(word))
@@ -385,7 +385,7 @@ def bench_adc(folder):
     over = int(value_at(time, column(table, "over"), strobe + CLOCK_PERIOD / 2) > 0.5)
 
     # The trip in typical LSB, so that a spread of it is one at every corner
-    coarse = _coarse()
+    coarse = coarse_setting()
     level = SPAN_LEVELS[coarse]
     slope = ramp_slope(time, column(table, "ramp"), last["start"], *level)
     return {"code": last["code"], "trip_code": typical_lsb(last["trip_code"], slope * CLOCK_PERIOD, coarse),
@@ -394,7 +394,7 @@ def bench_adc(folder):
 
 def bench_convert(folder):
     done = measured(conversions(read_table(folder / "convert.dat")), 3)
-    figures = convert_figures([one["code"] for one in done], [one["trip_code"] for one in done], _coarse())
+    figures = convert_figures([one["code"] for one in done], [one["trip_code"] for one in done], coarse_setting())
     for index, one in enumerate(done, 1):
         figures[f"code_{index}"], figures[f"trip_code_{index}"] = one["code"], one["trip_code"]
     return figures
@@ -414,6 +414,97 @@ def bench_supply_step(folder):
     return figures
 
 
+def comp_pulses(time, comp, start, end):
+    """Rising and falling times of COMP's high pulses between start and end.
+
+    A pulse still high at end gets nan as its fall.
+    """
+    level = 0.5 * float(np.max(comp))
+    rises = [moment for moment in crossings(time, comp, level) if start < moment < end]
+    falls = [moment for moment in crossings(time, comp, level, rising=False) if start < moment < end]
+    return [(rise, next((fall for fall in falls if fall > rise), math.nan)) for rise in rises]
+
+
+def taken_edge(pulses, start, code):
+    """The COMP edge whose count is the code, as a trip code in clock periods.
+
+    The logic counts a trip in the period that it falls in, so the edge taken is
+    the one nearest the middle of the code's period. No edge within 1.5 periods
+    of it means that the code matches none.
+    """
+    trips = [(rise - start) / CLOCK_PERIOD for rise, _ in pulses]
+    if not trips:
+        raise MeasureError(f"code {code} came from a ramp whose COMP never rose")
+    nearest = min(trips, key=lambda trip: abs(trip - code - 0.5))
+    if abs(nearest - code - 0.5) > 1.5:
+        raise MeasureError(f"code {code} matches no COMP edge (edges at {', '.join(f'{t:.2f}' for t in trips)})")
+    return nearest
+
+
+def ramp_error(time, ramp, start, reference_start, begin, finish):
+    """Largest deviation in volts of a ramp from the reference ramp, both from their
+    own RESET falls, between begin and finish seconds after the fall."""
+    moments = np.linspace(begin, finish, max(2, int((finish - begin) / 0.1e-9) + 1))
+    deviation = np.interp(start + moments, time, ramp) - np.interp(reference_start + moments, time, ramp)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def edge_figures(table, cases, coarse):
+    """Code and ramp figures of conversions that each take one VDDA edge.
+
+    cases lists (conversion, seconds before the reference trip, kind), kind being
+    inward or return for the 300 mV edges and full for the 3.0 V to 3.6 V ones.
+    Conversion 0 is the warm-up and 1 the clean reference. A glitch is a COMP
+    pulse that falls again while RESET is still low.
+    """
+    time, comp, ramp, reset = (column(table, name) for name in ("time", "comp", "ramp", "reset"))
+    found = ramps(table)
+    codes = [one["code"] for one in conversions(table)]
+    wanted = max(index for index, _, _ in cases)
+    if len(codes) < wanted + 1:
+        raise MeasureError(f"{len(codes)} conversions with a code in the run, not {wanted + 1}")
+    reset_rises = crossings(time, reset, midway(reset))
+    ends = [next((moment for moment in reset_rises if moment > one["start"]), time[-1]) for one in found]
+
+    reference = found[1]["start"]
+    reference_pulses = comp_pulses(time, comp, reference, ends[1])
+    if len(reference_pulses) != 1:
+        raise MeasureError(f"the clean reference has {len(reference_pulses)} COMP pulses, not 1")
+    trip = taken_edge(reference_pulses, reference, codes[1])
+    trip_time = trip * CLOCK_PERIOD
+    volts_per_code = ramp_slope(time, ramp, reference, *SPAN_LEVELS[coarse]) * CLOCK_PERIOD
+    lsb = lsb_volts(coarse)
+
+    figures = {"edge_shift_lsb": 0.0, "worst_before_ns": 0.0, "full_edge_shift_lsb": 0.0, "code_shift_codes": 0,
+               "ramp_kick_mv": 0.0, "ramp_settle_mv": 0.0, "full_ramp_settle_mv": 0.0,
+               "comp_glitches": 0, "glitch_max_periods": 0.0}
+    for index, before, kind in cases:
+        start, code = found[index]["start"], codes[index]
+        pulses = comp_pulses(time, comp, start, ends[index])
+        shift = abs(taken_edge(pulses, start, code) - trip) * volts_per_code / lsb
+        for rise, fall in pulses:
+            if math.isfinite(fall):
+                figures["comp_glitches"] += 1
+                figures["glitch_max_periods"] = max(figures["glitch_max_periods"], (fall - rise) / CLOCK_PERIOD)
+
+        edge = trip_time - before
+        after = abs(ramp_error(time, ramp, start, reference, edge + 10e-9, trip_time)) * 1e3
+        if kind == "full":
+            figures["full_edge_shift_lsb"] = max(figures["full_edge_shift_lsb"], shift)
+            figures["full_ramp_settle_mv"] = max(figures["full_ramp_settle_mv"], after)
+            continue
+        if shift > figures["edge_shift_lsb"]:
+            figures["edge_shift_lsb"], figures["worst_before_ns"] = shift, before * 1e9
+        during = ramp_error(time, ramp, start, reference, edge, edge + 10e-9) * 1e3
+        if abs(during) > abs(figures["ramp_kick_mv"]):
+            figures["ramp_kick_mv"] = during
+        figures["ramp_settle_mv"] = max(figures["ramp_settle_mv"], after)
+        figures["code_shift_codes"] = max(figures["code_shift_codes"], abs(code - codes[1]))
+
+    figures.update({"code_reference": codes[1], "trip_reference": trip})
+    return figures
+
+
 def bench_history(folder):
     """Trip of a back-to-back conversion against the first one after a pause.
 
@@ -426,7 +517,7 @@ def bench_history(folder):
     if abs(gap - PAUSE) > CLOCK_PERIOD / 2:
         raise MeasureError(f"the third conversion started {gap * 1e9:.0f} ns after the second ended, "
                            f"not {PAUSE * 1e9:.0f} ns")
-    coarse = _coarse()
+    coarse = coarse_setting()
     time = column(table, "time")
     slope = ramp_slope(time, column(table, "ramp"), back_to_back["start"], *SPAN_LEVELS[coarse])
     shift = typical_lsb(after_pause["trip_code"] - back_to_back["trip_code"], slope * CLOCK_PERIOD, coarse)

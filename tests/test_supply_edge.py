@@ -1,0 +1,138 @@
+# ============================================================================
+# test_supply_edge.py  edge schedule and figures of the supply_edge bench
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from benches import measure, supply_edge
+from benches.measure import MeasureError
+from tests.test_measure import PERIOD, converter_run, write_table
+
+FINE_LSB = 2.34375e-3
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("vdd, first", [(3.0, 3.3), (3.3, 3.6), (3.6, 3.3)])
+def test_first_edge_moves_inward(vdd, first):
+    points, _ = supply_edge.schedule(vdd, 4e-6, 1.2e-6)
+    assert points[0][1] == pytest.approx(vdd)
+    assert points[1][1] == pytest.approx(first)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.3, 3.6])
+def test_rail_stays_in_range_and_returns(vdd):
+    points, cases = supply_edge.schedule(vdd, 4e-6, 1.2e-6)
+    times = [moment for moment, _ in points]
+    volts = [level for _, level in points]
+    assert times == sorted(times)
+    assert min(volts) == pytest.approx(3.0) and max(volts) == pytest.approx(3.6)
+    assert volts[-1] == pytest.approx(vdd)
+    for (start, low), (stop, high) in zip(points[::2], points[1::2]):
+        assert stop - start == pytest.approx(1e-9)
+    assert {kind for _, _, kind in cases} == {"inward", "return", "full"}
+
+
+def test_edges_fall_the_set_time_before_the_trip():
+    start, trip = 4.3e-6, 1.16e-6
+    points, cases = supply_edge.schedule(3.3, start, trip)
+    for (index, before, _), (moment, _) in zip(cases[:8], points[::2]):
+        assert moment == pytest.approx(start + (index - 1) * 3e-6 + trip - before)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def edge_run(trips, codes, glitches=()):
+    """Converter run with a fine ramp, and extra COMP pulses as (conversion, rise, fall) in periods."""
+    columns = converter_run(trips, codes, volts_per_period=FINE_LSB)
+    time, comp = columns["time"], columns["v(comp)"]
+    for index, rise, fall in glitches:
+        base = index * 300 * PERIOD + 340e-9
+        comp = np.where((time >= base + rise * PERIOD) & (time < base + fall * PERIOD), 1.2, comp)
+    columns["v(comp)"] = comp
+    return columns
+
+
+CASES = [(2, 70e-9, "inward"), (3, 70e-9, "return"), (4, 30e-9, "full")]
+
+
+def test_shift_is_read_from_the_edge_that_gave_the_code(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.9, 116.3], [116, 116, 116, 116, 116],
+                       glitches=[(2, 114.0, 115.5)])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    found = measure.edge_figures(table, CASES, 0)
+    assert found["edge_shift_lsb"] == pytest.approx(0.6, abs=0.01)
+    assert found["worst_before_ns"] == pytest.approx(70)
+    assert found["comp_glitches"] == 1
+    assert found["glitch_max_periods"] == pytest.approx(1.5, abs=0.01)
+    assert found["code_reference"] == 116
+
+
+def test_a_glitch_that_the_logic_took_counts(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3, 116.3], [116, 116, 112, 116, 116],
+                       glitches=[(2, 112.2, 115.0)])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    found = measure.edge_figures(table, CASES, 0)
+    assert found["edge_shift_lsb"] == pytest.approx(4.1, abs=0.01)
+    assert found["code_shift_codes"] == 4
+
+
+@pytest.mark.parametrize("first, second", [(116.6, 117.5), (117.5, 116.6)])
+def test_worst_edge_of_either_order(tmp_path, first, second):
+    columns = edge_run([116.0, 116.3, first, second, 116.3], [116, 116, int(first), int(second), 116])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    assert measure.edge_figures(table, CASES, 0)["edge_shift_lsb"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_full_range_edges_have_their_own_figure(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3, 118.3], [116, 116, 116, 116, 118])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    found = measure.edge_figures(table, CASES, 0)
+    assert found["edge_shift_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["full_edge_shift_lsb"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_shift_is_in_typical_lsb_at_the_corner_slope(tmp_path):
+    columns = edge_run([116.0, 116.3, 117.3, 116.3, 116.3], [116, 116, 117, 116, 116])
+    columns["v(xdut.ramp)"] = 0.59 + (columns["v(xdut.ramp)"] - 0.59) * 2
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    assert measure.edge_figures(table, CASES, 0)["edge_shift_lsb"] == pytest.approx(2.0, abs=0.01)
+    assert measure.edge_figures(table, CASES, 1)["edge_shift_lsb"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_code_that_matches_no_edge_fails(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3, 116.3], [116, 116, 110, 116, 116])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table, CASES, 0)
+
+
+def test_a_missing_conversion_fails(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3], [116, 116, 116, 116])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table, CASES, 0)
+
+
+def test_a_glitch_in_the_reference_fails(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3, 116.3], [116] * 5, glitches=[(1, 100.0, 101.0)])
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table, CASES, 0)
+
+
+def test_ramp_kick_and_its_settling_against_the_reference(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3, 116.3, 116.3], [116] * 5)
+    time, ramp = columns["time"], columns["v(xdut.ramp)"]
+    edge = 2 * 300 * PERIOD + 340e-9 + 116.3 * PERIOD - 70e-9
+    ramp = ramp + np.where((time > edge) & (time < edge + 5e-9), -5e-3, 0)
+    ramp = ramp + np.where((time > edge + 12e-9) & (time < edge + 20e-9), 1.5e-3, 0)
+    columns["v(xdut.ramp)"] = ramp
+    table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
+    found = measure.edge_figures(table, CASES, 0)
+    assert found["ramp_kick_mv"] == pytest.approx(-5, abs=0.01)
+    assert found["ramp_settle_mv"] == pytest.approx(1.5, abs=0.01)
+    assert found["full_ramp_settle_mv"] == pytest.approx(0, abs=0.01)
