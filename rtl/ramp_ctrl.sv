@@ -28,6 +28,16 @@ module ramp_ctrl (
   localparam int COUNT_LAST  = COUNT_FIRST + 255;
   localparam int RESET_START = COUNT_LAST + 1;
 
+  // COMP samples that make a trip
+  localparam int CONFIRM     = 3;
+  localparam int TRIP_FIRST  = COUNT_FIRST + CONFIRM - 1;
+  localparam int TRIP_LAST   = COUNT_LAST + CONFIRM - 1;
+
+  // The last trip must reach the result register at cycle CYCLES - 1
+  if (CONFIRM < 1 || TRIP_LAST > CYCLES - 3) begin : confirm_range
+    $error("CONFIRM leaves no time to confirm count 255");
+  end
+
   // --------------------------------------------------------------------------
   // Synchronisers
   // --------------------------------------------------------------------------
@@ -40,16 +50,18 @@ module ramp_ctrl (
 
   assign rst_n = reset_sync[1];
 
-  logic [1:0] enable_sync;
-  logic [1:0] comp_sync;
+  // comp_sync[1] is the synchronised COMP and the flops above it hold its
+  // previous CONFIRM - 1 samples
+  logic [1:0]       enable_sync;
+  logic [CONFIRM:0] comp_sync;
 
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
-      enable_sync <= 2'b00;
-      comp_sync   <= 2'b00;
+      enable_sync <= '0;
+      comp_sync   <= '0;
     end else begin
       enable_sync <= {enable_sync[0], ENABLE};
-      comp_sync   <= {comp_sync[0], COMP};
+      comp_sync   <= {comp_sync[CONFIRM-1:0], COMP};
     end
 
   // --------------------------------------------------------------------------
@@ -96,28 +108,40 @@ module ramp_ctrl (
   // --------------------------------------------------------------------------
   // Code counter
   // --------------------------------------------------------------------------
-  // The count is 0 in cycle COUNT_FIRST, the first cycle in which a COMP edge
-  // from the period after RESET falls reaches comp_sync[1], so the count that
-  // the trip freezes is the code. The trip takes the first high level in the
-  // window, which also reads a COMP already high at the first count as 0.
+  // A COMP edge from the period after RESET falls first reaches comp_sync[1]
+  // in cycle COUNT_FIRST, and that sample has count 0. A trip needs COMP high
+  // in CONFIRM consecutive samples, because a supply edge can kick the ramp
+  // across the held input for a few periods. It is taken CONFIRM - 1 cycles
+  // after its first sample, so the counter starts that much later and the
+  // count that the trip freezes is still the count of the first sample. A
+  // shorter high level leaves the counter running, and a COMP already high
+  // at the first count reads 0.
+  //
+  // A trip whose first sample is one of the last CONFIRM - 1 counts is
+  // confirmed after RESET rises, in cycles 292 and 293 with CONFIRM = 3. Those
+  // samples still hold COMP from before the edge that raises RESET, so such a
+  // trip reads its count. A larger CONFIRM would sample COMP under RESET there
+  // and could turn the top codes into OVER.
   logic [7:0] count;
   logic       tripped;
+  logic       confirmed;
   logic       window;
   logic       trip;
 
-  assign window = (step > 9'(COUNT_FIRST)) && (step <= 9'(COUNT_LAST + 1));
-  assign trip   = window && !tripped && comp_sync[1];
+  assign confirmed = &comp_sync[CONFIRM:1];
+  assign window    = (step > 9'(TRIP_FIRST)) && (step <= 9'(TRIP_LAST + 1));
+  assign trip      = window && !tripped && confirmed;
 
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       count   <= '0;
       tripped <= 1'b0;
-    end else if (step == 9'(COUNT_FIRST)) begin
+    end else if (step == 9'(TRIP_FIRST)) begin
       count   <= '0;
       tripped <= 1'b0;
     end else if (trip) begin
       tripped <= 1'b1;
-    end else if (window && !tripped && step != 9'(COUNT_LAST + 1)) begin
+    end else if (window && !tripped && step != 9'(TRIP_LAST + 1)) begin
       count   <= count + 8'd1;
     end
 
