@@ -5,9 +5,10 @@
 
 module ramp_ctrl_tb;
 
-  localparam real PERIOD = 10.0;
-  localparam int  SEED   = 20240611;
-  localparam int  RANDOM = 60;
+  localparam real PERIOD      = 10.0;
+  localparam int  SEED        = 20240611;
+  localparam int  RANDOM      = 60;
+  localparam int  GLITCH_RUNS = 80;
 
   logic       CLK    = 1'b0;
   logic       RST_N;
@@ -42,6 +43,7 @@ module ramp_ctrl_tb;
   localparam int FIRST_COUNT = RESET_FALL + LATENCY;
   localparam int COUNTS      = 256;
   localparam int RESET_RISE  = FIRST_COUNT + COUNTS;
+  localparam int CONFIRM     = 3;
 
   int         cycle;
   bit   [1:0] release_pipe;
@@ -50,6 +52,8 @@ module ramp_ctrl_tb;
   bit         model_coarse;
   bit         found;
   int         found_count;
+  int         high_run;
+  int         run_start;
   bit   [7:0] model_code;
   bit         model_valid;
   bit         model_over;
@@ -61,6 +65,8 @@ module ramp_ctrl_tb;
     model_coarse = 1'b0;
     found        = 1'b0;
     found_count  = 0;
+    high_run     = 0;
+    run_start    = 0;
     model_code   = '0;
     model_valid  = 1'b0;
     model_over   = 1'b0;
@@ -94,10 +100,19 @@ module ramp_ctrl_tb;
       cycle++;
     end
 
-    // comp_pipe[1] is the level the counter sees during the new cycle
-    if (!found && cycle >= FIRST_COUNT && cycle < FIRST_COUNT + COUNTS && comp_pipe[1]) begin
+    // comp_pipe[1] is the level the counter sees during the new cycle. A
+    // trip is CONFIRM high samples in a row whose first one has a count, and
+    // it reads that count. The run may end after the last count.
+    if (cycle >= FIRST_COUNT && comp_pipe[1]) begin
+      if (high_run == 0) run_start = cycle;
+      high_run++;
+    end else begin
+      high_run = 0;
+    end
+
+    if (!found && high_run >= CONFIRM && run_start < FIRST_COUNT + COUNTS) begin
       found       = 1'b1;
-      found_count = cycle - FIRST_COUNT;
+      found_count = run_start - FIRST_COUNT;
     end
 
     if (cycle == LENGTH - 1) begin
@@ -235,6 +250,77 @@ module ramp_ctrl_tb;
     want = count < 0 || count > 255 ? 255 : count;
     expect_true(code === 8'(want) && over === (count < 0 || count > 255),
                 $sformatf("CODE %0d OVER %b, expected %0d OVER %b", code, over, want, count < 0 || count > 255));
+  endtask
+
+  // COMP levels of one conversion, in ns from the edge that lowers RESET. A
+  // level that rises in the period before the sample of count k reads k, and
+  // a fall at HELD leaves COMP high to the end of the conversion.
+  localparam int  LEVELS = 12;
+  localparam real HELD   = 1.0e6;
+
+  real level_rise [LEVELS];
+  real level_fall [LEVELS];
+  int  level_count;
+
+  function automatic void clear_levels();
+    level_count = 0;
+  endfunction
+
+  // Levels go in time order. One out of order or past LEVELS is a failure.
+  function automatic void add_level(real rise, real fall);
+    if (level_count == LEVELS || fall <= rise || (level_count > 0 && rise <= level_fall[level_count - 1])) begin
+      failures++;
+      $display("FAIL %0t %s: COMP level %0d from %.1f to %.1f ns not added", $realtime, scenario, level_count, rise, fall);
+      return;
+    end
+    level_rise[level_count] = rise;
+    level_fall[level_count] = fall;
+    level_count++;
+  endfunction
+
+  // COMP high from an offset into the period of a count for a width in ns,
+  // or to the end for a width of 0
+  function automatic void add_pulse(int count, real offset, real width = 0.0);
+    add_level(count * PERIOD + offset, width > 0.0 ? count * PERIOD + offset + width : HELD);
+  endfunction
+
+  task automatic drive_levels(realtime origin);
+    for (int index = 0; index < level_count; index++) begin
+      #(origin + level_rise[index] - $realtime);
+      COMP = 1'b1;
+      if (level_fall[index] >= HELD) return;
+      #(origin + level_fall[index] - $realtime);
+      COMP = 1'b0;
+    end
+  endtask
+
+  // Levels may start before RESET falls, from 3 ns after cycle 1, and must
+  // end before the result.
+  task automatic convert_with_levels(output logic [7:0] code, output logic over);
+    realtime origin;
+
+    wait_for_start();
+    origin = $realtime - 1.0 + RESET_FALL * PERIOD;
+    after_edge(3.0);
+    COMP = 1'b0;
+    fork
+      drive_levels(origin);
+      wait_for_result(code, over);
+    join
+  endtask
+
+  // a wanted code below 0 means OVER
+  task automatic check_levels(string name, int want);
+    logic [7:0] code;
+    logic       over;
+    string      expected;
+
+    scenario = name;
+    convert_with_levels(code, over);
+    if (want < 0) expected = "OVER";
+    else          expected = $sformatf("%0d", want);
+    expect_true(code === 8'(want < 0 ? 255 : want) && over === (want < 0),
+                $sformatf("CODE %0d OVER %b, expected %s", code, over, expected));
   endtask
 
   // ==========================================================================
@@ -378,6 +464,186 @@ module ramp_ctrl_tb;
     check_trip(assert_cycle % 256);
   endtask
 
+  task automatic case_every_count();
+    for (int count = 0; count < COUNTS; count++)
+      check_trip(count, 0.5 + 0.1 * ((count * 37) % 91));
+  endtask
+
+  task automatic case_glitches();
+    // single glitches in mid range
+    clear_levels();
+    add_pulse(40, 3.0, PERIOD);
+    check_levels("glitch of one period", -1);
+
+    add_pulse(100, 6.0);
+    check_levels("glitch of one period, trip at 100", 100);
+
+    clear_levels();
+    add_pulse(70, 2.5, (CONFIRM - 1) * PERIOD);
+    check_levels("glitch of CONFIRM - 1 periods", -1);
+
+    add_pulse(120, 8.5);
+    check_levels("glitch of CONFIRM - 1 periods, trip at 120", 120);
+
+    clear_levels();
+    add_pulse(60, 4.0, CONFIRM * PERIOD);
+    check_levels("glitch of CONFIRM periods", 60);
+
+    add_pulse(90, 4.0);
+    check_levels("glitch of CONFIRM periods, high again at 90", 60);
+
+    // The same width is sampled CONFIRM - 1 or CONFIRM times by its phase.
+    clear_levels();
+    add_pulse(150, 2.0, (CONFIRM - 0.5) * PERIOD);
+    add_pulse(180, 5.0);
+    check_levels("glitch of CONFIRM - 0.5 periods early in its cycle", 180);
+
+    clear_levels();
+    add_pulse(150, 8.0, (CONFIRM - 0.5) * PERIOD);
+    add_pulse(180, 5.0);
+    check_levels("glitch of CONFIRM - 0.5 periods late in its cycle", 150);
+
+    clear_levels();
+    add_pulse(200, 9.7, 0.6);
+    add_pulse(202, 9.7, 0.6);
+    add_pulse(210, 5.0);
+    check_levels("glitches of 0.6 ns across edges", 210);
+
+    // runs of CONFIRM - 1 samples split by one low sample
+    clear_levels();
+    add_pulse(30, 5.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(30 + CONFIRM, 5.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(30 + 2 * CONFIRM, 5.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(80, 5.0);
+    check_levels("glitch train, trip at 80", 80);
+
+    clear_levels();
+    add_pulse(10, 1.5, PERIOD);
+    add_pulse(12, 7.5, (CONFIRM - 1) * PERIOD);
+    add_pulse(20, 0.5, 0.5 * PERIOD);
+    add_pulse(25, 9.5);
+    check_levels("three glitches, trip at 25", 25);
+  endtask
+
+  task automatic case_glitches_at_first_count();
+    // COMP high before RESET falls and for CONFIRM - 1 or CONFIRM counts
+    clear_levels();
+    add_level(-198.0, (CONFIRM - 1) * PERIOD + 5.0);
+    check_levels("high from sampling to count CONFIRM - 2", -1);
+
+    add_pulse(30, 5.0);
+    check_levels("high from sampling to count CONFIRM - 2, trip at 30", 30);
+
+    clear_levels();
+    add_level(-198.0, CONFIRM * PERIOD + 5.0);
+    check_levels("high from sampling to count CONFIRM - 1", 0);
+
+    // the sample before count 0 is not counted
+    clear_levels();
+    add_pulse(-1, 5.0, CONFIRM * PERIOD);
+    check_levels("glitch from count -1 of CONFIRM periods", -1);
+
+    clear_levels();
+    add_pulse(-1, 5.0, (CONFIRM + 1) * PERIOD);
+    check_levels("glitch from count -1 of CONFIRM + 1 periods", 0);
+
+    clear_levels();
+    add_pulse(0, 3.0, CONFIRM * PERIOD);
+    check_levels("glitch of CONFIRM periods at count 0", 0);
+
+    clear_levels();
+    add_pulse(0, 3.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(CONFIRM, 3.0);
+    check_levels("glitch at count 0, trip at CONFIRM", CONFIRM);
+
+    clear_levels();
+    add_pulse(0, 6.0, PERIOD);
+    add_pulse(2, 6.0);
+    check_levels("glitch at count 0, trip at 2", 2);
+
+    clear_levels();
+    add_pulse(1, 4.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(CONFIRM + 1, 4.0);
+    check_levels("glitch at count 1, trip at CONFIRM + 1", CONFIRM + 1);
+  endtask
+
+  task automatic case_glitches_at_last_count();
+    clear_levels();
+    add_pulse(250, 4.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(254, 4.0);
+    check_levels("glitch at 250, trip at 254", 254);
+
+    clear_levels();
+    add_pulse(253, 6.0);
+    check_levels("trip at 253", 253);
+
+    // confirmed after the last count
+    for (int count = COUNTS - CONFIRM; count < COUNTS; count++) begin
+      clear_levels();
+      add_pulse(count, 5.0, CONFIRM * PERIOD);
+      check_levels($sformatf("glitch of CONFIRM periods at %0d", count), count);
+
+      clear_levels();
+      add_pulse(count, 5.0, (CONFIRM - 1) * PERIOD);
+      check_levels($sformatf("glitch of CONFIRM - 1 periods at %0d", count), -1);
+    end
+
+    clear_levels();
+    add_pulse(252, 7.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(255, 7.0);
+    check_levels("glitch at 252, trip at 255", 255);
+
+    clear_levels();
+    add_pulse(253, 7.0, (CONFIRM - 1) * PERIOD);
+    add_pulse(256, 7.0);
+    check_levels("glitch at 253, high from 256", -1);
+
+    clear_levels();
+    add_pulse(256, 1.0, CONFIRM * PERIOD);
+    check_levels("glitch of CONFIRM periods at 256", -1);
+  endtask
+
+  // Off-edge times keep every COMP change at least 0.2 ns from a clock edge.
+  function automatic real off_edge(real time_ns);
+    real phase;
+
+    phase = time_ns - PERIOD * $floor(time_ns / PERIOD);
+    if (phase < 0.2 || phase > PERIOD - 0.2) return time_ns + 0.5;
+    return time_ns;
+  endfunction
+
+  // Glitch trains of up to four levels, some followed by a level that stays,
+  // started near count 0, near count 255 or anywhere
+  task automatic case_random_glitches();
+    logic [7:0] code;
+    logic       over;
+    real        moment;
+    real        fall;
+    int         start;
+
+    for (int index = 0; index < GLITCH_RUNS; index++) begin
+      case (index % 3)
+        0:       start = pick(-4, 6);
+        1:       start = pick(244, 257);
+        default: start = pick(0, 250);
+      endcase
+
+      clear_levels();
+      moment = off_edge(start * PERIOD + 0.1 * pick(0, 99));
+      repeat (pick(1, 4)) begin
+        fall = off_edge(moment + 0.1 * pick(3, 10 * (CONFIRM + 1) * int'(PERIOD)));
+        add_level(moment, fall);
+        moment = off_edge(fall + 0.1 * pick(3, 3 * 10 * int'(PERIOD)));
+        if (moment > (COUNTS + 3) * PERIOD) break;
+      end
+      if (index % 4 != 3 && moment < (COUNTS + 3) * PERIOD) add_level(moment, HELD);
+
+      scenario = $sformatf("glitch train %0d from count %0d", index, start);
+      convert_with_levels(code, over);
+      RANGE = 1'(pick(0, 1));
+    end
+  endtask
+
   function automatic int pick(int low, int high);
     return low + int'({$urandom(seed)} % (high - low + 1));
   endfunction
@@ -402,6 +668,8 @@ module ramp_ctrl_tb;
     release_pipe = '0;
     model_clear();
 
+    scenario = "CONFIRM";
+    expect_true(dut.CONFIRM == CONFIRM, $sformatf("CONFIRM %0d in ramp_ctrl, %0d here", dut.CONFIRM, CONFIRM));
     case_reset_start();
     case_sequence_timing();
     case_comp_high_at_reset();
@@ -424,6 +692,11 @@ module ramp_ctrl_tb;
     case_reset_during(0, 40);
     case_reset_during(1, 5);
     case_random();
+    case_every_count();
+    case_glitches();
+    case_glitches_at_first_count();
+    case_glitches_at_last_count();
+    case_random_glitches();
 
     scenario = "end";
     edges(2);
@@ -437,7 +710,7 @@ module ramp_ctrl_tb;
   endtask
 
   // backstop for a wait that is not bounded above
-  localparam int LAST_CYCLE = 40000;
+  localparam int LAST_CYCLE = 200000;
 
   int cycles_run = 0;
 
