@@ -7,7 +7,7 @@ module ramp_ctrl_reset_tb;
 
   localparam int  UNITS  = 16;
   localparam int  SEED   = 7001;
-  localparam int  AFTER  = 12;
+  localparam int  AFTER  = 320;
   localparam real PERIOD = 10.0;
 
   // output bits of every unit that were ever unknown after release
@@ -90,9 +90,10 @@ module ramp_ctrl_reset_tb;
         end
       join_none
 
-      // outputs from the release on
+      // Outputs are watched for AFTER cycles from the release, which covers
+      // the first result and so the trip flops behind CODE and OVER.
       #(release_time);
-      repeat (int'(AFTER * PERIOD * 4)) begin
+      repeat (AFTER * 4) begin
         for (int index = 0; index < 13; index++)
           if ($isunknown(outputs[index])) unknown[unit][index] = 1'b1;
         COMP = 1'($urandom(seed));
