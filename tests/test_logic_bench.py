@@ -3,11 +3,13 @@
 # ============================================================================
 
 import os
+import subprocess
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import logic_bench  # noqa: E402
 from logic_bench import BenchError, read_figure  # noqa: E402
@@ -61,12 +63,11 @@ def test_design_passes(tmp_path, capsys):
     assert read_figure(printed, "unknown_outputs") == 0
 
 
-def test_one_flop_synchroniser_is_counted(tmp_path, capsys):
-    with open(logic_bench.RTL[0]) as stream:
-        text = stream.read()
-    assert "comp_sync[1];" in text
+@pytest.mark.parametrize("fault", ["logic_one_flop_sync", "logic_first_high"])
+def test_planted_fault_is_counted(tmp_path, capsys, fault):
+    patch = os.path.join(ROOT, "tests", "faults", f"{fault}.patch")
     faulty = tmp_path / "ramp_ctrl.sv"
-    faulty.write_text(text.replace("comp_sync[1];", "comp_sync[0];"))
+    subprocess.run(["patch", "-s", "-o", str(faulty), logic_bench.RTL[0], "-i", patch], check=True)
 
     assert logic_bench.main(["--out", str(tmp_path), "--rtl", str(faulty)]) == 0
     assert read_figure(capsys.readouterr().out, "failures") > 0
