@@ -167,11 +167,13 @@ def count_argument(trip_code, reset_delay, comp_delay):
     """Clock periods from the clock edge that lowers RESET to COMP's arrival at the logic.
 
     COMP passes a kit buffer and two flip-flops. A COMP that is high at the k-th
-    clock edge after the one that lowers RESET reaches comp_sync[1] two edges
-    later, when the counter, cleared at the second edge, has counted k - 1. A COMP
-    high at the first edge therefore reads 0, one arriving between edges k and
-    k + 1 reads k, and the count stops at 255. The code is the floor of this
-    argument, clamped to 0 to 255.
+    clock edge after the one that lowers RESET reaches comp_sync[1] as the
+    sample of count k - 1, and a trip that stays high for the logic's CONFIRM
+    samples reads the count of its first sample. A COMP high at the first edge
+    therefore reads 0, one arriving between edges k and k + 1 reads k, and the
+    count stops at 255. The code is the floor of this argument, clamped to 0 to
+    255. The rule is for a clean trip, and COMP glitches shorter than CONFIRM
+    samples, which the logic rejects, are not modelled.
     """
     return trip_code + (reset_delay + comp_delay + LOGIC_LEAD + COMP_BRIDGE_LAG) / CLOCK_PERIOD
 
