@@ -184,6 +184,9 @@ Each note below records one failure met while the blocks were designed, its caus
 4.7 Codes depended on the reset history
    RESET rose at cycle 0 of the next conversion, 8 cycles after the counting window closed, so a back-to-back ramp was reset for 340 ns that ended on the tail of the previous ramp's fall, and the first conversion after a pause was reset for as long as the pause (see 6.1). RESET now rises at cycle 292, as the window closes, so every ramp is reset for at least 42 cycles and the ramp's top is 80 ns lower. SAMPLE keeps its timing, and the testbench's reference model checks RESET high at cycle 292 and low at cycle 291. In the adc bench at tt (commit b5e4081, schematic netlists with the extracted amplifier) the first conversion after power-up tripped at 116.46 clock periods and the back-to-back one after it at 116.33, 0.13 LSB apart. make history compares the first conversion after a 1 us pause with a back-to-back one at every corner (doc/reset_history.rst).
 
+4.8 COMP glitch froze the count early
+   An edge on VDDA kicks the integrator's ramp, and when the ramp is just below the held input it can carry COMP high for a few clock periods, let it fall and then rise again at the true trip. ramp_ctrl took the first synchronised high level of COMP in the counting window, so such a glitch froze the count early. A trip now needs the synchronised COMP high in CONFIRM consecutive clock samples (CONFIRM = 3, a localparam of ramp_ctrl), and the code is the count of the first of them. The trip is known only CONFIRM - 1 cycles after its first sample, so the counter is started that many cycles late and the count it freezes is that of the first sample, with no subtraction. A clean trip therefore reads the same code as before at every count, and a shorter high level leaves the counter running. A trip whose first sample is count 254 or 255 is confirmed in cycles 292 and 293, from COMP samples taken before the edge that raises RESET, and the result is still registered at cycle 299. No analog run with a supply edge was made for this change, so CONFIRM is to be set again from such runs, and a value above 3 would confirm the top counts from COMP under RESET. The logic testbench gave 0 failures in 137571 checks with glitches of one to CONFIRM periods at sub-cycle offsets near both ends of the window (make logic), and the planted fault logic_first_high, which takes the first high sample again, fails it. The flow gave 0 route violations, 4.718 ns of setup slack at slow and 0.139 ns of hold slack at fast (make flow), against 4.716 and 0.140 ns before the change (commit da17713).
+
 5. Converter benches
 ====================
 
