@@ -45,8 +45,8 @@ UNITS = {
     "M13":       ("nmosHV", 1,  30,  "o12 OUT o12 OUT o12 OUT o12 OUT o12",   "vc13"),
     "M18":       ("nmosHV", 1,  30,  "s18 vc13 s18",                          "vc13"),
     "M21":       ("nmosHV", 1,  30,  "s20 vc14",                              "vc13"),
-    "M12/M12a":  ("nmosHV", 2,  20,  "o12a VSS o12 VSS o12 VSS o12 VSS o12 VSS o12a", "vg12"),
-    "M20":       ("nmosHV", 2,  20,  "VSS s20",                               "vg12"),
+    "M12/M12a":  ("nmosHV", 1,  10,  "o12a VSS o12 VSS o12 VSS o12 VSS o12 VSS o12a", "vg12"),
+    "M20":       ("nmosHV", 1,  10,  "VSS s20",                               "vg12"),
     "M11":       ("pmosHV", 2,  10,  "VDDA tailc VDDA tailc",                 "PB",   "VDDA"),
     "M7/M8":     ("pmosHV", 2,  10,  "x4 VDDA x3 VDDA x4",                    "x4",   "VDDA"),
     "M17/M17a":  ("pmosHV", 2,  10,  "n5 VDDA n5a",                           "PB",   "VDDA"),
@@ -75,7 +75,8 @@ RESISTORS = {
 }
 
 # cap_cmim: side, top plate net, bottom plate net
-CAPS = {"C3": (73.03, "n3", "VDDA"), "CC": (44.72, "f3", "OUT"), "C14": (25.82, "vc14", "VDDA")}
+CAPS = {"C3": (73.03, "n3", "VDDA"), "CC": (52.9, "f3", "OUT"), "C14": (25.82, "vc14", "VDDA"),
+        "C4": (18.26, "n4", "VDDA")}
 
 PORTS = "VDDA VSS INP INN OUT NB NC PB PC".split()
 
@@ -105,6 +106,7 @@ RIGHT = [
     "R19/0-5 R18/0-1 R3/0 R4/0 R4/1 R3/1 R18/2-3 R19/6-11",
     "caps C3 C14",
     "caps CC",
+    "caps C4",
 ]
 
 # ----------------------------------------------------------------------------
@@ -296,10 +298,12 @@ right_x = spine_left + (len(spine_nets) - 1) * TRACK + SPINE_GAP
 spine_ys = {net: [] for net in spine_nets}
 
 
-# The folding nodes take the same coupling from the VDDA-following drains:
-# where all four share a channel, their tracks run in this order, so that a
-# VDDA edge injects equal charge into f3 and f4.
-FOLDING_TRACKS = ("n3", "f3", "f4", "n4")
+# Where all the nets of an order share a channel, their tracks run in that
+# order. The folding nodes then take the same coupling from the VDDA-following
+# drains, so that a VDDA edge injects equal charge into f3 and f4, and OUT runs
+# between the two NMOS gate lines, away from VDDA and node 5, whose edges it
+# would otherwise take straight into the ramp.
+TRACK_ORDERS = (("n3", "f3", "f4", "n4"), ("VDDA", "n5", "vg12", "OUT", "vc13"))
 
 
 def pack(spans):
@@ -309,10 +313,14 @@ def pack(spans):
         track = next((k for k, end in enumerate(ends) if end + 1.0 < x0), len(ends))
         ends[track:track + 1] = [x1]
         found[key] = track
-    folding = [key for net in FOLDING_TRACKS for key in found if key[1] == net]
-    if len(folding) == len(FOLDING_TRACKS):
-        for key, track in zip(folding, sorted(found[key] for key in folding)):
-            found[key] = track
+    for order in TRACK_ORDERS:
+        keys = [key for net in order for key in found if key[1] == net]
+        if len(keys) == len(order):
+            for key, track in zip(keys, sorted(found[key] for key in keys)):
+                found[key] = track
+    for key, other in ((a, b) for a in found for b in found if a < b and found[a] == found[b]):
+        if spans[key][0] <= spans[other][1] + 1.0 and spans[other][0] <= spans[key][1] + 1.0:
+            raise ValueError(f"tracks of {key[1]} and {other[1]} overlap after reordering")
     return found
 
 

@@ -24,16 +24,16 @@ C {ipin.sym} -600 10 0 0 {name=p14 lab=TRIM1}
 C {ipin.sym} -600 40 0 0 {name=p15 lab=TRIM0}
 
 T {VSTART divider} -380 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -360 -340 0 0 {name=RTOP1 w=1e-6 l=72.96e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -360 -340 0 0 {name=RTOP1 w=1e-6 l=72.60e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -360 -370 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} -360 -310 0 0 {name=l2 lab=DIV_TOP}
-C {sg13g2_pr/rppd.sym} -360 -240 0 0 {name=RTOP2 w=1e-6 l=72.96e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -360 -240 0 0 {name=RTOP2 w=1e-6 l=72.60e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -360 -270 0 0 {name=l3 lab=DIV_TOP}
 C {lab_pin.sym} -360 -210 0 0 {name=l4 lab=VSTART}
-C {sg13g2_pr/rppd.sym} -360 -140 0 0 {name=RBOT1 w=1e-6 l=70.54e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -360 -140 0 0 {name=RBOT1 w=1e-6 l=70.90e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -360 -170 0 0 {name=l5 lab=VSTART}
 C {lab_pin.sym} -360 -110 0 0 {name=l6 lab=DIV_BOT}
-C {sg13g2_pr/rppd.sym} -360 -40 0 0 {name=RBOT2 w=1e-6 l=70.54e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -360 -40 0 0 {name=RBOT2 w=1e-6 l=70.90e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -360 -70 0 0 {name=l7 lab=DIV_BOT}
 C {lab_pin.sym} -360 -10 0 0 {name=l8 lab=VSS}
 T {300 kOhm in all, 4 uA from VREF} -330 -330 0 0 0.2 0.2 {}
@@ -44,21 +44,21 @@ C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
 T {2 pF, 150 ns with the divider, filters VREF noise} -220 -30 0 0 0.2 0.2 {}
 
 T {Ramp resistor} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RINT1 w=1e-6 l=42.449e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=N}
 C {lab_pin.sym} 20 -310 0 0 {name=l12 lab=R1}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=RINT2 w=1e-6 l=42.449e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=R1}
 C {lab_pin.sym} 20 -210 0 0 {name=l14 lab=R2}
-C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RINT3 w=1e-6 l=42.449e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=R2}
 C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=42.692e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=42.449e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
 C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=R4}
 T {4 x 44.9 kOhm rppd and 15.2 kOhm rhigh,
 0.79 of R_int at trim code 0} 50 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 160 -340 0 0 {name=RINTH w=1e-6 l=10.175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 -340 0 0 {name=RINTH w=1e-6 l=10.117e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -370 0 0 {name=l500 lab=R4}
 C {lab_pin.sym} 160 -310 0 0 {name=l501 lab=T8}
 T {Every segment of R_int is 92.2% rppd (+170 ppm/K) and
@@ -98,7 +98,7 @@ C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=C2D model=cap_cmim w=28.8e-6 l=28.
 C {lab_pin.sym} 620 -230 0 0 {name=l37 lab=N}
 C {lab_pin.sym} 620 -170 0 0 {name=l38 lab=X}
 T {C2, same units as C1 for a ratio of 2} 340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=7.95e-6 l=7.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l65 lab=N}
 C {lab_pin.sym} 720 -170 0 0 {name=l66 lab=X}
 T {96 fF, 1.9% of C1. N sags by slope/(2 pi GBW), which
@@ -122,21 +122,39 @@ T {half width, takes back the charge left on N} 360 130 0 0 0.2 0.2 {}
 T {Range switches} 700 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MFINEN l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l47 lab=OUT}
-C {lab_pin.sym} 700 0 0 0 {name=l48 lab=COARSE_B}
+C {lab_pin.sym} 700 0 0 0 {name=l48 lab=FINE_GATE}
 C {lab_pin.sym} 740 30 0 0 {name=l49 lab=X}
 C {lab_pin.sym} 740 0 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=MFINEP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l51 lab=X}
-C {lab_pin.sym} 860 0 0 0 {name=l52 lab=COARSE}
+C {lab_pin.sym} 860 0 0 0 {name=l52 lab=COARSE_GATE}
 C {lab_pin.sym} 900 30 0 0 {name=l53 lab=OUT}
 C {lab_pin.sym} 900 0 0 0 {name=l54 lab=VDDA}
 T {gate pair X to OUT in fine, flat Ron up to 1.4 V} 760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 140 0 0 {name=MTIE l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 110 0 0 {name=l55 lab=X}
-C {lab_pin.sym} 700 140 0 0 {name=l56 lab=COARSE}
+C {lab_pin.sym} 700 140 0 0 {name=l56 lab=COARSE_GATE}
 C {lab_pin.sym} 740 170 0 0 {name=l57 lab=N}
 C {lab_pin.sym} 740 140 0 0 {name=l58 lab=VSS}
 T {shorts C2 in coarse, both ends at VSTART} 760 150 0 0 0.2 0.2 {}
+
+T {Range switch gate filters} 1000 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1020 0 0 0 {name=RGFINE w=1e-6 l=34e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1020 -30 0 0 {name=l510 lab=COARSE_B}
+C {lab_pin.sym} 1020 30 0 0 {name=l511 lab=FINE_GATE}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CGFINE model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=l512 lab=FINE_GATE}
+C {lab_pin.sym} 1120 30 0 0 {name=l513 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1020 140 0 0 {name=RGCOARSE w=1e-6 l=34e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1020 110 0 0 {name=l514 lab=COARSE}
+C {lab_pin.sym} 1020 170 0 0 {name=l515 lab=COARSE_GATE}
+C {sg13g2_pr/cap_cmim.sym} 1120 140 0 0 {name=CGCOARSE model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 110 0 0 {name=l516 lab=COARSE_GATE}
+C {lab_pin.sym} 1120 170 0 0 {name=l517 lab=VSS}
+T {100 kOhm and 0.5 pF, 50 ns. The range gates sit at VDDA or VSS through a
+conversion, and a VDDA edge passed straight on kicked OUT by 3.6 fC
+through the channel of MFINEN. The gates settle within the 340 ns
+between a range change and the ramp start.} 1160 -20 0 0 0.2 0.2 {}
 
 T {Wire and bottom-plate loads} 1000 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1020 -340 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
@@ -149,48 +167,50 @@ C {sg13g2_pr/cap_cpara.sym} 1220 -340 0 0 {name=CWX model=cparasitic C=40f spice
 C {lab_pin.sym} 1220 -370 0 0 {name=l63 lab=X}
 C {lab_pin.sym} 1220 -310 0 0 {name=l64 lab=VSS}
 T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 -170 0 0 {name=COUT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -200 0 0 {name=l518 lab=OUT}
+C {lab_pin.sym} 1020 -140 0 0 {name=l519 lab=VSS}
+T {2 pF, bottom plate on VSS. The integration capacitors float
+with N, so without it OUT and N held a VDDA edge's charge on
+about 0.1 pF, and the kick tripped the comparator early} 1060 -180 0 0 0.2 0.2 {}
 
 T {Reset pre-bias} 1380 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -370 0 0 {name=l300 lab=OUT}
 C {lab_pin.sym} 1400 -310 0 0 {name=l301 lab=P1}
-C {sg13g2_pr/rppd.sym} 1400 -240 0 0 {name=RPRE2 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -240 0 0 {name=RPRE2 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -270 0 0 {name=l302 lab=P1}
 C {lab_pin.sym} 1400 -210 0 0 {name=l303 lab=P2}
-C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RPRE3 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RPRE3 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -170 0 0 {name=l304 lab=P2}
 C {lab_pin.sym} 1400 -110 0 0 {name=l305 lab=P3}
-C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RPRE4 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -40 0 0 {name=RPRE4 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -70 0 0 {name=l306 lab=P3}
 C {lab_pin.sym} 1400 -10 0 0 {name=l307 lab=P4}
-C {sg13g2_pr/rppd.sym} 1600 -340 0 0 {name=RPRE5 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -340 0 0 {name=RPRE5 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1600 -370 0 0 {name=l308 lab=P4}
 C {lab_pin.sym} 1600 -310 0 0 {name=l309 lab=P5}
-C {sg13g2_pr/rppd.sym} 1600 -240 0 0 {name=RPRE6 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1600 -270 0 0 {name=l310 lab=P5}
-C {lab_pin.sym} 1600 -210 0 0 {name=l311 lab=P6}
-C {sg13g2_pr/rppd.sym} 1600 -140 0 0 {name=RPRE7 w=1e-6 l=41.709e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1600 -170 0 0 {name=l312 lab=P6}
-C {lab_pin.sym} 1600 -110 0 0 {name=l313 lab=P7}
-C {sg13g2_pr/rhigh.sym} 1600 -40 0 0 {name=RPREH w=1e-6 l=22.671e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -70 0 0 {name=l314 lab=P7}
+C {sg13g2_pr/rhigh.sym} 1600 -40 0 0 {name=RPREH w=1e-6 l=16.102e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -70 0 0 {name=l314 lab=P5}
 C {lab_pin.sym} 1600 -10 0 0 {name=l315 lab=PX}
-T {7/4 of R_int: 7 units of 43.9 kOhm rppd and 33.7 kOhm rhigh
-make 0.79 x 7/4, and the string below adds 7/4 of each trim
-segment, so the pre-bias draws 4/7 of the ramp current from
+T {5/4 of R_int: 5 units of 43.9 kOhm rppd and 24.0 kOhm rhigh
+make 0.79 x 5/4, and the string below adds 5/4 of each trim
+segment, so the pre-bias draws 4/5 of the ramp current from
 OUT in reset at every trim code. The rhigh share of R_int at
-code 7 sits whole in RPREH, which keeps the 4/7 within 0.5%
-over temperature and corners at every code} 1630 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -340 0 0 {name=RPTRIM8 w=1e-6 l=99.815e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+code 7 sits whole in RPREH, which keeps the 4/5 over
+temperature and corners at every code. The output stage also
+charges COUT as the ramp starts, and 4/5 sets the fine and
+coarse ramps about equally far from their lines at 0.6 V} 1630 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -340 0 0 {name=RPTRIM8 w=1e-6 l=70.890e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1900 -370 0 0 {name=l316 lab=PT8}
 C {lab_pin.sym} 1900 -310 0 0 {name=l317 lab=PT4}
-C {sg13g2_pr/rppd.sym} 1900 -240 0 0 {name=RPTRIM4 w=1e-6 l=49.398e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1900 -240 0 0 {name=RPTRIM4 w=1e-6 l=35.083e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1900 -270 0 0 {name=l318 lab=PT4}
 C {lab_pin.sym} 1900 -210 0 0 {name=l319 lab=PT2}
-C {sg13g2_pr/rppd.sym} 1900 -140 0 0 {name=RPTRIM2 w=1e-6 l=49.647e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1900 -140 0 0 {name=RPTRIM2 w=1e-6 l=35.260e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1900 -170 0 0 {name=l320 lab=PT2}
 C {lab_pin.sym} 1900 -110 0 0 {name=l321 lab=PT1}
-C {sg13g2_pr/rppd.sym} 1900 -40 0 0 {name=RPTRIM1 w=1e-6 l=50.145e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 -40 0 0 {name=RPTRIM1 w=1e-6 l=35.614e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -70 0 0 {name=l322 lab=PT1}
 C {lab_pin.sym} 1900 -10 0 0 {name=l323 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -340 0 0 {name=MPTRIM3 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -224,10 +244,10 @@ pre-bias, so that only the upper part charges from OUT when
 RESET falls and the switches' junctions stay at VSS} 1630 90 0 0 0.2 0.2 {}
 
 T {Slope trim} -560 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -540 300 0 0 {name=RTRIM8 w=1e-6 l=52.106e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -540 300 0 0 {name=RTRIM8 w=1e-6 l=51.809e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -540 270 0 0 {name=l400 lab=T8}
 C {lab_pin.sym} -540 330 0 0 {name=l401 lab=T8H}
-C {sg13g2_pr/rhigh.sym} -420 300 0 0 {name=RTRIMH8 w=1e-6 l=3.016e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -420 300 0 0 {name=RTRIMH8 w=1e-6 l=2.999e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -420 270 0 0 {name=l502 lab=T8H}
 C {lab_pin.sym} -420 330 0 0 {name=l503 lab=T4}
 T {8 x 7.40 kOhm, largest next to R_int} -510 350 0 0 0.2 0.2 {}
@@ -246,10 +266,10 @@ C {lab_pin.sym} -540 610 0 0 {name=l410 lab=G3}
 C {lab_pin.sym} -580 640 0 0 {name=l411 lab=TRIM3}
 C {lab_pin.sym} -540 670 0 0 {name=l412 lab=VSS}
 C {lab_pin.sym} -540 640 0 0 {name=l413 lab=VSS}
-C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=RTRIM4 w=1e-6 l=52.356e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=RTRIM4 w=1e-6 l=52.058e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} -280 270 0 0 {name=l414 lab=T4}
 C {lab_pin.sym} -280 330 0 0 {name=l415 lab=T4H}
-C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=RTRIMH4 w=1e-6 l=1.454e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=RTRIMH4 w=1e-6 l=1.446e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 270 0 0 {name=l504 lab=T4H}
 C {lab_pin.sym} -160 330 0 0 {name=l505 lab=T2}
 T {4 x 7.40 kOhm} -250 350 0 0 0.2 0.2 {}
@@ -268,10 +288,10 @@ C {lab_pin.sym} -280 610 0 0 {name=l424 lab=G2}
 C {lab_pin.sym} -320 640 0 0 {name=l425 lab=TRIM2}
 C {lab_pin.sym} -280 670 0 0 {name=l426 lab=VSS}
 C {lab_pin.sym} -280 640 0 0 {name=l427 lab=VSS}
-C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=52.856e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=52.555e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 270 0 0 {name=l428 lab=T2}
 C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T2H}
-C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2 w=2e-6 l=1.517e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2 w=2e-6 l=1.508e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l506 lab=T2H}
 C {lab_pin.sym} 100 330 0 0 {name=l507 lab=T1}
 T {2 x 7.40 kOhm} 10 350 0 0 0.2 0.2 {}
@@ -290,10 +310,10 @@ C {lab_pin.sym} -20 610 0 0 {name=l438 lab=G1}
 C {lab_pin.sym} -60 640 0 0 {name=l439 lab=TRIM1}
 C {lab_pin.sym} -20 670 0 0 {name=l440 lab=VSS}
 C {lab_pin.sym} -20 640 0 0 {name=l441 lab=VSS}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=26.293e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=26.143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l442 lab=T1}
 C {lab_pin.sym} 240 330 0 0 {name=l443 lab=T1H}
-C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1 w=4e-6 l=1.549e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1 w=4e-6 l=1.540e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 270 0 0 {name=l508 lab=T1H}
 C {lab_pin.sym} 360 330 0 0 {name=l509 lab=RRET}
 T {7.40 kOhm, 3% of R_int} 270 350 0 0 0.2 0.2 {}

@@ -163,7 +163,7 @@ C {lab_pin.sym} 3200 -820 0 0 {name=l86 lab=vc13}
 C {lab_pin.sym} 3240 -790 0 1 {name=l87 lab=o12a}
 C {lab_pin.sym} 3240 -820 0 1 {name=l88 lab=VSS}
 T {quarter of M13} 3190 -778 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -630 0 0 {name=M12a l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -630 0 0 {name=M12a l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -660 0 1 {name=l89 lab=o12a}
 C {lab_pin.sym} 3200 -630 0 0 {name=l90 lab=vg12}
 C {lab_pin.sym} 3240 -600 0 1 {name=l91 lab=VSS}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 3820 -820 0 0 {name=l100 lab=vc13}
 C {lab_pin.sym} 3860 -790 0 1 {name=l101 lab=s20}
 C {lab_pin.sym} 3860 -820 0 1 {name=l102 lab=VSS}
 T {copy of M13a} 3810 -778 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -630 0 0 {name=M20 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -630 0 0 {name=M20 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -660 0 1 {name=l103 lab=s20}
 C {lab_pin.sym} 3820 -630 0 0 {name=l104 lab=vg12}
 C {lab_pin.sym} 3860 -600 0 1 {name=l105 lab=VSS}
@@ -195,6 +195,11 @@ C {sg13g2_pr/cap_cmim.sym} 4150 -1010 0 0 {name=C14 model=cap_cmim w=25.82u l=25
 C {lab_pin.sym} 4150 -1040 0 1 {name=l216 lab=vc14}
 C {lab_pin.sym} 4150 -980 0 1 {name=l217 lab=VDDA}
 T {1 pF, vc14 follows VDDA above the dummy loop's band} 4120 -968 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4150 -820 0 0 {name=C4 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 4150 -850 0 1 {name=l218 lab=n4}
+C {lab_pin.sym} 4150 -790 0 1 {name=l219 lab=VDDA}
+T {0.5 pF, so node 4 follows a VDDA edge closely enough that the
+mirror and the dummy stage pass little of it. More costs follower margin} 4120 -778 0 0 0.2 0.2 {}
 T {output stage
 ----------------------------------------} 4400 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1200 0 0 {name=M15 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -215,12 +220,12 @@ C {lab_pin.sym} 4440 -820 0 0 {name=l116 lab=vc13}
 C {lab_pin.sym} 4480 -790 0 1 {name=l117 lab=o12}
 C {lab_pin.sym} 4480 -820 0 1 {name=l118 lab=VSS}
 T {NMOS cascode, wide for the 0.45 V floor} 4430 -778 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -630 0 0 {name=M12 l=2u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -630 0 0 {name=M12 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4480 -660 0 1 {name=l119 lab=o12}
 C {lab_pin.sym} 4440 -630 0 0 {name=l120 lab=vg12}
 C {lab_pin.sym} 4480 -600 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 4480 -630 0 1 {name=l122 lab=VSS}
-T {load, 4 x M12a} 4430 -588 0 0 0.2 0.2 {}
+T {load, 4 x M12a, L = 1 um so vg12 settles within a few ns} 4430 -588 0 0 0.2 0.2 {}
 T {dummy stage start-up
 ----------------------------------------} 5640 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -1200 0 0 {name=MK1 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -249,7 +254,7 @@ C {lab_pin.sym} 5720 -630 0 1 {name=l215 lab=VSS}
 T {NB unit, 10 uA into vc14 while vg12 is low} 5670 -588 0 0 0.2 0.2 {}
 T {compensation
 ----------------------------------------} 5020 -1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=44.72u l=44.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=52.9u l=52.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -1230 0 1 {name=l123 lab=f3}
 C {lab_pin.sym} 5080 -1170 0 1 {name=l124 lab=OUT}
-T {3 pF into the folding node, bottom plate on OUT} 5050 -1158 0 0 0.2 0.2 {}
+T {4.2 pF into the folding node, bottom plate on OUT} 5050 -1158 0 0 0.2 0.2 {}
