@@ -37,7 +37,7 @@ C {sg13g2_pr/rppd.sym} -360 -40 0 0 {name=RBOT2 w=1e-6 l=70.90e-6 model=rppd bod
 C {lab_pin.sym} -360 -70 0 0 {name=l7 lab=DIV_BOT}
 C {lab_pin.sym} -360 -10 0 0 {name=l8 lab=VSS}
 T {300 kOhm in all, 4 uA from VREF} -330 -330 0 0 0.2 0.2 {}
-T {same unit shape above and below, VSTART 0.590 V} -330 -150 0 0 0.2 0.2 {}
+T {same unit shape above and below, VSTART 0.593 V} -330 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -240 -40 0 0 {name=CSTART model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -240 -70 0 0 {name=l9 lab=VSTART}
 C {lab_pin.sym} -240 -10 0 0 {name=l10 lab=VSS}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 -110 0 0 {name=l16 lab=R3}
 C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=RINT4 w=1e-6 l=42.449e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=R3}
 C {lab_pin.sym} 20 -10 0 0 {name=l18 lab=R4}
-T {4 x 44.9 kOhm rppd and 15.2 kOhm rhigh,
+T {4 x 44.6 kOhm rppd and 15.1 kOhm rhigh,
 0.79 of R_int at trim code 0} 50 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 160 -340 0 0 {name=RINTH w=1e-6 l=10.117e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -370 0 0 {name=l500 lab=R4}
@@ -101,7 +101,7 @@ T {C2, same units as C1 for a ratio of 2} 340 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C2E model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l65 lab=N}
 C {lab_pin.sym} 720 -170 0 0 {name=l66 lab=X}
-T {96 fF, 1.9% of C1. N sags by slope/(2 pi GBW), which
+T {140 fF, 2.8% of C1. N sags by slope/(2 pi GBW), which
 takes more current from the faster coarse ramp, and this
 extra share of C2 restores the ratio of 2.} 740 -200 0 0 0.2 0.2 {}
 
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1600 -310 0 0 {name=l309 lab=P5}
 C {sg13g2_pr/rhigh.sym} 1600 -40 0 0 {name=RPREH w=1e-6 l=16.102e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -70 0 0 {name=l314 lab=P5}
 C {lab_pin.sym} 1600 -10 0 0 {name=l315 lab=PX}
-T {5/4 of R_int: 5 units of 43.9 kOhm rppd and 24.0 kOhm rhigh
+T {5/4 of R_int: 5 units of 43.6 kOhm rppd and 23.9 kOhm rhigh
 make 0.79 x 5/4, and the string below adds 5/4 of each trim
 segment, so the pre-bias draws 4/5 of the ramp current from
 OUT in reset at every trim code. The rhigh share of R_int at
@@ -250,7 +250,7 @@ C {lab_pin.sym} -540 330 0 0 {name=l401 lab=T8H}
 C {sg13g2_pr/rhigh.sym} -420 300 0 0 {name=RTRIMH8 w=1e-6 l=2.999e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -420 270 0 0 {name=l502 lab=T8H}
 C {lab_pin.sym} -420 330 0 0 {name=l503 lab=T4}
-T {8 x 7.40 kOhm, largest next to R_int} -510 350 0 0 0.2 0.2 {}
+T {8 x 7.36 kOhm, largest next to R_int} -510 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -560 420 0 0 {name=MTRIM3 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 390 0 0 {name=l402 lab=T8}
 C {lab_pin.sym} -580 420 0 0 {name=l403 lab=G3}
@@ -272,7 +272,7 @@ C {lab_pin.sym} -280 330 0 0 {name=l415 lab=T4H}
 C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=RTRIMH4 w=1e-6 l=1.446e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 270 0 0 {name=l504 lab=T4H}
 C {lab_pin.sym} -160 330 0 0 {name=l505 lab=T2}
-T {4 x 7.40 kOhm} -250 350 0 0 0.2 0.2 {}
+T {4 x 7.36 kOhm} -250 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 420 0 0 {name=MTRIM2 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 390 0 0 {name=l416 lab=T4}
 C {lab_pin.sym} -320 420 0 0 {name=l417 lab=G2}
@@ -294,7 +294,7 @@ C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T2H}
 C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2 w=2e-6 l=1.508e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l506 lab=T2H}
 C {lab_pin.sym} 100 330 0 0 {name=l507 lab=T1}
-T {2 x 7.40 kOhm} 10 350 0 0 0.2 0.2 {}
+T {2 x 7.36 kOhm} 10 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=MTRIM1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 390 0 0 {name=l430 lab=T2}
 C {lab_pin.sym} -60 420 0 0 {name=l431 lab=G1}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 240 330 0 0 {name=l443 lab=T1H}
 C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1 w=4e-6 l=1.540e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 270 0 0 {name=l508 lab=T1H}
 C {lab_pin.sym} 360 330 0 0 {name=l509 lab=RRET}
-T {7.40 kOhm, 3% of R_int} 270 350 0 0 0.2 0.2 {}
+T {7.36 kOhm, 3% of R_int} 270 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 420 0 0 {name=MTRIM0 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 390 0 0 {name=l444 lab=T1}
 C {lab_pin.sym} 200 420 0 0 {name=l445 lab=G0}
