@@ -145,6 +145,16 @@ hold_droop: all layout
 	    --out build/signoff/hold_droop.slow_coarse > build/hold_droop/slow_coarse.log 2>&1; true
 	$(PYTHON) -m commands.hold_droop table $(HOLD_BEFORE) build/hold_droop --out doc/hold_droop.rst
 
+# VDDA to OUT in the integrating connection from 3.5 to 300 MHz, fine and
+# coarse, with each element's share of the current that enters the ramp
+.PHONY: supply_path
+
+supply_path: all layout
+	signoff sim $(EXTRA) supply_path --corner "$(CORNER)" --at coarse=0,1 --samples 0 -j 2 \
+	    --out build/signoff/supply_path.$(CORNER)
+	@for range in 0 1; do echo "shares of the entry current, coarse=$$range, $(CORNER):"; \
+	    cat build/signoff/supply_path.$(CORNER)/spec/supply_path/$(CORNER)_coarse_$$range.0/shares.txt || exit 1; done
+
 # Fine codes at -20, 27 and 110 C with the trim code found at 27 C held, at tt
 # and at ss with wcs passives (review finding R16), into doc/temperature.rst
 temperature: all layout

@@ -109,7 +109,7 @@ alterparam servo_r=1
 reset
 op
 alter vdda acmag=1
-ac dec 20 1meg 10meg
+ac dec 20 1meg 300meg
 let gain_re = real(v(out))
 let gain_im = imag(v(out))
 wrdata supply_ramp.dat gain_re gain_im

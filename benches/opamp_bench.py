@@ -32,6 +32,10 @@ RAMP_TOP_CYCLES = 258
 CLOCK_PERIOD = 10e-9
 RAMP_START = 20e-9
 
+# Supply gain from VDDA to OUT in the integrating connection: 3.5 MHz is the
+# band of a 100 ns step, 30 to 300 MHz that of a 1 ns edge
+SUPPLY_GAINS = {"3m5": 3.5e6, "30m": 30e6, "100m": 100e6, "300m": 300e6}
+
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -139,7 +143,8 @@ def figures(folder, units, values, sample):
 
     ramp = read_table(folder / "supply_ramp.dat")
     gain = column(ramp, "gain_re") + 1j * column(ramp, "gain_im")
-    found["supply_gain_3m5_mv_per_v"] = 1e3 * 10 ** (-measure.rejection_db(column(ramp, "frequency"), gain, 3.5e6) / 20)
+    for name, frequency in SUPPLY_GAINS.items():
+        found[f"supply_gain_{name}_mv_per_v"] = 1e3 * 10 ** (-measure.rejection_db(column(ramp, "frequency"), gain, frequency) / 20)
 
     voltage, current = read_table(folder / "tian_v.dat"), read_table(folder / "tian_i.dat")
     local = measure.tian_loop_gain(

@@ -113,7 +113,10 @@ def run_opamp(arguments):
                               ("psrr_1k_db", "PSRR from VDDA at 1 kHz", "dB"), ("ugf_mhz", "unity-gain frequency", "MHz"),
                               ("local_pm_deg", "phase margin at the M15 gate", "deg"),
                               ("overshoot_pct", "follower step overshoot", "%"),
-                              ("supply_gain_3m5_mv_per_v", "supply gain at 3.5 MHz, ramping", "mV/V")):
+                              ("supply_gain_3m5_mv_per_v", "supply gain at 3.5 MHz, ramping", "mV/V"),
+                              ("supply_gain_30m_mv_per_v", "supply gain at 30 MHz, ramping", "mV/V"),
+                              ("supply_gain_100m_mv_per_v", "supply gain at 100 MHz, ramping", "mV/V"),
+                              ("supply_gain_300m_mv_per_v", "supply gain at 300 MHz, ramping", "mV/V")):
         print(f"  {label:34} {figures.get(name, 'none'):>10} {unit}")
 
 
