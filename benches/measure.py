@@ -408,7 +408,7 @@ def bench_supply_step(folder):
     if not reference:
         raise MeasureError("the reference conversion gave no code")
     slope = ramp_slope(column(table, "time"), column(table, "ramp"), before["start"], 0.65, 0.80)
-    figures = step_figures(before["trip_code"], after["trip_code"], slope * CLOCK_PERIOD)
+    figures = step_figures(before["trip_code"], after["trip_code"], slope * CLOCK_PERIOD, coarse_setting())
     figures.update({"code_before": reference[0]["code"], "trip_before": before["trip_code"],
                     "trip_after": after["trip_code"]})
     return figures

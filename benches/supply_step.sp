@@ -1,7 +1,7 @@
 * ============================================================================
 * supply_step.sp  VDDA step from 3.0 to 3.6 V during a conversion of 0.85 V
 * ============================================================================
-.param vdd=3.3 vdd_logic=1.2 step_ns=1420 trim=7
+.param vdd=3.3 vdd_logic=1.2 step_ns=1420 trim=7 coarse=0
 
 * Three conversions back to back from 1.045 us: a warm-up, the reference and
 * the stepped one, whose cycle 0 is the step's time origin. The run stops
@@ -15,7 +15,7 @@ vlogic  vdd  0 pwl(0 0 200n {vdd_logic})
 vin     vin_source 0 0.85
 vrst    rst_a 0 pwl(0 0 1u 0 1.0002u {vdd_logic})
 venable enable_a 0 {vdd_logic}
-vrange  range_a 0 0
+vrange  range_a 0 {coarse*vdd_logic}
 
 .include converter_harness.spice
 
