@@ -146,10 +146,17 @@ def run_linearity(arguments):
     figures, source = simulate("linearity", arguments.corner, settings)
     print(f"model of the {arguments.range} range at corner {arguments.corner}, TRIM {figures.get('trim_code', 'none')} "
           f"from the trim search, block runs with the amplifier from its {netlist_of('opamp')} ({source}):")
-    for name, label, unit in (("inl_lsb", "INL, endpoint fit of transitions 1 to 255", "LSB"),
-                              ("dnl_lsb", "DNL", "LSB"), ("inl_worst_code", "code of the worst INL", ""),
+    first = figures.get("first_code_in_range", "none")
+    for name, label, unit in (("inl_lsb", f"INL, endpoint fit of transitions {first} to 255", "LSB"),
+                              ("dnl_lsb", f"DNL, transitions {first} to 255", "LSB"),
+                              ("inl_worst_code", "code of the worst INL", ""),
+                              ("inl_codes_lsb", "INL, endpoint fit of transitions 1 to 255", "LSB"),
+                              ("dnl_codes_lsb", "DNL, transitions 1 to 255", "LSB"),
+                              ("missing_codes", "missing codes", ""),
                               ("first_255_v", "first input that reads 255", "V")):
         print(f"  {label:44} {figures.get(name, 'none'):>10} {unit}")
+    print(f"  Transition {first} is the first at or above the range's bottom of 0.6 V, and the row's figure "
+          "is the INL from it.")
     if vin is not None:
         print(f"  {'code for VIN ' + format(vin, 'g') + ' V':44} {figures.get('vin_code', 'none'):>10}")
         print(f"  {'fractional trip code':44} {figures.get('vin_trip_code', 'none'):>10}")

@@ -46,3 +46,14 @@ def test_figures_drop_the_separators(monkeypatch):
     figures, source = commands.simulate("opamp", "fast")
     assert figures == {"gain_db": "146.42", "pm_deg": "69.243", "psrr_1k_db": "120.59"}
     assert source == "Schematic of bias"
+
+
+def test_linearity_labels_each_figure_by_its_transitions(monkeypatch, capsys):
+    figures = {"trim_code": "1", "inl_lsb": "0.12", "dnl_lsb": "0.01", "inl_worst_code": "75", "inl_codes_lsb": "2.07",
+               "dnl_codes_lsb": "2.07", "missing_codes": "4", "first_code_in_range": "10", "first_255_v": "1.17"}
+    monkeypatch.setattr(commands, "simulate", lambda *args: (figures, "Schematic of bias"))
+    assert commands.main(["linearity", "--corner", "slow"]) == 0
+    printed = capsys.readouterr().out
+    assert "INL, endpoint fit of transitions 10 to 255" in printed and "0.12" in printed
+    assert "INL, endpoint fit of transitions 1 to 255" in printed and "2.07" in printed
+    assert "missing codes" in printed
