@@ -184,7 +184,17 @@ extract: all layout
 # ----------------------------------------------------------------------------
 .PHONY: datasheet
 
-datasheet: venv
+# A fresh clone has neither, so the missing runs are made first. A sign-off
+# run that fails still gives a datasheet, which states its verdict.
+SIGNOFF_REPORTS := $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
+
+datasheet: all layout
+	@if ! ls $(SIGNOFF_REPORTS) > /dev/null 2>&1; then \
+	    echo "make datasheet: build/signoff holds no whole sign-off run, so make signoff runs first"; \
+	    $(MAKE) --no-print-directory signoff || true; fi
+	@if [ ! -f build/temperature/commit ]; then \
+	    echo "make datasheet: build/temperature holds no run, so make temperature runs first"; \
+	    $(MAKE) --no-print-directory temperature; fi
 	$(PYTHON) doc/datasheet.py
 
 # ----------------------------------------------------------------------------
