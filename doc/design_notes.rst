@@ -89,6 +89,108 @@ Each note below records one failure met while the blocks were designed, its caus
 1.14 Start-up row blind to a dead dummy stage
    With the gate of the kick switch MK3 wired to VSS in both the layout and the schematic, the dummy stage stayed in its zero-current state after both VDDA ramps at every corner. vg12 sat near 0.11 V, the dummy current was zero, and OUT ended within 6 mV of VSS in reset instead of following VSTART at 0.59 V. The startup bench at that time compared each trace only with its own last value, and it missed the row only because OUT was still creeping toward VSS at the end of its 20 us hold (settle_us of 12.7 to 20.1 us, old bench on commit 7e4845e with that change, extracted amplifier). A flat wrong state, such as OUT flat at 3 mV, passes such a measure with a settle time of zero. The bench now runs a settled reference first, with VDDA held at the corner's value, an operating point steered toward the live state and a 20 us transient. At the end of the ramp run, OUT must lie within 10 mV of VSTART and the bias current, the dummy copy current and vg12 within 25% of the reference. A run that misses any of them never settled in the time observed, so its settle_us is the whole time after VDDA's top (8 us), settled is 0, and the missed conditions are printed. The first version of the measure exited with an error instead, which signoff's fault check counts as a run that gave no figure rather than as a catch. A reference with vg12 below 0.3 V or less than 1 uA of dummy copy current fails by itself. The dummy current is read as the drop across R19, which carries the half-size copy (M19, M21, M20), because extracted devices are renumbered and cannot be probed by name. vg12, vc14, st14 and s19 carry text labels in the drawn cell, since a netlist extracted from a patched layout keeps only labelled names. The planted fault kick_gate_vss keeps the case, and fails the row at all four corners after both ramps (signoff sim of the startup bench on commit 34ceefb, extracted amplifier). To pay for the reference run, whose operating point needs gmin stepping, the hold after the ramp went from 20 us to 8 us and the 100 us ramp takes internal steps of up to 20 ns. settle_us and the final bias current, amplifier current and OUT stayed as before after both ramps at the four corners, and the row's eight runs took 139 CPU seconds in signoff sim against 307 before (commit 34ceefb against 7e4845e, extraction included).
 
+1.15 Ramp kicked by 1 ns VDDA edges (review finding R17)
+   A 300 mV, 1 ns VDDA edge in the middle of a fine ramp at tt moved the ramp, less its clean waveform, by +19.9 mV at the end of the edge, +6.2 mV at 5 ns and -6.3 mV at 16 ns, and it settled after about 50 ns (scratch deck of ramp_gen with bias, level shifters and comparator, extracted amplifier, commit da17713). N followed OUT within 0.6 mV. The integration capacitors float with N at these frequencies, so the edge's charge landed on OUT and N together, which held it on about 0.1 pF of fixed capacitance, and the amplifier then recovered through its own loop. The supply_path bench (make supply_path, commands/review.toml) sweeps VDDA to OUT in the integrating connection and, with OUT, N and X held at AC ground, splits the current that enters the ramp by element. The tables below give its shares at tt in the fine range before (the bench of commit 540f269 on the netlists of commit da17713, in a scratch copy of the tree) and after the repairs (commit 540f269), and the supply gain of each. The coarse range gives the same shares within 3 points. At slow and fast the split between M13 and CC moves by up to 50 points at 30 MHz, while the entry current stays within 15% of its value at tt (make supply_path at each corner, same commits).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Entry into OUT and N
+        - Before, 30 / 100 / 300 MHz (%)
+        - After, 30 / 100 / 300 MHz (%)
+      * - M14's drain, carrying M15's current as node 5 lags VDDA
+        - 29.6 / 28.6 / -11.8
+        - 33.0 / 22.3 / -12.4
+      * - M13's drain, from M12 through vg12
+        - 23.8 / 13.2 / 1.9
+        - 27.5 / 22.4 / 7.5
+      * - CC from the folding node f3
+        - 15.4 / 18.2 / 20.9
+        - 15.2 / 25.3 / 35.3
+      * - MFINEN's gate at VDDA
+        - 11.5 / 14.5 / 29.3
+        - -1.3 / 0.1 / 0.1
+      * - OUT's wiring to VDDA
+        - 5.6 / 7.0 / 14.2
+        - 2.4 / 2.7 / 5.4
+      * - MFINEP's junctions to its VDDA well
+        - 3.2 / 4.0 / 8.2
+        - 5.4 / 6.0 / 12.0
+      * - MRSTD's gate on RESET_B
+        - 2.8 / 3.6 / 7.2
+        - 4.7 / 5.2 / 10.6
+      * - input pair's gates
+        - 3.0 / 4.6 / 13.9
+        - 5.8 / 7.7 / 21.0
+      * - OUT's wiring to o15 and vc14
+        - 3.1 / 4.0 / 8.5
+        - 3.8 / 4.4 / 9.1
+      * - entry current (uA/V)
+        - 18.7 / 52.1 / 79.4
+        - 9.7 / 37.1 / 54.3
+      * - supply gain to OUT (mV/V)
+        - 68.4 / 82.9 / 58.3
+        - 15.5 / 20.4 / 10.5
+
+   The transient showed why the kick outlasted its edge. Node 4, the mirror's diode node, lagged VDDA by 54 mV at the end of the edge and by 16 mV 5 ns later, because it has about 40 fF to quiet nodes, while node 3 followed within 1.3 mV through C3. Node 5a followed node 4, so the dummy stage's current rose and vg12 rose by 5 mV over 5 ns. The gate of M12, 320 um2 at L = 2 um on about 11 uA of dummy current, let vg12 settle only within about 20 ns, so M12 pulled OUT down long after M15's push had ended. That is the undershoot at 16 ns. Scaling every amplifier current by two moved neither the undershoot nor its time, so the time was set by device capacitances and not by the loop. A bias with ideal outputs, an ideal VSTART and the comparator removed each changed the kick by about 1 mV at most.
+
+   The repairs, each tried in scratch decks first and kept in commit 087cba6:
+
+   - M12, M12a and M20 at L = 1 um and half the width, so vg12 settles in a few ns. The follower margin rose from 70 to 85 degrees at tt.
+   - C4, 0.5 pF from node 4 to VDDA (1.16), so node 4 follows an edge closely enough that the mirror and the dummy stage pass little of it.
+   - CC raised from 3 pF to 4.2 pF, which returned the margin that C4 and COUT took.
+   - COUT, 2 pF from OUT to VSS in the integrator, so the edge's charge lands on more than the 0.1 pF of fixed capacitance (1.17).
+   - The range switches' gates through 100 kOhm and 0.5 pF (RGFINE, CGFINE, RGCOARSE, CGCOARSE), so MFINEN, MFINEP and MTIE no longer pass a fast edge of COARSE or COARSE_B. The gates settle within the 340 ns between a range change at cycle 0 and the ramp's start.
+   - OUT's Metal2 track in the output row of the amplifier between vg12 and vc13, away from VDDA and node 5 (layout/opamp.py, track orders). OUT's wiring to VDDA fell from 6.1 fF to 1.6 fF.
+   - The reset pre-bias raised from 4/7 to 4/5 of the ramp current (2.11), and C2E, the divider and R_int retuned to the slower amplifier (2.12).
+
+   The ramp's peak during the edge fell from 19 mV to 4.2 to 4.6 mV, and from 10 ns after the edge on it stays within 1.35 mV of its clean waveform at every corner (supply_edge bench, below). The amplifier's unity-gain frequency fell from 7.9 to 4.3 MHz at tt, and the follower margin is 72.8, 73.7, 73.7 and 71.4 degrees at tt, slow, slow_cold and fast, against 69.6 and 64.3 degrees at tt and fast before (opamp bench, extracted amplifier, signoff sim on the tree of commit 087cba6). The table below gives the supply_edge bench before the repairs (commit 6eb6607, whose circuit is that of da17713, with ramp_ctrl taking the first high COMP level) and after them (the tree of commit 087cba6 with the confirmed trip of 4.8), one run at each corner without mismatch. The shift is the trip of the COMP edge that gave the code, against a clean conversion in the same run, in typical LSB, and the ramp figures compare each ramp with that conversion's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, range
+        - Shift, 300 mV (LSB)
+        - Shift, 3.0 to 3.6 V (LSB)
+        - Ramp during edge (mV)
+        - Ramp from 10 ns (mV)
+      * - tt, fine
+        - 2.51, after 0.44
+        - 6.56, after 0.65
+        - 18.8, after 4.25
+        - 6.31, after 1.14
+      * - slow, fine
+        - 2.01, after 0.66
+        - 5.32, after 0.37
+        - 19.2, after 4.40
+        - 4.97, after 1.05
+      * - slow_cold, fine
+        - 2.02, after 0.48
+        - 5.34, after 0.80
+        - 19.2, after 4.15
+        - 6.16, after 0.99
+      * - fast, fine
+        - 1.76, after 0.57
+        - 0.81, after 0.87
+        - 19.1, after 4.62
+        - 6.84, after 1.35
+      * - tt, coarse
+        - 2.30, after 0.35
+        - 0.13, after 0.17
+        - 17.7, after 4.27
+        - 6.37, after 1.15
+
+   Before the repairs the worst edge was 30 ns before the trip, and the full-range edges gave COMP glitches of up to 2.25 periods that ramp_ctrl took. After them no glitch came at any corner. The supply gain at 3.5 MHz, the band of the specification's 100 ns step, went from 4.9 to 3.4 mV/V at tt and from 1.0 to 7.4 mV/V at slow, where the old one rested on a cancellation of M13's and CC's entries, yet supply_step at slow gave 0.33 and 0.21 LSB at 1420 and 1650 ns (signoff sim on the tree of commit 087cba6), against a worst of 0.56 LSB over every corner and step time in the CI run of commit 82d18ee.
+
+1.16 Node 4's capacitor cost follower margin
+   The first C4 was 1 pF. With vg12 made fast and CC at 3 pF it held the ramp within 1.8 mV from 10 ns on, but the follower margin fell to 58 degrees at tt and 54 at fast, because node 4 drives the mirror and the dummy stage, and C4 lowers the mirror's pole. With CC at 4.2 pF and COUT, 1 pF gave 63.9 and 62.6 degrees, 0.7 pF 68.8 and 67.4 degrees and 0.5 pF 72.5 and 71.1 degrees, with the ramp within 1.5 mV from 10 ns on in each (scratch decks, tt and fast). C4 is 0.5 pF. C3 moved to node 4 instead of VDDA, which would make both halves of the mirror lag alike, left 27 degrees.
+
+1.17 A kick above the held input stayed a trip
+   With the repairs of 1.15 but without COUT, the ramp settled within 2.5 mV from 10 ns on, yet an edge 30 ns before the trip at tt moved the code by 2.46 LSB with no glitch at all (supply_edge bench, one run). The 17.7 mV peak lifted the ramp about 6 mV above the level at which the comparator trips, for about 3 ns, and the comparator tripped on it. 5 ns later the ramp was back 5 mV below that level, but the hysteresis of 2 to 5 mV still held COMP high, so there was no glitch for the logic to reject. At fast the same edge left a glitch of 0.7 periods, which the confirmed trip of 4.8 rejects. A short kick therefore moves the code by up to the hysteresis divided by the slope whatever the logic does, and only a smaller peak helps. COUT (2 pF) took the peak to 4.4 mV and the worst shift to 0.66 LSB. COUT on N instead gave 5.0 mV but a coarse ramp 1.1 LSB from its line at 0.6 V, because N must sag by slope/(2 pi GBW) as the ramp starts and COUT then takes that charge from the ramp.
+
+1.18 C4 beside CC coupled node 4 into OUT
+   The first drawn C4 sat to the right of CC in one row of capacitors, so its Metal4 lines to the spines ran under CC's Metal5 bottom plate, which is OUT. The extraction gave 6.4 fF from OUT to node 4 and 12.3 fF from OUT to VDDA, and the kick's charge through OUT's wiring doubled. C4 now has a row of its own. The remaining 6.7 fF from OUT to VDDA came from OUT's Metal2 track in the output row, which ran beside the VDDA track for 35 um. The script now orders that row's tracks VDDA, node 5, vg12, OUT and vc13, and OUT's wiring to VDDA is 1.6 fF.
+
 2. Integrator
 =============
 
@@ -108,7 +210,7 @@ Each note below records one failure met while the blocks were designed, its caus
    The trim bench's first check of the switch source voltages read 0.32 V at tt. While RESET is high the return switch is open, so the trim string floats up to VSTART, and after RESET falls it discharges within about 8 counts (0.37 V at count 1, 0.15 V at count 4 and 0.124 V at count 8 at slow, code 7). The check now starts at count 16, and the settled figure is 0.123 V at code 7 at every corner, as review finding M8 expects. While the string settles the ramp current is a little low, and the slope bench's deviation figure, measured from the 0.60 V crossing, includes that.
 
 2.6 supply_step at slow grew with the trim string
-   The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test. After the composite R_int and the pre-bias of 2.8 (commit e22aaf9) the same run gives 0.47 LSB (signoff sim of supply_step at slow with step_ns = 1650, one run, the bench as it stands on this branch). The path was not traced in that change either.
+   The CI run of commit 8314968 gave 0.62 LSB of supply_step at slow with the step at 1650 ns, against 0.36 LSB on the same bench before the trim (commit 4bc397a, signoff sim, one run each outside CI, extracted amplifier). The row holds with 0.38 LSB to spare. At TRIM = 0 the same step gives 0.02 LSB, because the faster ramp trips before the step begins, so it says nothing about the cause. The coupling path from VDDA into the trim string was not found in this change: the switch gates come from inverters on VDD, and the string's bodies are on VSS. It is left for the next change to the integrator, with this bench at slow and 1650 ns as its test. After the composite R_int and the pre-bias of 2.8 (commit e22aaf9) the same run gives 0.47 LSB (signoff sim of supply_step at slow with step_ns = 1650, one run, the bench as it stands on this branch). The path was not traced in that change either. Note 2.13 traces it.
 
 2.7 Conversion gain drifted 2.5% over temperature (review finding R16)
    The slope is VSTART/(R_int C), VSTART is a ratio of VREF and cap_cmim drifts 3.6 ppm/K, so rppd set the drift. The slope bench at tt on commit 7e4845e (schematic netlists, extracted amplifier, one run each) gave 0.23623, 0.23442 and 0.23038 V/us at -20, 27 and 110 C, 2.54% from end to end, of which the resistor makes 2.39%. rhigh was first checked in ngspice on this kit (scratch decks, op and .noise of lone resistors). A 2 x 10 um rhigh reads 7,163 Ohm at 27 C with 0.05 V across it, which is the model's 1,360 Ohm/sq over W - 0.08 um plus two 40 Ohm heads. Its resistance is 1.1127 times the 27 C value at -20 C and 0.8236 times at 110 C (-2,370 and -2,130 ppm/K) at tt, wcs and bcs alike, and its sheet is 1.247 (wcs) and 0.753 (bcs) times typical, against 1.100 and 0.900 for rppd, whose -20 and 110 C ratios are 0.9930 and 1.0167. In .noise with no DC current a lone rhigh gives 1.090e-8 V/sqrt(Hz) at 10 kHz, which is 4kTR to 0.1%, so it makes thermal noise. With 0.59 V across the 0.79 part of R_int (2.8 uA), rhigh's flicker noise raises the current noise of the composite R_int over that of rppd alone by 32% at 100 Hz, 6% at 1 kHz and 1% at 10 kHz, below the band that a 2.6 us ramp gathers.
@@ -123,6 +225,15 @@ Each note below records one failure met while the blocks were designed, its caus
 
 2.10 Codes over temperature after one trim at 27 C
    make temperature (commands/temperature.py, commit e22aaf9, doc/temperature.rst) ran the trim search at 27 C, which gave code 7 at tt and code 1 at ss with wcs passives and VDDA 3.0 V, and then converted 0.85 V and 1.05 V in the fine range on transistors (the adc bench as it stands on this branch, the first conversion after power-up, amplifier extracted) at -20, 27 and 110 C with that code held. No code moved: 116 and 202 at tt, 117 and 203 at ss, and the fractional trip codes moved by at most 0.31 (tt) and 0.41 counts (ss, -20 C, 1.05 V). The same run on the rppd integrator of commit 7e4845e (scratch copy of the tree) moved the codes by -1 and +2 at 0.85 V and by -2 and +3 at 1.05 V at both processes (115, 116, 118 and 200, 202, 205 at tt). The slope bench at tt gives 0.23405, 0.23443 and 0.23382 V/us at -20, 27 and 110 C, 0.26% apart at most, against 2.54% before.
+
+2.11 COUT made the fine ramp lag its line at the start
+   With COUT (1.17) the output stage also charges 2 pF at the ramp's slope, 0.47 uA in the fine range and 0.94 uA in the coarse range, above the ramp current that it sources in reset through the pre-bias string. At 4/7 of the ramp current the fine ramp lagged its line by 0.60 LSB at 0.6 V at tt, against a lead of 0.09 LSB without COUT, and the slope bench's fine deviation rose from 0.12 to 0.55 LSB (slope deck with the cells of the slope bench, one run each). Pre-bias shares of 5/7, 4/5, 6/7 and 1 moved both ranges together, fine from -0.26 to +0.38 LSB and coarse from +0.22 to +0.83 LSB at 0.6 V at tt, so no share sets both to zero. The string now carries 4/5 of the ramp current: five units and RPREH, scaled by 5/7 with the trim string below MPRE, and the ratio of the pre-bias current to the ramp current is 0.795 to 0.798 over codes 0, 7 and 15 at tt, slow and fast (ngspice op of the integrator). The slope bench then gives 0.11, 0.18 and 0.08 LSB of fine deviation and 0.35, 0.30 and 0.42 LSB of coarse deviation at tt, slow and fast (signoff sim, commit 087cba6), against 0.11, 0.21 and 0.02 LSB (fine) and 0.16, 0.11 and 0.21 LSB (coarse) before the repairs of 1.15 (the same bench on commit da17713).
+
+2.12 Slower amplifier lowered the slope and the ratio
+   The repairs of 1.15 took the amplifier's unity-gain frequency from 7.9 to 4.3 MHz, so N sags by about 8.7 mV below VSTART during the fine ramp, against 4.7 mV before. In the first slope run after the change (with CC at 5 pF, later 4.2 pF) the fine slope at tt was 0.7% low and the coarse-to-fine ratio 1.986. C2E went from 96 fF to 140 fF (9.6 um square), VSTART from 0.590 V to 0.593 V through the divider's unit lengths, and every unit of R_int, of its trim segments and of the pre-bias string was shortened by 0.57%. The slope bench then gives ratios of 1.9999, 1.9984 and 2.0009 at tt, slow and fast and a fine slope of 0.23497 V/us at tt, and the convert bench gives span errors of 0.20% (fine) and 0.78% (coarse) at tt and 9 codes of headroom at slow_cold (signoff sim, commit 087cba6).
+
+2.13 supply_step's growth with the trim string traced
+   Note 2.6 left open why supply_step at slow with the step at 1650 ns grew from 0.36 LSB (commit 4bc397a) to 0.62 LSB (commit 8314968). Both commits were checked out in scratch copies of the tree. The supply_path bench (1.15) on their netlists at slow gives the same VDDA-to-OUT gain, 0.95 mV/V at 3.5 MHz in both, and the same shares to 0.5 point at every frequency, so the trim string opened no new path. Their supply_step runs at slow and 1650 ns (signoff sim, each commit's own bench, VHOLD saved) reproduce 0.362 and 0.619 LSB, and the ramp's response to the step is the same in both to 0.01 mV. What moved is the trip against the step. The step starts 1310 ns after the ramp. The reference ramp crossed VHOLD 1408.8 ns after its start in the first commit and 1419.9 ns in the second, because R_int was resized for the trim (code 141.3 against 142.4), so the crossing fell 1 ns before the step's 100 ns edge ended in the first and 10 ns after it in the second. The stepped ramp crossed VHOLD 9.6 ns late in the first and 5.6 ns late in the second, where the dip had partly recovered. The comparator's delay from that crossing to COMP was 4.6 ns in both references, but in the stepped conversions 5.2 ns shorter while VDDA was still rising (first commit) and 2.0 ns longer just after the edge (second commit). The comparator's own response to the edge therefore cancelled half of the ramp's lag in the first case and added to it in the second, and COMP moved 4.5 ns against 7.6 ns. The figure's growth is a matter of where the trip fell against the edge, which the five step times of the row sample coarsely.
 
 3. Front end and comparator
 ===========================
@@ -185,7 +296,7 @@ Each note below records one failure met while the blocks were designed, its caus
    RESET rose at cycle 0 of the next conversion, 8 cycles after the counting window closed, so a back-to-back ramp was reset for 340 ns that ended on the tail of the previous ramp's fall, and the first conversion after a pause was reset for as long as the pause (see 6.1). RESET now rises at cycle 292, as the window closes, so every ramp is reset for at least 42 cycles and the ramp's top is 80 ns lower. SAMPLE keeps its timing, and the testbench's reference model checks RESET high at cycle 292 and low at cycle 291. In the adc bench at tt (commit b5e4081, schematic netlists with the extracted amplifier) the first conversion after power-up tripped at 116.46 clock periods and the back-to-back one after it at 116.33, 0.13 LSB apart. make history compares the first conversion after a 1 us pause with a back-to-back one at every corner (doc/reset_history.rst).
 
 4.8 COMP glitch froze the count early
-   An edge on VDDA kicks the integrator's ramp, and when the ramp is just below the held input it can carry COMP high for a few clock periods, let it fall and then rise again at the true trip. ramp_ctrl took the first synchronised high level of COMP in the counting window, so such a glitch froze the count early. A trip now needs the synchronised COMP high in CONFIRM consecutive clock samples (CONFIRM = 3, a localparam of ramp_ctrl), and the code is the count of the first of them. The trip is known only CONFIRM - 1 cycles after its first sample, so the counter is started that many cycles late and the count it freezes is that of the first sample, with no subtraction. A clean trip therefore reads the same code as before at every count, and a shorter high level leaves the counter running. A trip whose first sample is count 254 or 255 is confirmed in cycles 292 and 293, from COMP samples taken before the edge that raises RESET, and the result is still registered at cycle 299. No analog run with a supply edge was made for this change, so CONFIRM is to be set again from such runs, and a value above 3 would confirm the top counts from COMP under RESET. The logic testbench gave 0 failures in 137571 checks with glitches of one to CONFIRM periods at sub-cycle offsets near both ends of the window (make logic), and the planted fault logic_first_high, which takes the first high sample again, fails it. The flow gave 0 route violations, 4.718 ns of setup slack at slow and 0.139 ns of hold slack at fast (make flow), against 4.716 and 0.140 ns before the change (commit da17713).
+   An edge on VDDA kicks the integrator's ramp, and when the ramp is just below the held input it can carry COMP high for a few clock periods, let it fall and then rise again at the true trip. ramp_ctrl took the first synchronised high level of COMP in the counting window, so such a glitch froze the count early. A trip now needs the synchronised COMP high in CONFIRM consecutive clock samples (CONFIRM = 3, a localparam of ramp_ctrl), and the code is the count of the first of them. The trip is known only CONFIRM - 1 cycles after its first sample, so the counter is started that many cycles late and the count it freezes is that of the first sample, with no subtraction. A clean trip therefore reads the same code as before at every count, and a shorter high level leaves the counter running. A trip whose first sample is count 254 or 255 is confirmed in cycles 292 and 293, from COMP samples taken before the edge that raises RESET, and the result is still registered at cycle 299. A value above 3 would confirm the top counts from COMP under RESET. Before the repairs of 1.15, the supply_edge bench saw COMP glitches of up to 2.25 periods (tt), which three samples can still catch, and the full-range edges read 6 to 7 codes low on them. After the repairs it saw none at any corner in either range (runs of 1.15). CONFIRM = 3 is kept as a guard, and the bench's figures comp_glitches and glitch_max_periods show whether a later change brings glitches back. The logic testbench gave 0 failures in 137571 checks with glitches of one to CONFIRM periods at sub-cycle offsets near both ends of the window (make logic), and the planted fault logic_first_high, which takes the first high sample again, fails it. The flow gave 0 route violations, 4.718 ns of setup slack at slow and 0.139 ns of hold slack at fast (make flow), against 4.716 and 0.140 ns before the change (commit da17713).
 
 5. Converter benches
 ====================
@@ -332,6 +443,12 @@ Each note below records one failure met while the blocks were designed, its caus
         - 4.3
         - 0.63
         - 3
+
+5.13 Edges placed against a trip that the deck cannot know
+   The supply_edge bench needs each edge a set time before the trip of 0.85 V, and the trip moves by 50 periods between fast and slow. It is a command bench that first runs a warm-up and a clean reference conversion and reads the reference trip, then writes a deck of twelve conversions in one run: the warm-up, the reference, four pairs whose first conversion takes a 300 mV edge inward from the corner's VDDA and whose second takes the return edge, each 150, 70, 30 or 10 ns before the reference trip, and a pair with edges from 3.0 V to 3.6 V and back 70 ns before it. A trip is read from the COMP edge whose period is the code on the CODE bus, so a glitch that ramp_ctrl takes counts and one that it rejects does not. One run took 221 CPU seconds at tt (signoff sim, schematic netlists with the extracted amplifier, commit 6eb6607).
+
+5.14 Operating point of the supply-path deck
+   The supply_path deck holds OUT at N plus 0.26 V with the amplifier bench's inductor servo, and at slow, slow_cold and fast its operating point failed gmin and source stepping in some runs, after which ngspice went on from a state with OUT near 2.5 V or near VSS. The AC shares of such a run were nonsense (CC alone near 100%). The deck now sets rshunt to 1 TOhm, which is far below every node's admittance at 1 MHz and gave the servo's level within 3 uV at every corner in both ranges, and the bench fails a run whose operating point misses the servo's level by more than 1 mV.
 
 6. Model
 ========
