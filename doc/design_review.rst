@@ -140,6 +140,11 @@ The plan was reviewed against the specification by working concrete cases throug
      - Serious
      - R_int and each trim segment are rppd with a 7.8% share of rhigh, so the first-order temperature term cancels at every trim code, and the trim range is unchanged. rhigh's noise and operating point were checked in ngspice first (design note 2.7).
      - make temperature: trimmed once at 27 C, the fine codes for 0.85 V and 1.05 V move by 0 LSB from -20 C to 110 C at tt and at ss with wcs passives (doc/temperature.rst). The same run on the all-rppd integrator moved them by up to 3 LSB.
+   * - R17
+     - A 1 ns VDDA edge kicks the ramp by about 65 mV per volt, and ramp_ctrl keeps a false trip. At tt, 0.85 V fine, a 300 mV rise 30 ns before the trip gave code 113 against 116.
+     - Serious
+     - The entries were split by element with the supply_path bench (make supply_path), and the kick's tail traced to node 4 and vg12. M12, M12a and M20 at L = 1 um, C4 of 0.5 pF on node 4, CC of 4.2 pF, COUT of 2 pF on OUT, filtered range gates, OUT's track away from VDDA in the amplifier, and the pre-bias at 4/5 of the ramp current (design notes 1.15 to 1.18, 2.11, 2.12). ramp_ctrl takes a trip only after three high samples of COMP, at the count of the first (design note 4.8).
+     - CI: supply_edge (fine, every corner) and supply_edge_coarse (tt), 300 mV, 1 ns edges inward and back at 150, 70, 30 and 10 ns before the trip, at most 1 LSB, with full-range edges printed. Before the repairs 2.51 LSB (tt), after 0.66 LSB at worst (slow), and the ramp within 1.35 mV of its clean waveform from 10 ns after the edge (design note 1.15). The amplifier bench prints the VDDA-to-OUT gain at 30, 100 and 300 MHz (15.5, 20.4 and 10.5 mV/V at tt, against 68.4, 82.9 and 58.3). CI: the planted fault logic_first_high, the first high level again, fails logic_bench.
    * - M9
      - offset_sigma reads trip codes in clock periods and calls them LSB, which holds at tt only.
      - Minor
@@ -148,5 +153,30 @@ The plan was reviewed against the specification by working concrete cases throug
    * - M10
      - The reset pre-bias is 4/7 of the ramp current only at TRIM = 7.
      - Minor
-     - The pre-bias string is 7/4 of the trimmed R_int, with its own trim string on the slope trim's gates and MPRE above it (design note 2.8).
-     - The slope bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb from the 0.60 V crossing (nominal runs and the first sample of each corner in CI), and make linearity CORNER=slow gives 0.04 and 0.28 LSB from 0.6 V. Every code from 1 to 255 is not yet present: below 0.6 V the model at slow misses 4 fine and 3 coarse codes after three recorded attempts (design note 6.4, signoff/pending bottom_codes).
+     - The pre-bias string follows the trimmed R_int, with its own trim string on the slope trim's gates and MPRE above it (design note 2.8). It was 7/4 of R_int and is 5/4 since COUT came in (design note 2.11).
+     - The slope bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb from the 0.60 V crossing (nominal runs and the first sample of each corner in CI), and make linearity CORNER=slow gives 0.12 and 0.29 LSB from 0.6 V (signoff sim of the linearity bench on the tree of commit 087cba6). Every code from 1 to 255 is not yet present: below 0.6 V the model at slow misses 4 fine and 3 coarse codes after three recorded attempts (design note 6.4, signoff/pending bottom_codes).
+   * - M11
+     - supply_step is judged in the fine range only, and in the coarse range the VDDA-level gates and wells on N add about 15 fF.
+     - Minor
+     - The supply_step bench takes the range, and the project's own row supply_step_coarse steps VDDA across the coarse trip.
+     - CI: supply_step_coarse at every corner with the step at 200, 700, 850 and 1000 ns, at most 1 LSB (0.017 LSB at worst at tt, signoff sim on the tree of commit c747c6c). CI: supply_edge_coarse at tt.
+   * - M12
+     - A 0.12 V, 1 ns step on the 1.2 V rail moved the code 0.16 LSB at tt, likely through the trim switches, whose gates sit on VDD.
+     - Minor
+     - Within limits. The integrator's layout keeps the VDD and TRIM lines away from N, X and VSTART and crosses them at right angles (L1).
+     - The wiring capacitances of N, X and VSTART to VDD and the TRIM lines in the extracted integrator (design note 2.14). No bench steps VDD.
+   * - M14
+     - make linearity printed the INL from the first transition at or above 0.6 V under the label of transitions 1 to 255, and printed neither the figures over 1 to 255 nor the missing codes.
+     - Minor
+     - Each figure is labelled by its transitions, and the INL and DNL over 1 to 255 and the count of missing codes are printed beside the row's figure.
+     - tests/test_commands.py checks the labels. make linearity CORNER=slow.
+   * - M15
+     - In a fresh clone, make test and then make datasheet stopped because the temperature run was missing.
+     - Minor
+     - make datasheet runs the sign-off and make temperature first where their runs are missing, and prints a line saying so.
+     - make datasheet in the fresh clone of the last CI run, after make test.
+   * - L1
+     - Layout needs of the integrator: a VSS shield over the capacitor array, no signal under C2, the strings over VSS-tied substrate, the 5/4 pre-bias ratio and the divider matched, MRST beside MRSTD, and the control lines away from N, X and VSTART.
+     - Minor
+     - layout/integrator.py draws the cell with C1 and C2 in one common-centroid array with a dummy ring, R_int, its trim segments and the pre-bias string in one array of units of one width, and the divider interleaved.
+     - CI: signoff/integrator.toml (DRC, LVS, C-only extraction, the ramp row with ten samples at every corner, and a planted layout fault caught by LVS). Every converter row simulates the extracted integrator.
