@@ -155,6 +155,17 @@ supply_path: all layout
 	@for range in 0 1; do echo "shares of the entry current, coarse=$$range, $(CORNER):"; \
 	    cat build/signoff/supply_path.$(CORNER)/spec/supply_path/$(CORNER)_coarse_$$range.0/shares.txt || exit 1; done
 
+# The ramp under 1 ns edges at tt, from a supply_edge run on an earlier
+# circuit (EDGE_BEFORE, a run folder) and one on this tree, into the
+# datasheet's plot. EDGE_LABEL names the earlier run in the legend.
+.PHONY: edge_plot
+
+edge_plot: all layout
+	signoff sim signoff/adc.toml supply_edge --corner tt --at coarse=0 --samples 0 --out build/signoff/edge_plot
+	$(PYTHON) -m commands.edge_plot --run "$(EDGE_LABEL)" "$(EDGE_BEFORE)" \
+	    --run "after, commit $$(git rev-parse --short HEAD)" build/signoff/edge_plot/spec/supply_edge/tt_coarse_0.0 \
+	    --out doc/datasheet_edge.png
+
 # Fine codes at -20, 27 and 110 C with the trim code found at 27 C held, at tt
 # and at ss with wcs passives (review finding R16), into doc/temperature.rst
 temperature: all layout

@@ -1,0 +1,35 @@
+# ============================================================================
+# test_edge_plot.py  ramp traces of the edge plot
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from benches import measure
+from benches.measure import MeasureError
+from commands import edge_plot
+from tests.test_measure import PERIOD, write_table
+from tests.test_supply_edge import edge_run
+
+
+def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
+    trips = [116.0, 116.3] + [116.3] * 10
+    columns = edge_run(trips, [116] * 12)
+    write_table(tmp_path / "reference.dat", {name: values for name, values in columns.items()})
+    time, ramp = columns["time"], columns["v(xdut.ramp)"]
+    start = 4 * 300 * PERIOD + 340e-9
+    edge = start + 116.3 * PERIOD - 70e-9
+    columns["v(xdut.ramp)"] = ramp + np.where((time > edge + 2e-9) & (time < edge + 8e-9), 3e-3, 0)
+    write_table(tmp_path / "supply_edge.dat", columns)
+    moments, traces = edge_plot.kicks(tmp_path, 3.3)
+    assert np.max(traces["inward"]) == pytest.approx(3e-3, abs=1e-5)
+    assert moments[np.argmax(traces["inward"])] == pytest.approx(2e-9, abs=1e-9)
+    assert np.max(np.abs(traces["return"])) == pytest.approx(0, abs=1e-5)
+
+
+def test_a_run_too_short_for_its_schedule_fails(tmp_path):
+    columns = edge_run([116.0, 116.3, 116.3], [116] * 3)
+    write_table(tmp_path / "reference.dat", columns)
+    write_table(tmp_path / "supply_edge.dat", columns)
+    with pytest.raises(MeasureError):
+        edge_plot.kicks(tmp_path, 3.3)
