@@ -23,7 +23,8 @@ def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
     write_table(tmp_path / "supply_edge.dat", columns)
     moments, traces = edge_plot.kicks(tmp_path, 3.3)
     assert np.max(traces["inward"]) == pytest.approx(3e-3, abs=1e-5)
-    assert moments[np.argmax(traces["inward"])] == pytest.approx(2e-9, abs=1e-9)
+    high = moments[traces["inward"] > 2.9e-3]
+    assert high.min() == pytest.approx(2e-9, abs=0.5e-9) and high.max() == pytest.approx(8e-9, abs=0.5e-9)
     assert np.max(np.abs(traces["return"])) == pytest.approx(0, abs=1e-5)
 
 

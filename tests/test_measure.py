@@ -36,7 +36,8 @@ def step(time, moments, high=1.2, start_high=False, edge=0.2e-9):
     return level
 
 
-def converter_run(trips, codes, period=300 * PERIOD, start=340e-9, volts_per_period=None, cut_last=False):
+def converter_run(trips, codes, period=300 * PERIOD, start=340e-9, volts_per_period=None, cut_last=False,
+                  resolution=0.05e-9):
     """RESET falls at each conversion's start, COMP rises trip periods later, VALID strobes with the code.
 
     With volts_per_period, a ramp column rises from 0.59 V at that rate while RESET is
@@ -45,7 +46,7 @@ def converter_run(trips, codes, period=300 * PERIOD, start=340e-9, volts_per_per
     end = len(trips) * period + 200e-9
     if cut_last:
         end = (len(trips) - 1) * period + start + (trips[-1] + 50) * PERIOD
-    time = np.arange(0, end, 0.05e-9)
+    time = np.arange(0, end, resolution)
     reset_edges, comp_edges, valid_edges = [0.0], [], []
     bits = {bit: [] for bit in range(8)}
     ramp = np.full_like(time, 0.59)

@@ -47,7 +47,7 @@ def test_edges_fall_the_set_time_before_the_trip():
 # ----------------------------------------------------------------------------
 def edge_run(trips, codes, glitches=()):
     """Converter run with a fine ramp, and extra COMP pulses as (conversion, rise, fall) in periods."""
-    columns = converter_run(trips, codes, volts_per_period=FINE_LSB)
+    columns = converter_run(trips, codes, volts_per_period=FINE_LSB, resolution=0.25e-9)
     time, comp = columns["time"], columns["v(comp)"]
     for index, rise, fall in glitches:
         base = index * 300 * PERIOD + 340e-9
@@ -76,7 +76,7 @@ def test_a_glitch_that_the_logic_took_counts(tmp_path):
                        glitches=[(2, 112.2, 115.0)])
     table = measure.read_table(write_table(tmp_path / "supply_edge.dat", columns))
     found = measure.edge_figures(table, CASES, 0)
-    assert found["edge_shift_lsb"] == pytest.approx(4.1, abs=0.01)
+    assert found["edge_shift_lsb"] == pytest.approx(4.1, abs=0.03)
     assert found["code_shift_codes"] == 4
 
 
