@@ -157,7 +157,7 @@ temperature: all layout
 
 layout: build/layout/opamp.gds
 
-build/layout/opamp.gds build/layout/opamp.png &: layout/opamp.py
+build/layout/opamp.gds build/layout/opamp.png &: layout/opamp.py layout/draw.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py
 

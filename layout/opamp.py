@@ -2,22 +2,17 @@
 # opamp.py  integrator amplifier drawn from the kit's PCells
 # ============================================================================
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing  # noqa: E402
 
 GDS = "build/layout/opamp.gds"
 PNG = "build/layout/opamp.png"
 
 # ----------------------------------------------------------------------------
-# Layers and pitches (um)
+# Pitches (um)
 # ----------------------------------------------------------------------------
-LAYERS = {
-    "activ": (1, 0),    "poly": (5, 0),     "cont": (6, 0),     "psd": (14, 0),
-    "nwell": (31, 0),   "tgo": (44, 0),     "m1": (8, 0),       "via1": (19, 0),
-    "m2": (10, 0),      "via2": (29, 0),    "m3": (30, 0),      "via3": (49, 0),
-    "m4": (50, 0),      "via4": (66, 0),    "m5": (67, 0),      "topvia1": (125, 0),
-    "tm1": (126, 0),    "m3pin": (30, 2),   "m3label": (30, 25),
-}
 TRACK = 0.64        # Metal2 tracks and Metal3 spines
 GAP = 1.0           # Activ to Activ inside one well or substrate area
 WELL_GAP = 3.2      # between wells of different nets (NW.b1 plus enclosures)
@@ -112,34 +107,8 @@ RIGHT = [
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("opamp")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, side):
-    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set?")
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def shapes(cell, layer):
-    region = pya.Region(cell.begin_shapes_rec(index[layer])).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda found: found.left)
+drawing = Drawing("opamp")
+box, square, pcell, place, shapes = drawing.box, drawing.square, drawing.pcell, drawing.place, drawing.shapes
 
 
 def um(value):
@@ -204,10 +173,7 @@ class Element:
         """Place with the lower left corner of Activ, or of the resistor body, at
         (x, y). Returns where each pin's stub starts."""
         if self.kind == "tie":
-            box("activ", x, y, x + self.width, y + band)
-            if self.well is None:
-                box("psd", x - 0.1, y - 0.1, x + self.width + 0.1, y + band + 0.1)
-            return [tie_contacts(x + self.width / 2, y, y + band)]
+            return [drawing.tie(x, y, self.width, band, substrate=self.well is None)]
         place(self.cell, x, y)
         if self.kind == "res":
             return [y - 0.3, y + self.height + 0.3]
@@ -216,15 +182,6 @@ class Element:
         if self.finger < 1:
             starts[-1] = strap(x, y, self.width)
         return starts
-
-
-def tie_contacts(x, y0, y1):
-    """Column of contacts; the pin's stub is its Metal1. Returns the stub's top."""
-    count = int((y1 - y0 - 0.3) / 0.36) + 1
-    start = (y0 + y1) / 2 - (count - 1) * 0.36 / 2
-    for k in range(count):
-        square("cont", x, start + k * 0.36, 0.16)
-    return start + (count - 1) * 0.36 + 0.13
 
 
 def gate_contact(x, width, y):
@@ -423,18 +380,7 @@ for net, ys in spine_ys.items():
     if net in PORTS:
         box("m3pin", x - 0.16, max(ys) - 0.3, x + 0.16, max(ys) + 0.3)
     if net in PORTS or net in PROBED:
-        top.shapes(index["m3label"]).insert(pya.DText(net, x, max(ys)))
+        drawing.label(net, "m3", x, max(ys))
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# ----------------------------------------------------------------------------
-# Picture of the cell
-# ----------------------------------------------------------------------------
-# doc/opamp_layout.png is a copy of this picture, made by this script.
-view = pya.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 900, 900)
+# doc/opamp_layout.png is a copy of the picture made here
+drawing.save(GDS, PNG)
