@@ -156,16 +156,7 @@ conversion, and a VDDA edge passed straight on kicked OUT by 3.6 fC
 through the channel of MFINEN. The gates settle within the 340 ns
 between a range change and the ramp start.} 1160 -20 0 0 0.2 0.2 {}
 
-T {Wire and bottom-plate loads} 1000 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 -340 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1020 -370 0 0 {name=l59 lab=N}
-C {lab_pin.sym} 1020 -310 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 -340 0 0 {name=CWOUT model=cparasitic C=45f spiceprefix=X}
-C {lab_pin.sym} 1120 -370 0 0 {name=l61 lab=OUT}
-C {lab_pin.sym} 1120 -310 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1220 -340 0 0 {name=CWX model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1220 -370 0 0 {name=l63 lab=X}
-C {lab_pin.sym} 1220 -310 0 0 {name=l64 lab=VSS}
+T {Output load} 1000 -420 0 0 0.3 0.3 {}
 T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -170 0 0 {name=COUT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -200 0 0 {name=l518 lab=OUT}
@@ -291,9 +282,15 @@ C {lab_pin.sym} -280 640 0 0 {name=l427 lab=VSS}
 C {sg13g2_pr/rppd.sym} -20 300 0 0 {name=RTRIM2 w=1e-6 l=52.555e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 270 0 0 {name=l428 lab=T2}
 C {lab_pin.sym} -20 330 0 0 {name=l429 lab=T2H}
-C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2 w=2e-6 l=1.508e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RTRIMH2A w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l506 lab=T2H}
 C {lab_pin.sym} 100 330 0 0 {name=l507 lab=T1}
+C {sg13g2_pr/rhigh.sym} 170 300 0 0 {name=RTRIMH2B w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 170 270 0 0 {name=l520 lab=T2H}
+C {lab_pin.sym} 170 330 0 0 {name=l521 lab=T1}
+T {two 1 um units in parallel, the
+string's one width, 1148 Ohm
+as the 2 um strip they replace} 60 380 0 0 0.2 0.2 {}
 T {2 x 7.36 kOhm} 10 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=MTRIM1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 390 0 0 {name=l430 lab=T2}
@@ -313,9 +310,21 @@ C {lab_pin.sym} -20 640 0 0 {name=l441 lab=VSS}
 C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RTRIM1 w=1e-6 l=26.143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l442 lab=T1}
 C {lab_pin.sym} 240 330 0 0 {name=l443 lab=T1H}
-C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1 w=4e-6 l=1.540e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 360 300 0 0 {name=RTRIMH1A w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 270 0 0 {name=l508 lab=T1H}
 C {lab_pin.sym} 360 330 0 0 {name=l509 lab=RRET}
+C {sg13g2_pr/rhigh.sym} 430 300 0 0 {name=RTRIMH1B w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 430 270 0 0 {name=l522 lab=T1H}
+C {lab_pin.sym} 430 330 0 0 {name=l523 lab=RRET}
+C {sg13g2_pr/rhigh.sym} 500 300 0 0 {name=RTRIMH1C w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 270 0 0 {name=l524 lab=T1H}
+C {lab_pin.sym} 500 330 0 0 {name=l525 lab=RRET}
+C {sg13g2_pr/rhigh.sym} 570 300 0 0 {name=RTRIMH1D w=1e-6 l=1.445e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 570 270 0 0 {name=l526 lab=T1H}
+C {lab_pin.sym} 570 330 0 0 {name=l527 lab=RRET}
+T {four 1 um units in parallel, the
+string's one width, 574 Ohm
+as the 4 um strip they replace} 400 380 0 0 0.2 0.2 {}
 T {7.36 kOhm, 3% of R_int} 270 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 420 0 0 {name=MTRIM0 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 390 0 0 {name=l444 lab=T1}
