@@ -47,8 +47,9 @@ class Drawing:
             raise RuntimeError(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set?")
         return cell
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    def place(self, cell, x, y, mirror=False):
+        """Place a cell at (x, y), mirrored about the x axis when asked."""
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, pya.DVector(x, y))))
 
     def shapes(self, cell, layer):
         """Merged shapes of a layer in a cell, as boxes from left to right."""
