@@ -592,26 +592,36 @@ def trim_figures(table, start, code):
             f"fine_v_per_us_trim{code}": ramp_slope(time, ramp, start, fit_from, top) / 1e6}
 
 
-def bench_slope(folder, trims=True):
-    """Slope ratio and deviations of a fine and a coarse ramp, and with trims the fine ramps
-    at the ends of the trim range from their own tables."""
-    table = read_table(folder / "slope.dat")
+def ramp_pair(table, deviations=True):
+    """Slope ratio of the first fine and coarse ramps of a run, each slope read between
+    0.7 V and 1.0 V, with their deviations from their lines where asked. Returns the
+    figures and the time that the fine ramp starts."""
     time, ramp, coarse = column(table, "time"), column(table, "ramp"), column(table, "coarse")
     starts = crossings(time, column(table, "reset"), midway(column(table, "reset")), rising=False)
     if len(starts) < 2:
         raise MeasureError(f"{len(starts)} ramps started, not 2")
-    slopes, deviations, fine_start = {}, {}, None
+    slopes, found, fine_start = {}, {}, None
     for start in starts[:2]:
         mode = int(value_at(time, coarse, start) > midway(coarse))
         slopes[mode] = ramp_slope(time, ramp, start, 0.7, 1.0)
-        top = RANGE_BOTTOM + SPAN_VOLTS[mode]
-        deviations[mode] = ramp_deviation(time, ramp, start, RANGE_BOTTOM, top, 0.7) / lsb_volts(mode)
+        if deviations:
+            top = RANGE_BOTTOM + SPAN_VOLTS[mode]
+            found[mode] = ramp_deviation(time, ramp, start, RANGE_BOTTOM, top, 0.7) / lsb_volts(mode)
         if mode == 0:
             fine_start = start
     if set(slopes) != {0, 1}:
         raise MeasureError("the run holds no fine and coarse ramp pair")
-    figures = {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6,
-               "fine_deviation_lsb": deviations[0], "coarse_deviation_lsb": deviations[1]}
+    figures = {"ratio": slopes[1] / slopes[0], "fine_v_per_us": slopes[0] / 1e6, "coarse_v_per_us": slopes[1] / 1e6}
+    if deviations:
+        figures.update(fine_deviation_lsb=found[0], coarse_deviation_lsb=found[1])
+    return figures, fine_start
+
+
+def bench_slope(folder, trims=True):
+    """Slope ratio and deviations of a fine and a coarse ramp, and with trims the fine ramps
+    at the ends of the trim range from their own tables."""
+    table = read_table(folder / "slope.dat")
+    figures, fine_start = ramp_pair(table)
 
     # The deck's own code (7 unless the run sets trim) and the fine ramps at codes 0 and 15
     deck_code = int(float(os.environ.get("SIGNOFF_TRIM", "7")))
@@ -621,6 +631,12 @@ def bench_slope(folder, trims=True):
             continue
         step = read_table(folder / f"slope_trim{code}.dat")
         figures.update(trim_figures(step, fine_ramp_start(step), code))
+    return figures
+
+
+def bench_ramp(folder):
+    """Slope ratio of the drawn integrator's fine and coarse ramps, read as the slope bench reads it."""
+    figures, _ = ramp_pair(read_table(folder / "ramp.dat"), deviations=False)
     return figures
 
 

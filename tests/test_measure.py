@@ -595,3 +595,17 @@ def test_history_without_the_pause_fails(tmp_path, monkeypatch):
     history_run(tmp_path, [100.0, 116.3, 116.5], spacing=300 * PERIOD)
     with pytest.raises(MeasureError):
         measure.bench_history(tmp_path)
+
+
+def test_ramp_bench_reads_the_ratio_alone(tmp_path):
+    slope_run(tmp_path, (0.0, 0.0, 0.0))
+    (tmp_path / "slope.dat").rename(tmp_path / "ramp.dat")
+    figures = measure.bench_ramp(tmp_path)
+    assert figures["ratio"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["fine_v_per_us"] == pytest.approx(0.2344, rel=1e-3)
+    assert "fine_deviation_lsb" not in figures
+
+
+def test_ramp_bench_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_ramp(tmp_path)
