@@ -5,12 +5,14 @@
 SHELL   := /bin/bash
 PYTHON  := .venv/bin/python
 CELLS   := bias opamp integrator sample_hold comparator level_up
+DRAWN   := opamp integrator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RANGE   ?= fine
 VIN     ?= 0.85
 TRIM    ?= 7
 CORNER  ?= tt
+CELL    ?= opamp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/ramp_ctrl/ramp_ctrl_cosim.vvp
@@ -80,12 +82,14 @@ linearity: all layout
 	@$(PYTHON) -m commands.make_targets linearity --range "$(RANGE)" --vin "$(VIN)" --corner "$(CORNER)"
 
 # ----------------------------------------------------------------------------
-# Latch-up and wide-metal rules on the drawn amplifier
+# Latch-up and wide-metal rules on every drawn cell
 # ----------------------------------------------------------------------------
 .PHONY: rules
 
 rules: venv layout
-	$(PYTHON) layout/rules.py build/layout/opamp.gds
+	@status=0; for cell in $(DRAWN); do \
+	    $(PYTHON) layout/rules.py build/layout/$$cell.gds || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Runs outside CI: device voltages, corner crossings, reset history and
@@ -151,23 +155,27 @@ temperature: all layout
 	$(PYTHON) -m commands.temperature run build/temperature --out doc/temperature.rst
 
 # ----------------------------------------------------------------------------
-# Drawn amplifier and its picture
+# Drawn cells and their pictures
 # ----------------------------------------------------------------------------
 .PHONY: layout layout_png
 
-layout: build/layout/opamp.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/opamp.gds build/layout/opamp.png &: layout/opamp.py layout/draw.py
+build/layout/%.gds build/layout/%.png: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
 
-layout_png: build/layout/opamp.png
-	cp build/layout/opamp.png doc/opamp_layout.png
+layout_png: $(DRAWN:%=build/layout/%.png)
+	for cell in $(DRAWN); do cp build/layout/$$cell.png doc/$${cell}_layout.png; done
 
-# DRC, LVS and extraction of the drawn cell, then its figures at CORNER
+# DRC, LVS and extraction of one drawn cell (CELL), then its figures at CORNER
+FIGURES_opamp      = @$(PYTHON) -m commands.make_targets opamp --corner "$(CORNER)"
+FIGURES_integrator = signoff sim signoff/integrator.toml ramp --corner "$(CORNER)" --samples 0
+
 extract: all layout
-	signoff run signoff/opamp.toml --only drc,lvs,pex
-	@$(PYTHON) -m commands.make_targets opamp --corner "$(CORNER)"
+	@test -n "$(filter $(CELL),$(DRAWN))" || { echo "CELL must be one of: $(DRAWN)"; exit 1; }
+	signoff run signoff/$(CELL).toml --only drc,lvs,pex
+	$(FIGURES_$(CELL))
 
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off run
