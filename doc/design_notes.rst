@@ -124,6 +124,12 @@ Each note below records one failure met while the blocks were designed, its caus
 2.10 Codes over temperature after one trim at 27 C
    make temperature (commands/temperature.py, commit e22aaf9, doc/temperature.rst) ran the trim search at 27 C, which gave code 7 at tt and code 1 at ss with wcs passives and VDDA 3.0 V, and then converted 0.85 V and 1.05 V in the fine range on transistors (the adc bench as it stands on this branch, the first conversion after power-up, amplifier extracted) at -20, 27 and 110 C with that code held. No code moved: 116 and 202 at tt, 117 and 203 at ss, and the fractional trip codes moved by at most 0.31 (tt) and 0.41 counts (ss, -20 C, 1.05 V). The same run on the rppd integrator of commit 7e4845e (scratch copy of the tree) moved the codes by -1 and +2 at 0.85 V and by -2 and +3 at 1.05 V at both processes (115, 116, 118 and 200, 202, 205 at tt). The slope bench at tt gives 0.23405, 0.23443 and 0.23382 V/us at -20, 27 and 110 C, 0.26% apart at most, against 2.54% before.
 
+2.11 Resistor lengths of the schematic off the drawing grid
+   The first DRC of the drawn resistors failed with off-grid errors on every edge of the rppd and rhigh PCells, because the schematic gives lengths such as 42.449 um and 1.446 um, and the PCells draw them exactly, off the 5 nm grid. The layout script now draws each length rounded to the grid (42.45 um, 1.445 um), which moves a unit's length by 0.07% at most (RTRIMH4), 0.03% for RTRIMH8 and 0.02% or less for the others, and which LVS accepts within its 1%. The schematic keeps its values. The extracted netlist simulates the drawn lengths. The tie contacts were also off the grid at first, where a row's height came from a PCell's outline, so rows and jumpers are now placed on a 10 nm grid.
+
+2.12 Dummy ring missing from a layout that passed DRC and LVS
+   The first drawn integrator passed DRC, LVS and extraction with only the tabs of the dummy ring in place and none of its 16 MIM units, because the script placed the units of C1 and C2 and not the dummies. LVS drops a capacitor whose plates are both on VSS, so it cannot see a missing dummy. The script now places a unit at every dummy position, and the GDS holds 29 MIM units (9 of C1 and C2, 16 dummies, COUT, CSTART, CGFINE and CGCOARSE), which was counted on the GDS after the change.
+
 3. Front end and comparator
 ===========================
 

@@ -139,8 +139,8 @@ UPPER_NETS = {"VREF", "DIV_TOP", "VSTART", "DIV_BOT", "N", "R1", "R2", "R3", "R4
 
 # MOS rows: T is a substrate tie and T:net an n-well tie. Each row sends the
 # nets named after it up, and the rest down.
-RANGE_ROW = ("T MRST MRSTD T MTIE T MFINEN T T:VDDA MFINEP T:VDDA",
-             {"RESET", "RESET_B", "COARSE_GATE", "FINE_GATE", "VDDA"})
+RANGE_ROW = ("T MRST MRSTD T MTIE T MFINEN T T:VDDA MFINEP T:VDDA", {"N", "OUT", "X", "VSS"})
+FILTER_NETS = {"COARSE", "COARSE_B", "FINE_GATE", "COARSE_GATE"}
 TRIM_ROW = ("T MTRIM3 MPTRIM3 T MTRIM2 MPTRIM2 T MTRIM1 MPTRIM1 T MTRIM0 MPTRIM0 T MPRE T MRET T",
             {"T8", "T4", "T2", "T1", "RRET", "PX", "PT8", "PT4", "PT2", "PT1", "VSS"})
 GATE_ROW = ("T MTRIMN3 MTRIMN2 T MTRIMN1 MTRIMN0 T T:VDD MTRIMP3 MTRIMP2 MTRIMP1 MTRIMP0 T:VDD",
@@ -324,23 +324,29 @@ class Resistor:
 
 
 class Plate:
-    """A MIM capacitor of a row whose pins drop from its lower edge."""
+    """A MIM capacitor of a row whose pins leave from its lower edge, or from its
+    upper edge in a row below its channel."""
 
-    def __init__(self, drawing, name):
-        self.name = name
+    def __init__(self, drawing, name, up=False):
+        self.name, self.up = name, up
         self.side, self.top_net, self.bottom_net = CAPS[name]
         self.cell = drawing.pcell("cmim", w=um(self.side), l=um(self.side))
         self.width = self.side + 1.2
         self.height = self.side + 1.2 + DROP + 1.0
-        self.pins = [{"dx": 3.5, "side": -1, "net": self.bottom_net, "layer": "m3"},
-                     {"dx": 9.5, "side": -1, "net": self.top_net, "layer": "m3"}]
+        side = 1 if up else -1
+        self.pins = [{"dx": 3.5, "side": side, "net": self.bottom_net, "layer": "m3"},
+                     {"dx": 9.5, "side": side, "net": self.top_net, "layer": "m3"}]
 
     def draw(self, drawing, x, y, band):
-        plate_y = y + DROP + 1.0
+        if self.up:
+            plate_y = y + band - self.height
+            edge, drop_y = plate_y + self.width, plate_y + self.width + DROP
+        else:
+            plate_y = y + DROP + 1.0
+            edge, drop_y = plate_y, plate_y - DROP
         drawing.place(self.cell, x + 0.6, plate_y + 0.6)
-        drop_y = plate_y - DROP
-        bottom_plate_pin(drawing, x + 3.5, plate_y, drop_y)
-        top_plate_pin(drawing, x + 9.5, plate_y, drop_y)
+        bottom_plate_pin(drawing, x + 3.5, edge, drop_y)
+        top_plate_pin(drawing, x + 9.5, edge, drop_y)
         return [drop_y, drop_y]
 
 
@@ -363,15 +369,17 @@ def stack(drawing, x, y, top="m5"):
         drawing.square("tm1", x, y, 2.0)
 
 
-def bottom_plate_pin(drawing, x, plate_y, drop_y):
-    """A Metal5 tab from a plate's lower edge down to a via stack."""
-    drawing.box("m5", x - 0.8, drop_y - 0.5, x + 0.8, plate_y)
+def bottom_plate_pin(drawing, x, edge, drop_y):
+    """A Metal5 tab from a plate's edge out to a via stack."""
+    out = 1 if drop_y > edge else -1
+    drawing.box("m5", x - 0.8, drop_y + out * 0.5, x + 0.8, edge)
     stack(drawing, x, drop_y)
 
 
-def top_plate_pin(drawing, x, plate_y, drop_y):
-    """A TopMetal1 tab from a top plate down past the Metal5 plate to a via stack."""
-    drawing.box("tm1", x - 1.0, drop_y - 1.0, x + 1.0, plate_y + 0.6 + 0.54 + 1.0)
+def top_plate_pin(drawing, x, edge, drop_y):
+    """A TopMetal1 tab from a top plate out past the Metal5 plate to a via stack."""
+    out = 1 if drop_y > edge else -1
+    drawing.box("tm1", x - 1.0, drop_y + out * 1.0, x + 1.0, edge - out * (0.6 + 0.54 + 1.0))
     stack(drawing, x, drop_y, top="tm1")
 
 
@@ -438,6 +446,8 @@ class Array:
 
         # Dummies: plates tied together by a tab on the outer side, up to the shield
         for column, row in self.dummies:
+            px, py = self.plate(x0, y0, column, row)
+            drawing.place(self.cells[28.8], px + 0.6, py + 0.6)
             self.dummy_tab(drawing, x0, y0, column, row)
 
         # Exits down the lanes
@@ -634,7 +644,8 @@ class Channel:
                     drawing.box("m1", pin["x"] - 0.13, pin["y"], pin["x"] + 0.13, track + direction * 0.145)
                     drawing.square("via1", pin["x"], track, 0.19)
                 else:
-                    drawing.box("m3", pin["x"] - 0.16, pin["y"], pin["x"] + 0.16, track - 0.16)
+                    direction = 1 if pin["y"] < track else -1
+                    drawing.box("m3", pin["x"] - 0.16, pin["y"], pin["x"] + 0.16, track + direction * 0.16)
                     drawing.square("via2", pin["x"], track, 0.19)
         for tracks, spans in ((low_y, self.lower), (high_y, self.upper)):
             for net, (x_lo, x_hi) in spans.items():
@@ -688,9 +699,10 @@ def main():
     upper.pins = [dict(pin, x=x + pin["dx"]) for element, x in zip(upper.elements, upper.places) for pin in element.pins]
     upper.right = upper.places[-1] + array.width
 
-    switches = mos_row(drawing, *RANGE_ROW, upper.right + 10.0)
-    filters = Row([Resistor(drawing, "RGCOARSE", upper=set()), Resistor(drawing, "RGFINE", upper=set()),
-                   Plate(drawing, "CGCOARSE"), Plate(drawing, "CGFINE")], switches.left)
+    # Range switches beside the string, their gate filters below them
+    switches = mos_row(drawing, *RANGE_ROW, string.right + 6.0)
+    filters = Row([Resistor(drawing, "RGCOARSE", upper=FILTER_NETS), Resistor(drawing, "RGFINE", upper=FILTER_NETS),
+                   Plate(drawing, "CGCOARSE", up=True), Plate(drawing, "CGFINE", up=True)], switches.left)
 
     trim_names = {name for name in STRING.split() if "TRIM" in name}
     trim_x = [x for element, x in zip(string.elements, string.places) if getattr(element, "name", "") in trim_names]
@@ -700,8 +712,8 @@ def main():
     gates = mos_row(drawing, *GATE_ROW, 0.0)
     gates = mos_row(drawing, *GATE_ROW, even((trims.left + trims.right) / 2 - gates.right / 2))
 
-    # RESET and RESET_B run down a spine beyond the right of the cell, from the
-    # range switches' channel to the trim switches' channel
+    # RESET and RESET_B run down a spine right of the switches, from the range
+    # switches' gate channel to the trim switches' channel
     spine_left = even(max(switches.right, filters.right, string.right) + 4.0)
     spines = {"RESET": spine_left, "RESET_B": spine_left + TRACK * 2}
 
@@ -714,8 +726,8 @@ def main():
     channel_d = Channel([], down(gates))
     channel_c = Channel(up(gates), down(trims), reach=spines)
     channel_b = Channel(up(trims), down(string))
-    channel_a = Channel(up(string), down(upper) + down(switches))
-    channel_g = Channel(up(switches), down(filters), reach=spines)
+    channel_a = Channel(up(string) + up(switches), down(upper))
+    channel_g = Channel(up(filters), down(switches), reach=spines)
 
     # Heights bottom up, then the rows, then the channels between them
     y_gates = channel_d.height
@@ -725,11 +737,12 @@ def main():
     y_string = y_b + channel_b.height
     y_a = y_string + string.band
     y_upper = y_a + channel_a.height
-    y_g = y_upper + switches.band
-    y_filters = y_g + channel_g.height
+    y_switches = y_a - switches.band
+    y_g = y_switches - channel_g.height
+    y_filters = y_g - filters.band
 
     for row, y in ((gates, y_gates), (trims, y_trims), (string, y_string), (upper, y_upper),
-                   (switches, y_upper), (filters, y_filters)):
+                   (switches, y_switches), (filters, y_filters)):
         row.draw(drawing, y)
     for channel, y in ((channel_d, 0.0), (channel_c, y_c), (channel_b, y_b), (channel_a, y_a), (channel_g, y_g)):
         channel.draw(drawing, y)
