@@ -207,7 +207,7 @@ def ring_only(pattern):
 # A pin is a dict: x, net, side (+1 up, -1 down), layer of its vertical
 # (m1 from a device, m3 from a plate) and y, where that vertical starts.
 class Tie:
-    def __init__(self, token, up, well_row):
+    def __init__(self, token, up):
         self.net = token[2:] if ":" in token else "VSS"
         self.well = self.net if ":" in token else None
         self.width, self.height = 0.6, 0.0
@@ -236,9 +236,8 @@ class Transistor:
         self.gate_side = 1 if gate in up else -1
         self.pins = [{"dx": strip.center().x, "side": 1 if net in up else -1, "net": net, "layer": "m1"}
                      for strip, net in zip(found_strips, strips)]
-        self.gates = [gate_poly.left for gate_poly in found_gates]
-        self.pins += [{"dx": left + self.l / 2, "side": self.gate_side, "net": gate, "layer": "m1", "gate": True}
-                      for left in self.gates]
+        self.pins += [{"dx": gate_poly.left + self.l / 2, "side": self.gate_side, "net": gate, "layer": "m1",
+                       "gate": True} for gate_poly in found_gates]
 
     def draw(self, drawing, x, y, band):
         drawing.place(self.cell, x, y)
@@ -274,8 +273,7 @@ class Resistor:
         self.bends = bends
         self.cell = drawing.pcell(model, w="1u", l=um(on_grid(length)), b=bends)
         box = self.cell.dbbox()
-        self.bottom, self.top = box.bottom, box.top
-        self.height = box.height()
+        self.bottom, self.height = box.bottom, box.height()
         ends = drawing.shapes(self.cell, "m1")
         if bends % 2:
             ends = sorted(ends, key=lambda end: end.left)
@@ -663,24 +661,24 @@ class Channel:
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
-def mos_row(drawing, text, up, x0):
-    elements = []
-    well_row = any(token.startswith("T:") for token in text.split())
-    for token in text.split():
-        elements.append(Tie(token, up, well_row) if token.startswith("T") and token[:2] in ("T", "T:")
-                        else Transistor(drawing, token, up))
-    return Row(elements, x0, mos=True)
+def mos_row(drawing, text, up, middle=None, x0=0.0):
+    """A row of transistors and ties from x0, or centred on middle."""
+    elements = [Tie(token, up) if token == "T" or token.startswith("T:") else Transistor(drawing, token, up)
+                for token in text.split()]
+    row = Row(elements, x0, mos=True)
+    if middle is None:
+        return row
+    return Row(elements, even(middle - (row.right - row.left) / 2), mos=True)
 
 
 def string_row(drawing):
-    elements = [Tie("T", set(), False)]
-    for token in STRING.split():
-        if token.startswith("D/"):
-            elements.append(Resistor(drawing, token))
-        else:
-            elements.append(Resistor(drawing, token))
-    elements.append(Tie("T", set(), False))
-    return elements
+    ties = set()
+    return [Tie("T", ties)] + [Resistor(drawing, token) for token in STRING.split()] + [Tie("T", ties)]
+
+
+def filter_row(drawing, x0):
+    return Row([Resistor(drawing, token, upper=FILTER_NETS) if token.startswith("R") else Plate(drawing, token, up=True)
+                for token in FILTER_ROW.split()], x0)
 
 
 def main():
@@ -692,6 +690,7 @@ def main():
         if isinstance(element, Tie):
             element.height = string.band
 
+    # The dummy ring's tabs and the shield reach 6 um past the array's plates
     caps_left = [Plate(drawing, "COUT"), Plate(drawing, "CSTART")]
     array = Array(drawing)
     upper = Row(caps_left + [array], 0.0)
@@ -700,17 +699,13 @@ def main():
     upper.right = upper.places[-1] + array.width
 
     # Range switches beside the string, their gate filters below them
-    switches = mos_row(drawing, *RANGE_ROW, string.right + 6.0)
-    filters = Row([Resistor(drawing, "RGCOARSE", upper=FILTER_NETS), Resistor(drawing, "RGFINE", upper=FILTER_NETS),
-                   Plate(drawing, "CGCOARSE", up=True), Plate(drawing, "CGFINE", up=True)], switches.left)
+    switches = mos_row(drawing, *RANGE_ROW, x0=string.right + 6.0)
+    filters = filter_row(drawing, switches.left)
 
-    trim_names = {name for name in STRING.split() if "TRIM" in name}
-    trim_x = [x for element, x in zip(string.elements, string.places) if getattr(element, "name", "") in trim_names]
-    trims = mos_row(drawing, *TRIM_ROW, 0.0)
-    shift = even((min(trim_x) + max(trim_x)) / 2 - (trims.left + trims.right) / 2)
-    trims = mos_row(drawing, *TRIM_ROW, shift)
-    gates = mos_row(drawing, *GATE_ROW, 0.0)
-    gates = mos_row(drawing, *GATE_ROW, even((trims.left + trims.right) / 2 - gates.right / 2))
+    # Trim switches under the trim segments, their gate inverters under them
+    trim_x = [x for element, x in zip(string.elements, string.places) if "TRIM" in getattr(element, "name", "")]
+    trims = mos_row(drawing, *TRIM_ROW, middle=(min(trim_x) + max(trim_x)) / 2)
+    gates = mos_row(drawing, *GATE_ROW, middle=(trims.left + trims.right) / 2)
 
     # RESET and RESET_B run down a spine right of the switches, from the range
     # switches' gate channel to the trim switches' channel
