@@ -235,6 +235,12 @@ Each note below records one failure met while the blocks were designed, its caus
 2.13 supply_step's growth with the trim string traced
    Note 2.6 left open why supply_step at slow with the step at 1650 ns grew from 0.36 LSB (commit 4bc397a) to 0.62 LSB (commit 8314968). Both commits were checked out in scratch copies of the tree. The supply_path bench (1.15) on their netlists at slow gives the same VDDA-to-OUT gain, 0.95 mV/V at 3.5 MHz in both, and the same shares to 0.5 point at every frequency, so the trim string opened no new path. Their supply_step runs at slow and 1650 ns (signoff sim, each commit's own bench, VHOLD saved) reproduce 0.362 and 0.619 LSB, and the ramp's response to the step is the same in both to 0.01 mV. What moved is the trip against the step. The step starts 1310 ns after the ramp. The reference ramp crossed VHOLD 1408.8 ns after its start in the first commit and 1419.9 ns in the second, because R_int was resized for the trim (code 141.3 against 142.4), so the crossing fell 1 ns before the step's 100 ns edge ended in the first and 10 ns after it in the second. The stepped ramp crossed VHOLD 9.6 ns late in the first and 5.6 ns late in the second, where the dip had partly recovered. The comparator's delay from that crossing to COMP was 4.6 ns in both references, but in the stepped conversions 5.2 ns shorter while VDDA was still rising (first commit) and 2.0 ns longer just after the edge (second commit). The comparator's own response to the edge therefore cancelled half of the ramp's lag in the first case and added to it in the second, and COMP moved 4.5 ns against 7.6 ns. The figure's growth is a matter of where the trip fell against the edge, which the five step times of the row sample coarsely.
 
+2.14 Resistor lengths of the schematic off the drawing grid
+   The first DRC of the drawn resistors failed with off-grid errors on every edge of the rppd and rhigh PCells, because the schematic gives lengths such as 42.449 um and 1.446 um, and the PCells draw them exactly, off the 5 nm grid. The layout script now draws each length rounded to the grid (42.45 um, 1.445 um), which moves a unit's length by 0.07% at most (RTRIMH4), 0.03% for RTRIMH8 and 0.02% or less for the others, and which LVS accepts within its 1%. The schematic keeps its values. The extracted netlist simulates the drawn lengths. The tie contacts were also off the grid at first, where a row's height came from a PCell's outline, so rows and jumpers are now placed on a 10 nm grid.
+
+2.15 Dummy ring missing from a layout that passed DRC and LVS
+   The first drawn integrator passed DRC, LVS and extraction with only the tabs of the dummy ring in place and none of its 16 MIM units, because the script placed the units of C1 and C2 and not the dummies. LVS drops a capacitor whose plates are both on VSS, so it cannot see a missing dummy. The script now places a unit at every dummy position, and the GDS holds 29 MIM units (9 of C1 and C2, 16 dummies, COUT, CSTART, CGFINE and CGCOARSE), which was counted on the GDS after the change.
+
 3. Front end and comparator
 ===========================
 

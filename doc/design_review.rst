@@ -164,7 +164,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - A 0.12 V, 1 ns step on the 1.2 V rail moved the code 0.16 LSB at tt, likely through the trim switches, whose gates sit on VDD.
      - Minor
      - Within limits. The integrator's layout keeps the VDD and TRIM lines away from N, X and VSTART and crosses them at right angles (L1).
-     - The wiring capacitances of N, X and VSTART to VDD and the TRIM lines in the extracted integrator (design note 2.14). No bench steps VDD.
+     - The extraction of the drawn integrator gives no wiring capacitance from N, X, OUT or VSTART to VDD or the TRIM lines, and under 0.06 fF from N and OUT to RESET and RESET_B (signoff run of signoff/integrator.toml, datasheet section on the drawn integrator). No bench steps VDD.
    * - M14
      - make linearity printed the INL from the first transition at or above 0.6 V under the label of transitions 1 to 255, and printed neither the figures over 1 to 255 nor the missing codes.
      - Minor
