@@ -718,11 +718,14 @@ def main():
     def down(row):
         return [pin for pin in row.pins if pin["side"] < 0]
 
+    def reaching(pins):
+        return {net: x for net, x in spines.items() if any(pin["net"] == net for pin in pins)}
+
     channel_d = Channel([], down(gates))
-    channel_c = Channel(up(gates), down(trims), reach=spines)
+    channel_c = Channel(up(gates), down(trims), reach=reaching(up(gates) + down(trims)))
     channel_b = Channel(up(trims), down(string))
     channel_a = Channel(up(string) + up(switches), down(upper))
-    channel_g = Channel(up(filters), down(switches), reach=spines)
+    channel_g = Channel(up(filters), down(switches), reach=reaching(up(filters) + down(switches)))
 
     # Heights bottom up, then the rows, then the channels between them
     y_gates = channel_d.height
@@ -742,8 +745,10 @@ def main():
     for channel, y in ((channel_d, 0.0), (channel_c, y_c), (channel_b, y_b), (channel_a, y_a), (channel_g, y_g)):
         channel.draw(drawing, y)
 
-    # Spines
+    # Spines, where both channels hold the net
     for net, x in spines.items():
+        if net not in channel_c.reach or net not in channel_g.reach:
+            continue
         low, high = channel_c.track(net), channel_g.track(net)
         drawing.box("m3", x - 0.16, low - 0.16, x + 0.16, high + 0.16)
         drawing.square("via2", x, low, 0.19)
