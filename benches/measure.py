@@ -617,11 +617,14 @@ def ramp_pair(table, deviations=True):
     return figures, fine_start
 
 
-def bench_slope(folder, trims=True):
+def bench_slope(folder, trims=True, deviations=True):
     """Slope ratio and deviations of a fine and a coarse ramp, and with trims the fine ramps
-    at the ends of the trim range from their own tables."""
+    at the ends of the trim range from their own tables. Without deviations the ramps need
+    only pass 1.0 V, and the slopes and their ratio are read."""
     table = read_table(folder / "slope.dat")
-    figures, fine_start = ramp_pair(table)
+    figures, fine_start = ramp_pair(table, deviations)
+    if not deviations:
+        return figures
 
     # The deck's own code (7 unless the run sets trim) and the fine ramps at codes 0 and 15
     deck_code = int(float(os.environ.get("SIGNOFF_TRIM", "7")))

@@ -15,10 +15,12 @@ vlogic  vdd  0 {vdd_logic}
 vref    vref_source 0 1.2
 rref    vref_source vref 100
 
-* Fine ramp from 0.2 us, coarse ramp from 4.2 us. The operating point is the
-* settled reset state, so the fine ramp needs no longer reset before it.
-vreset  reset_in  0 pwl(0 {vdd_logic} 0.2u {vdd_logic} 0.2002u 0 3.2u 0 3.2002u {vdd_logic} 4.2u {vdd_logic} 4.2002u 0)
-vcoarse coarse_in 0 pwl(0 0 3.4u 0 3.4002u {vdd_logic})
+* Fine ramp from 0.2 us, coarse ramp 1 us after it ends. The operating point
+* is the settled reset state, so the fine ramp needs no longer reset before
+* it. Mismatch samples after the first end both ramps once they have passed
+* 1.0 V at every corner, since only their slopes are read.
+vreset  reset_in  0 pwl(0 {vdd_logic} 0.2u {vdd_logic} 0.2002u 0 {fine_end} 0 {{fine_end}+0.2n} {vdd_logic} {coarse_start} {vdd_logic} {{coarse_start}+0.2n} 0)
+vcoarse coarse_in 0 pwl(0 0 {coarse_at} 0 {{coarse_at}+0.2n} {vdd_logic})
 xbuf_reset  reset_l  reset_in  vdd 0 sg13g2_buf_1
 xbuf_coarse coarse_l coarse_in vdd 0 sg13g2_buf_1
 xreset_up   vdda vdd 0 reset_l  reset_h  reset_h_b  level_up
@@ -46,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ramp) v(reset_l) v(coarse_l)
 let logic = @vlogic[dc]
-tran 5n 7.2u
+tran 5n {stop}
 let reset = v(reset_l)
 let coarse = v(coarse_l)
 wrdata slope.dat v(ramp) reset coarse

@@ -21,8 +21,14 @@ DONE_MARK  = "slope done"
 FULL_SEEDS = ("", "1")
 
 
+# Ramp timing: the whole ramps, which the deviation figures read, and the
+# short ones of later samples, which pass 1.0 V at slow with 0.2 us to spare
+WHOLE = {"fine_end": "3.2u", "coarse_at": "3.4u", "coarse_start": "4.2u", "stop": "7.2u"}
+SHORT = {"fine_end": "2.6u", "coarse_at": "2.8u", "coarse_start": "3.6u", "stop": "4.9u"}
+
+
 def write_deck(folder, short):
-    text = fill(DECK, {"ramp_gen": RAMP_GEN})
+    text = fill(DECK, {"ramp_gen": RAMP_GEN, **(SHORT if short else WHOLE)})
     if short:
         if SAMPLE_END not in text:
             raise MeasureError(f"{DECK.name} has no line '{SAMPLE_END}'")
@@ -35,7 +41,7 @@ def run(folder, header, netlist):
     prepare(folder, header, netlist)
     write_deck(folder, not trims)
     run_ngspice(folder, "slope.sp", DONE_MARK)
-    return measure.bench_slope(folder, trims=trims)
+    return measure.bench_slope(folder, trims=trims, deviations=trims)
 
 
 def main():

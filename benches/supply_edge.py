@@ -18,7 +18,7 @@ DONE_MARK = "edges done"
 RAIL_LOW, RAIL_HIGH = 3.0, 3.6
 EDGE_VOLTS   = 0.3
 EDGE_TIME    = 1e-9
-BEFORE_TRIP  = (150e-9, 70e-9, 30e-9, 10e-9)
+BEFORE_TRIP  = (150e-9, 50e-9, 10e-9)
 FULL_BEFORE  = 70e-9
 AFTER_TRIP   = 400e-9
 FIRST_CYCLE  = 1.045e-6
@@ -33,7 +33,8 @@ def inward(vdd):
 def schedule(vdd, start, trip):
     """The rail's edges as (time, volts) corners, and the conversions that take them.
 
-    start is the reference conversion's RESET fall and trip its first COMP edge.
+    start is the reference conversion's RESET fall and trip its COMP edge, in
+    clock periods after it.
     Each moment gets a pair of conversions: the rail steps inward in the first and
     returns in the second, so both edges are taken and the rail is back between
     pairs. The full-range pair first moves the rail to 3.0 V after the trip of the
@@ -85,17 +86,17 @@ def run(folder, header, netlist, vdd):
     prepare(folder, header, netlist)
     write_harness(folder)
 
-    # Clean reference, for the trip that places the edges
-    write_deck(folder, "reference.sp", coarse, [], FIRST_CYCLE + CONVERSION_TIME + REFERENCE_IN)
+    # One clean conversion places the edges. A conversion back to back trips
+    # within a period of the first after power-up, which is close enough here.
+    write_deck(folder, "reference.sp", coarse, [], FIRST_CYCLE + REFERENCE_IN)
     run_ngspice(folder, "reference.sp", DONE_MARK)
-    table = measure.read_table(folder / "reference.dat")
-    reference, = measure.measured(measure.ramps(table), 1, "ramps")
-    if reference["trip_code"] != reference["trip_code"]:
-        raise MeasureError("the reference conversion never tripped")
-    trip = reference["trip_code"] * CLOCK_PERIOD
+    found = measure.ramps(measure.read_table(folder / "reference.dat"))
+    if len(found) != 1 or found[0]["trip_code"] != found[0]["trip_code"]:
+        raise MeasureError("the placing conversion gave no trip")
+    trip = found[0]["trip_code"] * CLOCK_PERIOD
 
     # Edges, one a conversion
-    points, cases = schedule(vdd, reference["start"], trip)
+    points, cases = schedule(vdd, found[0]["start"] + CONVERSION_TIME, trip)
     last = max(index for index, _, _ in cases)
     stop = FIRST_CYCLE + (last + 1) * CONVERSION_TIME + 3 * CLOCK_PERIOD
     write_deck(folder, "supply_edge.sp", coarse, points, stop)

@@ -15,23 +15,23 @@ import numpy as np  # noqa: E402
 from benches import measure, supply_edge  # noqa: E402
 from benches.measure import CLOCK_PERIOD, MeasureError, column, read_table  # noqa: E402
 
-# The 300 mV edges 70 ns before the trip, and the window drawn around them
-BEFORE_TRIP = 70e-9
+# The 300 mV edges 150 ns before the trip, and the window drawn around them
+BEFORE_TRIP = 150e-9
 WINDOW = (-5e-9, 60e-9)
 LSB = measure.lsb_volts(0)
 
 
 def kicks(folder, vdd):
     """Ramp less the clean reference ramp around the inward and the return edge of one run."""
-    reference = read_table(folder / "reference.dat")
-    clean, = measure.measured(measure.ramps(reference), 1, "ramps")
-    _, cases = supply_edge.schedule(vdd, clean["start"], clean["trip_code"] * CLOCK_PERIOD)
     table = read_table(folder / "supply_edge.dat")
     time, ramp = column(table, "time"), column(table, "ramp")
     found = measure.ramps(table)
+    if len(found) < 2:
+        raise MeasureError(f"{folder} holds no reference conversion")
+    trip = found[1]["trip_code"] * CLOCK_PERIOD
+    _, cases = supply_edge.schedule(vdd, found[1]["start"], trip)
     if len(found) < max(index for index, _, _ in cases) + 1:
         raise MeasureError(f"{folder} holds {len(found)} ramps, fewer than its schedule")
-    trip = clean["trip_code"] * CLOCK_PERIOD
     moments = np.linspace(*WINDOW, 651)
     traces = {}
     for index, before, kind in cases:
@@ -58,7 +58,7 @@ def draw(runs, vdd, path):
     axes.axvline(10, color="0.5", linewidth=0.6)
     axes.set_xlabel("time after the start of the 1 ns edge (ns)")
     axes.set_ylabel("ramp less clean ramp (mV)")
-    axes.set_title("300 mV VDDA edges 70 ns before the trip of 0.85 V, fine, tt")
+    axes.set_title("300 mV VDDA edges 150 ns before the trip of 0.85 V, fine, tt")
     axes.legend(fontsize=8)
     canvas.tight_layout()
     canvas.savefig(path, dpi=100, metadata={"Software": None})

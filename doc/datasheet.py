@@ -37,7 +37,7 @@ SOURCES = {
     "logic":     "RTL in Icarus",
     "flow":      "OpenROAD flow",
 }
-TRANSISTORS = "transistors, amplifier extracted"
+TRANSISTORS = "transistors, amplifier and integrator extracted"
 
 
 class DatasheetError(Exception):
@@ -342,25 +342,67 @@ def noise_lines(folder):
     return lines
 
 
-def opamp_figures(folder):
+def drawn_figures(folder, cell):
+    """Area and extracted wiring capacitance of a drawn cell, from its sign-off run."""
     report = Path(folder) / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report} is missing")
     text = report.read_text()
-    area = re.search(r'"opamp\.area_um2":\s*([\d.]+)', text)
-    wiring = re.search(r'"opamp\.wiring_fF":\s*([\d.]+)', text)
+    area = re.search(rf'"{cell}\.area_um2":\s*([\d.]+)', text)
+    wiring = re.search(rf'"{cell}\.wiring_fF":\s*([\d.]+)', text)
     if not area or not wiring:
-        raise DatasheetError(f"{report} gives no area or wiring of the amplifier")
+        raise DatasheetError(f"{report} gives no area or wiring of the {cell}")
     return float(area[1]), float(wiring[1])
 
 
-def document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending, drifts):
+SUPPLY_GAINS = (("3m5", "3.5 MHz"), ("30m", "30 MHz"), ("100m", "100 MHz"), ("300m", "300 MHz"))
+
+
+def supply_gain_lines(folder):
+    """VDDA-to-OUT gain while ramping, from the opamp bench's nominal run at each corner."""
+    runs = bench_values(folder, "opamp", "")
+    lines = []
+    for corner in CORNERS:
+        values = runs.get(corner)
+        names = [f"supply_gain_{name}_mv_per_v" for name, _ in SUPPLY_GAINS]
+        if values is None or any(name not in values for name in names):
+            raise DatasheetError(f"no supply gains of the opamp bench at {corner} in {folder}/spec/opamp")
+        lines.append([corner] + [f"{values[name]:.2f}" for name in names])
+    return lines
+
+
+EDGE_FIGURES = ("edge_shift_lsb", "worst_before_ns", "full_edge_shift_lsb", "ramp_kick_mv", "ramp_settle_mv",
+                "comp_glitches")
+
+
+def edge_lines(folder):
+    """supply_edge figures of each run, fine at every corner and coarse where it ran."""
+    lines = []
+    for name, values in sorted(bench_values(folder, "supply_edge", "").items()):
+        found = re.fullmatch(r"(\w+?)_coarse_([01])(?:\.0)?", name)
+        if not found or found[1] not in CORNERS:
+            continue
+        if any(figure not in values for figure in EDGE_FIGURES):
+            raise DatasheetError(f"the supply_edge run {name} lacks a figure")
+        lines.append([found[1], RANGE_NAMES[int(found[2])]] + [
+            f"{values['edge_shift_lsb']:.2f}", f"{values['worst_before_ns']:.0f}", f"{values['full_edge_shift_lsb']:.2f}",
+            f"{values['ramp_kick_mv']:+.1f}", f"{values['ramp_settle_mv']:.2f}", f"{values['comp_glitches']:.0f}"])
+    if not any(line[1] == "fine" for line in lines):
+        raise DatasheetError(f"no fine supply_edge run in {folder}/spec/supply_edge")
+    lines.sort(key=lambda line: (line[1] != "fine", CORNERS.index(line[0])))
+    return lines
+
+
+def document(stamps, lines, own, trims, noises, drawn, gains, edges, pending, drifts):
+    stamp, opamp_stamp, integrator_stamp = stamps["adc"], stamps["opamp"], stamps["integrator"]
     run = f"the sign-off run of commit {stamp['commit']} on {stamp['date']}"
     opamp_run = f"the sign-off run of commit {opamp_stamp['commit']} on {opamp_stamp['date']}"
-    verdicts = (f"That run gave SIGNOFF {stamp['verdict']} on signoff/adc.toml, and {opamp_run} "
-                f"gave SIGNOFF {opamp_stamp['verdict']} on signoff/opamp.toml.")
+    integrator_run = f"the sign-off run of commit {integrator_stamp['commit']} on {integrator_stamp['date']}"
+    verdicts = (f"That run gave SIGNOFF {stamp['verdict']} on signoff/adc.toml, SIGNOFF {opamp_stamp['verdict']} "
+                f"on signoff/opamp.toml and SIGNOFF {integrator_stamp['verdict']} on signoff/integrator.toml.")
     binding = [line for line in lines if not line["stretch"]]
     stretch = [line for line in lines if line["stretch"]]
+    (opamp_area, opamp_wiring), (integrator_area, integrator_wiring), ramp_row = drawn
 
     def row_cells(line):
         return [line["name"], line["about"], line["limit"], f"{line['worst']} {line['unit']}".strip(),
@@ -418,11 +460,11 @@ A conversion is 300 cycles of CLK. The sequence below repeats while ENABLE is hi
     ["0", "SAMPLE rises, RANGE is registered into COARSE, RESET is high"],
     ["32", "SAMPLE falls, the input is held"],
     ["34", "RESET falls, the ramp leaves VSTART"],
-    ["36 to 291", "256 counts, the first synchronised COMP edge latches the count"],
+    ["36 to 291", "256 counts, the first of three synchronised high COMP samples latches the count"],
     ["292", "RESET rises as the counting window closes, the ramp returns to VSTART"],
     ["299", "CODE, OVER and VALID are updated"],
 ])}
-The count starts two cycles after RESET falls, which is the synchroniser's latency, so the count at the synchronised edge is the code. A COMP already high when counting starts gives code 0, and a window without a trip gives 255 with OVER set. RESET rises at cycle 292 rather than at the next cycle 0, so every ramp is reset for at least 42 cycles, and a conversion after a pause reads as one run back to back.
+The count starts two cycles after RESET falls, which is the synchroniser's latency, so the count at the synchronised edge is the code. A trip needs COMP high in three consecutive synchronised samples, and the code is the count of the first of them, so a COMP pulse of one or two periods leaves the count running. A COMP already high when counting starts gives code 0, and a window without a trip gives 255 with OVER set. RESET rises at cycle 292 rather than at the next cycle 0, so every ramp is reset for at least 42 cycles, and a conversion after a pause reads as one run back to back.
 
 4. Transfer function
 ====================
@@ -432,20 +474,35 @@ The code is floor((VIN - Vz) / LSB), clamped to 0 and 255, where Vz (about 0.58 
 5. Electrical characteristics
 =============================
 
-The table below holds every row of the specification with its worst figure over the corners and mismatch samples that the row names, from {run}. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, rppd and cmim wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs), with VDD at 1.2, 1.08, 1.08 and 1.32 V. Transistor rows simulate the extracted amplifier and the other blocks' schematics, with ramp_ctrl in Icarus. signoff marks these rows met on the schematic because every block but the amplifier stays schematic. {verdicts}
+The table below holds every row of the specification with its worst figure over the corners and mismatch samples that the row names, from {run}. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, rppd and cmim wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs), with VDD at 1.2, 1.08, 1.08 and 1.32 V. Transistor rows simulate the extracted amplifier and integrator and the other four blocks' schematics, with ramp_ctrl in Icarus. signoff marks these rows met on the schematic because the comparator, the sample-and-hold, the bias and the level shifters stay schematic. {verdicts}
 
 {table(header, [row_cells(line) for line in binding], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
 The stretch rows below are printed and gate nothing.
 
 {table(header, [row_cells(line) for line in stretch], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
+The rows below are the project's own. They hold the code under 1 ns VDDA edges and the coarse range under the VDDA step, which the specification does not lock.
+
+{table(header, [row_cells(line) for line in own], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
+The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 70, 30 and 10 ns before the trip of 0.85 V, and once from 3.0 V to 3.6 V and back 70 ns before it. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the shift for the full-range edges, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge and after them, and the COMP glitches seen.
+
+{table(["Corner", "Range", "Shift (LSB)", "Before trip (ns)", "Full range (LSB)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)", "Glitches"], edges)}
+The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fine range, is given below from the amplifier bench's runs without mismatch in {run}. 3.5 MHz is the band of a 100 ns step and 30 to 300 MHz that of a 1 ns edge.
+
+{table(["Corner"] + [f"Gain at {label} (mV/V)" for _, label in SUPPLY_GAINS], gains)}
+.. figure:: datasheet_edge.png
+
+   The ramp less a clean conversion's under 300 mV, 1 ns VDDA edges 70 ns before the trip at tt, fine, before and after the repairs of the supply path (make edge_plot, whose legend names the commit of each run; the runs are outside CI). The shaded band is one fine LSB.
+
 The gain holds over temperature. With the trim search's code at 27 C held, the span of the fine trip from 0.85 V to 1.05 V changes from its value at 27 C as the table below gives, from transistor conversions by make temperature on commit {drifts[0]} (doc/temperature.rst).
 
 {table(["Process and supply", "Trim code", "Gain change at -20 C (%)", "Gain change at 110 C (%)"], drifts[1])}
-The drawn amplifier alone gives the figures below, from {opamp_run}.
+The drawn amplifier and integrator alone give the figures below, from {opamp_run} and {integrator_run}.
 
-{table(["Figure", "Value"], [
-    ["area (bounding box)", f"{area:,.0f} um2"],
-    ["extracted wiring capacitance", f"{wiring:,.0f} fF"],
+{table(["Figure", "Amplifier", "Integrator"], [
+    ["area (bounding box)", f"{opamp_area:,.0f} um2", f"{integrator_area:,.0f} um2"],
+    ["extracted wiring capacitance", f"{opamp_wiring:,.0f} fF", f"{integrator_wiring:,.0f} fF"],
+    ["DRC (kit's KLayout deck), LVS", f"SIGNOFF {opamp_stamp['verdict']}", f"SIGNOFF {integrator_stamp['verdict']}"],
+    [ramp_row["about"], "", f"{ramp_row['worst']} at {ramp_row['where']} ({ramp_row['limit']})"],
 ])}
 .. figure:: datasheet_ramps.png
 
@@ -478,11 +535,15 @@ The input-referred noise below is an estimate from .noise of the amplifier and i
 8. Layout
 =========
 
-The amplifier core is drawn by layout/opamp.py with the kit's PCells and simulated from its extracted netlist (C only). The other blocks are simulated from their schematics.
+The amplifier core and the integrator are drawn by layout/opamp.py and layout/integrator.py with the kit's PCells and simulated from their extracted netlists (C only). The integrator holds C1 and C2 in one common-centroid array of unit MIMs with C2's small unit at its centre, a ring of dummy units and a VSS shield above, and R_int, its trim segments and the pre-bias string in one array of 1 um units with shared end dummies. The other blocks are simulated from their schematics.
 
 .. figure:: opamp_layout.png
 
    Drawn amplifier (make layout_png).
+
+.. figure:: integrator_layout.png
+
+   Drawn integrator (make layout_png).
 
 9. Open items
 =============
@@ -500,6 +561,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/datasheet.py")
     parser.add_argument("--adc", default=str(ROOT / "build" / "signoff" / "adc"))
     parser.add_argument("--opamp", default=str(ROOT / "build" / "signoff" / "opamp"))
+    parser.add_argument("--integrator", default=str(ROOT / "build" / "signoff" / "integrator"))
     parser.add_argument("--temperature", default=str(ROOT / "build" / "temperature"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
@@ -507,21 +569,27 @@ def main(argv=None):
     try:
         rows = spec_rows(ROOT / "signoff" / "adc.limits.toml")
         lines = results(rows, read_summary(Path(arguments.adc) / "spec" / "table.md"))
-        stamp, opamp_stamp = run_stamp(arguments.adc), run_stamp(arguments.opamp)
+        own = results(spec_rows(ROOT / "signoff" / "adc.toml"), read_summary(Path(arguments.adc) / "spec" / "table.md"))
+        stamps = {name: run_stamp(getattr(arguments, name)) for name in ("adc", "opamp", "integrator")}
         trims, noises = trim_lines(), noise_lines(arguments.adc)
         drifts = drift_lines(Path(arguments.temperature))
-        area, wiring = opamp_figures(arguments.opamp)
+        ramp_row, = results(spec_rows(ROOT / "signoff" / "integrator.limits.toml")[:1],
+                            read_summary(Path(arguments.integrator) / "spec" / "table.md"))
+        drawn = (drawn_figures(arguments.opamp, "opamp"), drawn_figures(arguments.integrator, "integrator"), ramp_row)
+        gains, edges = supply_gain_lines(arguments.adc), edge_lines(arguments.adc)
         plot_ramps(arguments.adc, out / "datasheet_ramps.png")
         plot_transfer(read_transfers(arguments.adc), out / "datasheet_transfer.png")
         plot_psrr(arguments.opamp, out / "datasheet_psrr.png")
         plot_startup(arguments.adc, out / "datasheet_startup.png")
-        text = document(stamp, opamp_stamp, lines, trims, noises, area, wiring, pending_rows(ROOT / "signoff" / "pending"),
+        if not (out / "datasheet_edge.png").is_file():
+            raise DatasheetError(f"{out / 'datasheet_edge.png'} is missing; run make edge_plot")
+        text = document(stamps, lines, own, trims, noises, drawn, gains, edges, pending_rows(ROOT / "signoff" / "pending"),
                         drifts)
     except (DatasheetError, MeasureError, KeyError, CrossingError, temperature.TemperatureError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
     (out / "datasheet.rst").write_text(text)
-    print(f"wrote {out / 'datasheet.rst'} and four plots from {stamp['commit']}")
+    print(f"wrote {out / 'datasheet.rst'} and four plots from {stamps['adc']['commit']}")
     return 0
 
 

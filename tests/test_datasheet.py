@@ -100,3 +100,42 @@ def test_a_corner_without_runs_fails(tmp_path):
     (tmp_path / "spec" / "slope" / "slow_cold_sample_1").mkdir(parents=True)
     with pytest.raises(datasheet.DatasheetError, match="no run"):
         datasheet.nominal_run(tmp_path, "slope", "slow")
+
+
+# ----------------------------------------------------------------------------
+# Supply edges and gains
+# ----------------------------------------------------------------------------
+def edge_run(folder, name, shift, kick):
+    run = folder / "spec" / "supply_edge" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"edge_shift_lsb = {shift}\nworst_before_ns = 30\nfull_edge_shift_lsb = 0.8\n"
+                                     f"ramp_kick_mv = {kick}\nramp_settle_mv = 1.2\ncomp_glitches = 0\n")
+
+
+def test_edge_lines_list_fine_first_and_every_corner(tmp_path):
+    edge_run(tmp_path, "tt_coarse_1.0", 0.35, 4.3)
+    edge_run(tmp_path, "slow_cold_coarse_0.0", 0.48, 4.1)
+    edge_run(tmp_path, "slow_coarse_0.0", 0.66, -4.4)
+    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2)
+    lines = datasheet.edge_lines(tmp_path)
+    assert [line[:2] for line in lines] == [["tt", "fine"], ["slow", "fine"], ["slow_cold", "fine"], ["tt", "coarse"]]
+    assert lines[1][2] == "0.66" and lines[1][5] == "-4.4"
+
+
+def test_an_edge_run_without_its_figures_fails(tmp_path):
+    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2)
+    run = tmp_path / "spec" / "supply_edge" / "fast_coarse_0.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("edge_shift_lsb = 0.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.edge_lines(tmp_path)
+
+
+def test_supply_gains_need_every_corner(tmp_path):
+    for corner in ("tt", "slow", "slow_cold"):
+        run = tmp_path / "spec" / "opamp" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("".join(f"supply_gain_{name}_mv_per_v = 3.0\n"
+                                                 for name in ("3m5", "30m", "100m", "300m")))
+    with pytest.raises(datasheet.DatasheetError, match="fast"):
+        datasheet.supply_gain_lines(tmp_path)

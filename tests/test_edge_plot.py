@@ -15,10 +15,9 @@ from tests.test_supply_edge import edge_run
 def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
     trips = [116.0, 116.3] + [116.3] * 10
     columns = edge_run(trips, [116] * 12)
-    write_table(tmp_path / "reference.dat", {name: values for name, values in columns.items()})
     time, ramp = columns["time"], columns["v(xdut.ramp)"]
-    start = 4 * 300 * PERIOD + 340e-9
-    edge = start + 116.3 * PERIOD - 70e-9
+    start = 2 * 300 * PERIOD + 340e-9
+    edge = start + 116.3 * PERIOD - 150e-9
     columns["v(xdut.ramp)"] = ramp + np.where((time > edge + 2e-9) & (time < edge + 8e-9), 3e-3, 0)
     write_table(tmp_path / "supply_edge.dat", columns)
     moments, traces = edge_plot.kicks(tmp_path, 3.3)
@@ -30,7 +29,6 @@ def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
 
 def test_a_run_too_short_for_its_schedule_fails(tmp_path):
     columns = edge_run([116.0, 116.3, 116.3], [116] * 3)
-    write_table(tmp_path / "reference.dat", columns)
     write_table(tmp_path / "supply_edge.dat", columns)
     with pytest.raises(MeasureError):
         edge_plot.kicks(tmp_path, 3.3)

@@ -37,7 +37,7 @@ def step(time, moments, high=1.2, start_high=False, edge=0.2e-9):
 
 
 def converter_run(trips, codes, period=300 * PERIOD, start=340e-9, volts_per_period=None, cut_last=False,
-                  resolution=0.05e-9):
+                  resolution=0.1e-9):
     """RESET falls at each conversion's start, COMP rises trip periods later, VALID strobes with the code.
 
     With volts_per_period, a ramp column rises from 0.59 V at that rate while RESET is
@@ -339,6 +339,23 @@ def test_slope_bench_of_a_sample_reads_its_own_code_alone(tmp_path, monkeypatch)
     figures = measure.bench_slope(tmp_path, trims=False)
     assert figures["ratio"] == pytest.approx(2.0, rel=1e-3) and "fine_deviation_trim7_lsb" in figures
     assert "fine_deviation_trim0_lsb" not in figures
+
+
+def test_slope_bench_of_short_ramps_reads_the_ratio_alone(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIM", raising=False)
+    time = np.linspace(0, 5e-6, 10001)
+    ramp = np.full_like(time, 0.59)
+    for start, end, slope in ((0.2e-6, 2.6e-6, 0.19e6), (3.6e-6, 5e-6, 0.38e6)):
+        on = (time >= start) & (time < end)
+        ramp[on] = 0.59 + slope * (time[on] - start)
+    write_table(tmp_path / "slope.dat", {"time": time, "v(ramp)": ramp,
+                                         "reset": step(time, [0.2e-6, 2.6e-6, 3.6e-6], start_high=True),
+                                         "coarse": step(time, [2.8e-6])})
+    figures = measure.bench_slope(tmp_path, trims=False, deviations=False)
+    assert figures["ratio"] == pytest.approx(2.0, rel=1e-3)
+    assert set(figures) == {"ratio", "fine_v_per_us", "coarse_v_per_us"}
+    with pytest.raises(MeasureError):
+        measure.bench_slope(tmp_path, trims=False)
 
 
 def test_ramp_slope():

@@ -38,7 +38,9 @@ def test_rail_stays_in_range_and_returns(vdd):
 def test_edges_fall_the_set_time_before_the_trip():
     start, trip = 4.3e-6, 1.16e-6
     points, cases = supply_edge.schedule(3.3, start, trip)
-    for (index, before, _), (moment, _) in zip(cases[:8], points[::2]):
+    count = 2 * len(supply_edge.BEFORE_TRIP)
+    assert len(cases[:count]) == count and {kind for _, _, kind in cases[:count]} == {"inward", "return"}
+    for (index, before, _), (moment, _) in zip(cases[:count], points[::2]):
         assert moment == pytest.approx(start + (index - 1) * 3e-6 + trip - before)
 
 

@@ -2,7 +2,7 @@
 
 tumble-ramp is an 8-bit single-slope ADC that reads a processor's supply rail for on-die telemetry, on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp crosses the held input. One conversion takes 300 clock cycles (3.00 us). A range pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing: a scaled dummy output stage and a dummy level shifter, driven from the diode-connected half of the input stage, set the cascode and load gates of the real output stage, so the ramp holds still when processor activity disturbs the shared 3.3 V rail.
 
-The whole converter runs on transistors, and the amplifier is drawn by script and simulated from its extracted layout in every converter row. A 4-bit slope trim sets the integrator resistor, a Python model of errors and noise gives the linearity over the whole range from block runs at each corner, and the control logic has its own testbench and goes through the kit's OpenROAD flow. The datasheet is doc/datasheet.rst.
+The whole converter runs on transistors, and the amplifier and the integrator are drawn by script and simulated from their extracted layouts in every converter row. A 4-bit slope trim sets the integrator resistor, a Python model of errors and noise gives the linearity over the whole range from block runs at each corner, and the control logic has its own testbench and goes through the kit's OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -14,8 +14,9 @@ The whole converter runs on transistors, and the amplifier is drawn by script an
                |              +---+----------------+          | NB NC PB PC
   VIN --[sample_hold]--VHOLD  |  integrator        |          v
           TG + 8 pF      |    |  R_int (rppd + rhigh) to VSS, opened in reset
-                         |    |  7/4 R_int from OUT, closed in reset
-                         |    |  C1 N-OUT, C2 N-X, range and reset switches
+                         |    |  5/4 R_int from OUT, closed in reset
+                         |    |  C1 N-OUT, C2 N-X, COUT OUT-VSS, range and
+                         |    |  reset switches, range gates filtered
                          |    +--[opamp: mirror-biased two-stage cascode]--RAMP
                          |                                                  |
                          +-----------------------------[comparator: preamp, latch,
@@ -23,7 +24,8 @@ The whole converter runs on transistors, and the amplifier is drawn by script an
                                                                             |
   SAMPLE RESET COARSE <--[3 x level_up 1.2 V to VDDA]<--+                 COMP
                                                         |                   |
-                             [ramp_ctrl: SystemVerilog on sg13g2_stdcell, VDD 1.2 V]
+                             [ramp_ctrl: SystemVerilog on sg13g2_stdcell, VDD 1.2 V,
+                              a trip after three high COMP samples]
                               CLK 100 MHz, RST_N, ENABLE, RANGE -> CODE[7:0], VALID, OVER
 ```
 
@@ -102,11 +104,11 @@ make linearity RANGE=coarse CORNER=slow
 make datasheet
 ```
 
-RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make adc` also takes TRIM=0 to 15 (default 7), converts once as a discarded warm-up and then reads the second conversion, so the code is the free-running one. It prints OVER beside the code when no trip came in the window, and gives the trip in clock periods and in typical LSB. `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5 MHz while ramping, from the extracted layout. `make layout` draws the amplifier with layout/opamp.py into build/layout/opamp.gds, and `make extract` runs DRC, LVS and extraction through signoff and then prints the same figures. `make layout_png` copies the script's picture of the cell to doc/opamp_layout.png.
+RANGE is fine or coarse, VIN lies between 0 V and the corner's VDDA, and CORNER is one of tt, slow, slow_cold and fast (defaults: fine, 0.85 V, tt). `make adc` also takes TRIM=0 to 15 (default 7), converts once as a discarded warm-up and then reads the second conversion, so the code is the free-running one. It prints OVER beside the code when no trip came in the window, and gives the trip in clock periods and in typical LSB. `make opamp` prints the integrator amplifier's gain, unity-gain frequency, phase margin as a follower in ramp reset and at the gate of M15, follower step overshoot, PSRR from VDDA at 1 kHz, and supply gain at 3.5, 30, 100 and 300 MHz while ramping, from the extracted layout. `make layout` draws every drawn cell, the amplifier with layout/opamp.py and the integrator with layout/integrator.py, into build/layout, both on the drawing helpers of layout/draw.py. `make extract` runs DRC, LVS and extraction of the amplifier through signoff and then prints the same figures, and `make extract CELL=integrator CORNER=slow` does the same for the integrator and prints its ramp bench's slope ratio. `make layout_png` copies each script's picture of its cell into doc/.
 
-`make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table.
+`make trim CORNER=slow` runs the trim search, which finds the TRIM code whose fine slope is nearest the typical one, and prints it with the trimmed slope error and the input ranges that read neither 0 nor 255. `make linearity` runs the trim search and then the model on block runs at that corner, and prints INL and DNL over the whole range and the model's code for VIN. `make logic` runs the testbench and the reset test of ramp_ctrl in Icarus, and `make flow` takes ramp_ctrl through the kit's OpenROAD flow and prints its routing violations and worst slacks at the slow and fast corners with a 5% derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off run in build/signoff, and runs the trim search at each corner for its trim table. Where build/signoff or build/temperature holds no run, as in a fresh clone, it says so and runs make signoff or make temperature first. The datasheet's plot of the ramp under a 1 ns edge comes from `make edge_plot EDGE_BEFORE=folder EDGE_LABEL=words`, which runs the supply_edge bench at tt and draws it beside an earlier run.
 
-Five runs stay outside CI, and each writes its table into doc/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. `make history` compares the first conversion after a 1 us pause with a back-to-back one at 0.60, 0.65 and 0.85 V in both ranges at every corner (doc/reset_history.rst). `make temperature` runs the trim search at 27 C at tt and at ss with wcs passives, holds its code, and converts 0.85 V and 1.05 V on transistors at -20, 27 and 110 C (doc/temperature.rst). `make hold_droop HOLD_BEFORE=folder` drops VIN by 0.5 V just after SAMPLE falls at tt and slow, fine at 1.05 V and coarse at 1.55 V, and sets the codes against those of an earlier state of the sample switch (doc/hold_droop.rst). They all use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
+Six runs stay outside CI, and five write their tables into doc/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and `make voltages CORNER=fast` lists the worst terminal voltages of every hv device over one conversion. `make history` compares the first conversion after a 1 us pause with a back-to-back one at 0.60, 0.65 and 0.85 V in both ranges at every corner (doc/reset_history.rst). `make temperature` runs the trim search at 27 C at tt and at ss with wcs passives, holds its code, and converts 0.85 V and 1.05 V on transistors at -20, 27 and 110 C (doc/temperature.rst). `make hold_droop HOLD_BEFORE=folder` drops VIN by 0.5 V just after SAMPLE falls at tt and slow, fine at 1.05 V and coarse at 1.55 V, and sets the codes against those of an earlier state of the sample switch (doc/hold_droop.rst). `make supply_path CORNER=tt` sweeps VDDA to OUT from 3.5 to 300 MHz in the integrating connection in both ranges, holds OUT, N and X at AC ground and prints each element's share of the current that enters the ramp. They all use commands/review.toml, which also holds the dummy_start bench of the amplifier's start-up from a dead state.
 
 ## 4. Testing
 
@@ -143,13 +145,13 @@ The repository is laid out by view.
 |---|---|
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written upper levels, ramp_gen and tumble_ramp |
-| layout/ | opamp.py, which draws the amplifier, and rules.py, the project's own measure of LU.b and wide-metal spacing |
+| layout/ | opamp.py and integrator.py, which draw the amplifier and the integrator, draw.py, their few shared drawing helpers, and rules.py, the project's own measure of LU.b and wide-metal spacing |
 | rtl/ | ramp_ctrl and its d_cosim wrapper |
 | tb/ | self-checking testbench and reset test of ramp_ctrl |
 | flow/ | synthesis and write_cdl scripts, the SDC, the ORFS configuration, and the logic and flow benches |
-| benches/ | ngspice decks, one a bench, the measurements that read their output, and the command benches of the amplifier and the trim search |
+| benches/ | ngspice decks, one a bench, the measurements that read their output, and the command benches of the amplifier, the trim search, the supply edges and the supply path |
 | model/ | the model of errors and noise and the block runs that feed it |
-| commands/ | the make commands' printing, and the review runs outside CI with their table writers (review.toml, crossings, device voltages, reset history, temperature, falling input) |
-| signoff/ | adc.toml, opamp.toml, their locked limits, and pending |
+| commands/ | the make commands' printing, and the review runs outside CI with their table writers (review.toml, crossings, device voltages, reset history, temperature, falling input, the edge plot) |
+| signoff/ | adc.toml, opamp.toml, integrator.toml, the locked limits, and pending |
 | tests/ | tests of the Python code, and tests/faults with the planted faults |
-| doc/ | datasheet and its generator, design review table, design notes, crossings table and the layout picture |
+| doc/ | datasheet and its generator, design review table, design notes, the review runs' tables and the layout pictures |
