@@ -144,7 +144,7 @@ Each note below records one failure met while the blocks were designed, its caus
    - OUT's Metal2 track in the output row of the amplifier between vg12 and vc13, away from VDDA and node 5 (layout/opamp.py, track orders). OUT's wiring to VDDA fell from 6.1 fF to 1.6 fF.
    - The reset pre-bias raised from 4/7 to 4/5 of the ramp current (2.11), and C2E, the divider and R_int retuned to the slower amplifier (2.12).
 
-   The ramp's peak during the edge fell from 19 mV to 4.2 to 4.6 mV, and from 10 ns after the edge on it stays within 1.35 mV of its clean waveform at every corner (supply_edge bench, below). The amplifier's unity-gain frequency fell from 7.9 to 4.3 MHz at tt, and the follower margin is 72.8, 73.7, 73.7 and 71.4 degrees at tt, slow, slow_cold and fast, against 69.6 and 64.3 degrees at tt and fast before (opamp bench, extracted amplifier, signoff sim on the tree of commit 087cba6). The table below gives the supply_edge bench before the repairs (commit 6eb6607, whose circuit is that of da17713, with ramp_ctrl taking the first high COMP level) and after them (the tree of commit 087cba6 with the confirmed trip of 4.8), one run at each corner without mismatch. The shift is the trip of the COMP edge that gave the code, against a clean conversion in the same run, in typical LSB, and the ramp figures compare each ramp with that conversion's.
+   The ramp's peak during the edge fell from 19 mV to 4.2 to 4.6 mV, and from 10 ns after the edge on it stays within 1.35 mV of its clean waveform at every corner (supply_edge bench, below). The amplifier's unity-gain frequency fell from 7.9 to 4.3 MHz at tt, and the follower margin is 72.8, 73.7, 73.7 and 71.4 degrees at tt, slow, slow_cold and fast, against 69.6 and 64.3 degrees at tt and fast before (opamp bench, extracted amplifier, signoff sim on the tree of commit 087cba6). The table below gives the supply_edge bench in its first version (5.13, edges 150, 70, 30 and 10 ns before the trip) before the repairs (commit 6eb6607, whose circuit is that of da17713, with ramp_ctrl taking the first high COMP level) and after them (the tree of commit 087cba6 with the confirmed trip of 4.8, the integrator still schematic), one run at each corner without mismatch. The shift is the trip of the COMP edge that gave the code, against a clean conversion in the same run, in typical LSB, and the ramp figures compare each ramp with that conversion's.
 
    .. list-table::
       :header-rows: 1
@@ -451,7 +451,7 @@ Each note below records one failure met while the blocks were designed, its caus
         - 3
 
 5.13 Edges placed against a trip that the deck cannot know
-   The supply_edge bench needs each edge a set time before the trip of 0.85 V, and the trip moves by 50 periods between fast and slow. It is a command bench that first runs a warm-up and a clean reference conversion and reads the reference trip, then writes a deck of twelve conversions in one run: the warm-up, the reference, four pairs whose first conversion takes a 300 mV edge inward from the corner's VDDA and whose second takes the return edge, each 150, 70, 30 or 10 ns before the reference trip, and a pair with edges from 3.0 V to 3.6 V and back 70 ns before it. A trip is read from the COMP edge whose period is the code on the CODE bus, so a glitch that ramp_ctrl takes counts and one that it rejects does not. One run took 221 CPU seconds at tt (signoff sim, schematic netlists with the extracted amplifier, commit 6eb6607).
+   The supply_edge bench needs each edge a set time before the trip of 0.85 V, and the trip moves by 50 periods between fast and slow. It is a command bench that first runs one clean conversion and reads its trip, then writes a deck of ten conversions in one run: a warm-up, the clean reference, three pairs whose first conversion takes a 300 mV edge inward from the corner's VDDA and whose second takes the return edge, each 150, 50 or 10 ns before the trip, and a pair with edges from 3.0 V to 3.6 V and back 70 ns before it. A trip is read from the COMP edge whose period is the code on the CODE bus, so a glitch that ramp_ctrl takes counts and one that it rejects does not. The first version placed four pairs (150, 70, 30 and 10 ns) after a warm-up and a reference, and one run took 221 CPU seconds at tt (signoff sim, schematic netlists with the extracted amplifier, commit 6eb6607). With the integrator extracted the same run took 276 s, and five runs of it made 23 of CI's CPU minutes, so the bench now places its edges from one conversion after power-up, whose trip lies within a period of the back-to-back one, and steps at three moments.
 
 5.14 Operating point of the supply-path deck
    The supply_path deck holds OUT at N plus 0.26 V with the amplifier bench's inductor servo, and at slow, slow_cold and fast its operating point failed gmin and source stepping in some runs, after which ngspice went on from a state with OUT near 2.5 V or near VSS. The AC shares of such a run were nonsense (CC alone near 100%). The deck now sets rshunt to 1 TOhm, which is far below every node's admittance at 1 MHz and gave the servo's level within 3 uV at every corner in both ranges, and the bench fails a run whose operating point misses the servo's level by more than 1 mV.
