@@ -36,7 +36,10 @@ def test_trim_ramps_run_in_the_nominal_run_and_the_first_sample(tmp_path, monkey
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.setattr(slope_bench, "prepare", lambda *args: None)
     monkeypatch.setattr(slope_bench, "run_ngspice", lambda *args: "")
-    monkeypatch.setattr(slope_bench.measure, "bench_slope", lambda folder, trims: seen.update(trims=trims) or {"ratio": 2.0})
+    monkeypatch.setattr(slope_bench.measure, "bench_slope",
+                        lambda folder, trims, deviations: seen.update(trims=trims, deviations=deviations) or {"ratio": 2.0})
     assert slope_bench.main() == 0
-    assert seen["trims"] is trims
-    assert ("foreach code 0 15" in (tmp_path / "slope.sp").read_text()) is trims
+    assert seen["trims"] is trims and seen["deviations"] is trims
+    deck = (tmp_path / "slope.sp").read_text()
+    assert ("foreach code 0 15" in deck) is trims
+    assert ("tran 5n 7.2u" in deck) is trims and ("tran 5n 4.9u" in deck) is not trims
