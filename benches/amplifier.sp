@@ -34,6 +34,10 @@ vhold       vhold 0 0.85
 .include ../build/xschem/level_up.spice
 .include ../build/xschem/comparator.spice
 
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,6 +4,11 @@
 * Expects the nodes vdda, vdd, vin_source, rst_a, enable_a, range_a and the
 * parameter vdd_logic from the deck that includes it.
 
+* KLU solves the extracted netlists about a quarter faster than Sparse 1.3
+* and gave the same trip to 0.001 periods. The noise deck keeps Sparse,
+* since KLU breaks .noise.
+.options klu
+
 * Reference and input through their source impedances
 vref    vref_source 0 1.2
 rref    vref_source vref 100

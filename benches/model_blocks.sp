@@ -36,6 +36,10 @@ xdut vdda vdd 0 vin vref sample reset coarse comp trim3 trim2 trim1 trim0 tumble
 .include trim_bits.spice
 .include {tumble_ramp}
 
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,6 +45,10 @@ rservo      servo_r n {servo_r}
 xcompare    vdda vdd 0 out vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold       vhold 0 0.85
 
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

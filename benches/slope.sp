@@ -42,6 +42,10 @@ vhold   vhold 0 1.6
 * three codes are read from 0.60 V to 0.80 V (benches/measure.py,
 * bench_slope). Every run prints at 5 ns, which moved the ratio at slow by
 * less than 1e-4 from a 2 ns step and took a third off the run.
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

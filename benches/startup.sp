@@ -43,6 +43,10 @@ xr19    r19_top 0 0 rppd w=1u l=360u m=1 b=0
 * one, which can land in the dead state, so the measure checks it too.
 .nodeset v(xramp.xopamp.vg12)=0.7 v(xramp.xopamp.vc14)={vdd-1.5}
 
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

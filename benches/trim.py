@@ -63,6 +63,10 @@ xramp   vdda 0 vref reset_h reset_h_b coarse_h coarse_h_b ramp nb nc pb pc vdd t
 xcompare vdda vdd 0 ramp vhold reset_h reset_h_b comp nb nc pb pc comparator
 vhold   vhold 0 1.6
 
+
+* KLU solver, as in the converter testbench
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
