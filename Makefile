@@ -230,20 +230,36 @@ flow: venv
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: pytest rules signoff
+# make test starts every configuration first and runs the Python tests and
+# layout/rules.py while they run, so the converter's long runs start at once.
+test: all layout
+	@$(MAKE) --no-print-directory signoff ALONGSIDE="pytest rules"
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole and side by side, each with its own log, so
-# the short analog configurations overlap the converter's long runs. A failed
-# one does not stop the others.
+# Every configuration runs whole and side by side, each with its own log. The
+# converter's configuration, whose power run alone takes a quarter of an hour
+# and whose planted faults wait for its table, has every core; the short
+# analog configurations take one core each beside it, so they do not hold the
+# converter's runs back and fill the cores that its last runs leave idle. The
+# targets in ALONGSIDE run meanwhile. A failed one does not stop the others,
+# and the verdicts and every failed item are printed last.
+LONG_CONFIG := signoff/adc.toml
+
 signoff: all layout
 	@mkdir -p build
 	@pids=; for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	    if [ $$config = $(LONG_CONFIG) ]; then jobs=; else jobs="-j 1"; fi; \
+	    signoff run $$config $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; \
+	for target in $(ALONGSIDE); do $(MAKE) --no-print-directory $$target || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	echo "==== verdicts, and every failed item"; \
+	for config in $(CONFIGS); do log=build/$$(basename $$config .toml).signoff.log; \
+	    echo "-- $$config"; grep -E '^FAIL|^ +fail |^SIGNOFF' $$log; \
+	    grep -qE '^SIGNOFF (PASS|OPEN)' $$log || { echo "last lines of $$log:"; tail -5 $$log; }; done; \
 	exit $$status
 
 clean:
