@@ -238,27 +238,34 @@ test: all layout
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole and side by side, each with its own log. The
-# converter's configuration, whose power run alone takes a quarter of an hour
-# and whose planted faults wait for its table, has every core; the short
-# analog configurations take one core each beside it, so they do not hold the
-# converter's runs back and fill the cores that its last runs leave idle. The
-# targets in ALONGSIDE run meanwhile. A failed one does not stop the others,
-# and the verdicts and every failed item are printed last.
+# Every configuration runs whole, each with its own log. The converter's
+# configuration starts first with every core: its power run alone takes a
+# quarter of an hour and starts only once the runs of the rows before it have
+# started, and its planted faults wait for its table, so the power run is the
+# path that sets the wall time. The short analog configurations start once
+# the converter's last bench has started (its run folder LAST_BENCH exists,
+# the converter's run has ended, or 900 checks a second apart have passed),
+# as the converter's other runs come to an end. They take three cores each
+# at a lower priority, so that the power run keeps its core. The targets in
+# ALONGSIDE run meanwhile. A failed one does not stop the others, and the
+# verdicts and every failed item are printed last.
 LONG_CONFIG := signoff/adc.toml
+LAST_BENCH  := build/signoff/adc/spec/supply_edge
 
 signoff: all layout
 	@mkdir -p build
-	@pids=; for config in $(CONFIGS); do \
-	    if [ $$config = $(LONG_CONFIG) ]; then jobs=; else jobs="-j 1"; fi; \
-	    signoff run $$config $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; \
-	for target in $(ALONGSIDE); do $(MAKE) --no-print-directory $$target || status=1; done; \
+	@rm -rf $(LAST_BENCH)
+	@signoff run $(LONG_CONFIG) > build/$$(basename $(LONG_CONFIG) .toml).signoff.log 2>&1 & pids=$$!; \
+	status=0; for target in $(ALONGSIDE); do $(MAKE) --no-print-directory $$target || status=1; done; \
+	for check in $$(seq 900); do [ -d $(LAST_BENCH) ] && break; kill -0 $$pids 2> /dev/null || break; sleep 1; done; \
+	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
+	    nice -n 5 signoff run $$config -j 3 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "==== verdicts, and every failed item"; \
 	for config in $(CONFIGS); do log=build/$$(basename $$config .toml).signoff.log; \
-	    echo "-- $$config"; grep -E '^FAIL|^ +fail |^SIGNOFF' $$log; \
+	    echo "-- $$config"; grep -E '^(FAIL|ERROR)|^ +(fail|error) |^SIGNOFF' $$log; \
 	    grep -qE '^SIGNOFF (PASS|OPEN)' $$log || { echo "last lines of $$log:"; tail -5 $$log; }; done; \
 	exit $$status
 

@@ -16,7 +16,7 @@ GATES          = ROOT / "build" / "ramp_ctrl" / "ramp_ctrl.cdl"
 # Cycle 0 of the measured conversion in each run: the converter run's
 # oscillator edge, and the logic run's clock at mid-level
 CONVERTER_START = 4.045001e-6
-LOGIC_START     = 0.5451e-6
+LOGIC_START     = 0.0851e-6
 COMP_EDGE       = 0.2e-9
 
 # The two runs split the circuit at ramp_ctrl's pins. The macro and the kit
