@@ -245,10 +245,11 @@ pytest: all
 # path that sets the wall time. The short analog configurations start once
 # the converter's last bench has started (its run folder LAST_BENCH exists,
 # the converter's run has ended, or 900 checks a second apart have passed),
-# as the converter's other runs come to an end. They take three cores each
-# at a lower priority, so that the power run keeps its core. The targets in
-# ALONGSIDE run meanwhile. A failed one does not stop the others, and the
-# verdicts and every failed item are printed last.
+# as the converter's other runs come to an end. They take a third of the
+# cores each (three of 8, one of 2) at a lower priority, so that the power
+# run keeps its core. The targets in ALONGSIDE run meanwhile. A failed one
+# does not stop the others, and the verdicts and every failed item are
+# printed last.
 LONG_CONFIG := signoff/adc.toml
 LAST_BENCH  := build/signoff/adc/spec/supply_edge
 
@@ -259,7 +260,7 @@ signoff: all layout
 	status=0; for target in $(ALONGSIDE); do $(MAKE) --no-print-directory $$target || status=1; done; \
 	for check in $$(seq 900); do [ -d $(LAST_BENCH) ] && break; kill -0 $$pids 2> /dev/null || break; sleep 1; done; \
 	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
-	    nice -n 5 signoff run $$config -j 3 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    nice -n 5 signoff run $$config -j $$(( ($$(nproc) + 2) / 3 )) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \

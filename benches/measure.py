@@ -449,15 +449,34 @@ def ramp_error(time, ramp, start, reference_start, begin, finish):
     return float(deviation[np.argmax(np.abs(deviation))])
 
 
+def edge_start(time, vdda, estimate, reach=20e-9, edge_time=1e-9):
+    """Start of the VDDA edge within reach of estimate, from the rail's own
+    waveform: its mid-level crossing less half the edge time."""
+    low, high = estimate - reach, estimate + reach
+    before, after = np.interp([low, high], time, vdda)
+    if abs(after - before) < 0.1:
+        raise MeasureError(f"no VDDA edge within {reach * 1e9:.0f} ns of {estimate * 1e9:.1f} ns")
+    span = (time >= low) & (time <= high)
+    found = crossings(time[span], vdda[span], (before + after) / 2, rising=after > before)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} VDDA edges within {reach * 1e9:.0f} ns of {estimate * 1e9:.1f} ns, not 1")
+    return float(found[0]) - edge_time / 2
+
+
 def edge_figures(table, cases, coarse):
     """Code and ramp figures of conversions that each take one VDDA edge.
 
     cases lists (conversion, seconds before the reference trip, kind), kind being
     inward or return for the 300 mV edges and full for the 3.0 V to 3.6 V ones.
     Conversion 0 is the warm-up and 1 the clean reference. A glitch is a COMP
-    pulse that falls again while RESET is still low.
+    pulse that falls again while RESET is still low. The ramp figures run from
+    each edge's start as the run's VDDA gives it, since the bench places its
+    edges from another conversion's trip, up to a period away from this one's:
+    the kick over the first 10 ns, and the settled ramp from 10 ns after the
+    edge to the reference trip, or at 10 ns alone where the trip comes sooner.
     """
     time, comp, ramp, reset = (column(table, name) for name in ("time", "comp", "ramp", "reset"))
+    vdda = column(table, "vdda")
     found = ramps(table)
     codes = [one["code"] for one in conversions(table)]
     wanted = max(index for index, _, _ in cases)
@@ -487,8 +506,9 @@ def edge_figures(table, cases, coarse):
                 figures["comp_glitches"] += 1
                 figures["glitch_max_periods"] = max(figures["glitch_max_periods"], (fall - rise) / CLOCK_PERIOD)
 
-        edge = trip_time - before
-        after = abs(ramp_error(time, ramp, start, reference, edge + 10e-9, trip_time)) * 1e3
+        edge = edge_start(time, vdda, start + trip_time - before) - start
+        settled = edge + 10e-9
+        after = abs(ramp_error(time, ramp, start, reference, settled, max(settled, trip_time))) * 1e3
         if kind == "full":
             figures["full_edge_shift_lsb"] = max(figures["full_edge_shift_lsb"], shift)
             figures["full_ramp_settle_mv"] = max(figures["full_ramp_settle_mv"], after)

@@ -24,7 +24,7 @@ LSB = measure.lsb_volts(0)
 def kicks(folder, vdd):
     """Ramp less the clean reference ramp around the inward and the return edge of one run."""
     table = read_table(folder / "supply_edge.dat")
-    time, ramp = column(table, "time"), column(table, "ramp")
+    time, ramp, vdda = column(table, "time"), column(table, "ramp"), column(table, "vdda")
     found = measure.ramps(table)
     if len(found) < 2:
         raise MeasureError(f"{folder} holds no reference conversion")
@@ -37,8 +37,8 @@ def kicks(folder, vdd):
     for index, before, kind in cases:
         if before != BEFORE_TRIP or kind == "full":
             continue
-        edge = trip - before
         start, reference_start = found[index]["start"], found[1]["start"]
+        edge = measure.edge_start(time, vdda, start + trip - before) - start
         traces[kind] = (np.interp(start + edge + moments, time, ramp)
                         - np.interp(reference_start + edge + moments, time, ramp))
     if set(traces) != {"inward", "return"}:

@@ -14,7 +14,7 @@ from tests.test_supply_edge import edge_run
 
 def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
     trips = [116.0, 116.3] + [116.3] * 10
-    columns = edge_run(trips, [116] * 12)
+    columns = edge_run(trips, [116] * 12, cases=[(2, 150e-9, "inward"), (3, 150e-9, "return")])
     time, ramp = columns["time"], columns["v(xdut.ramp)"]
     start = 2 * 300 * PERIOD + 340e-9
     edge = start + 116.3 * PERIOD - 150e-9

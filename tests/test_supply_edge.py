@@ -47,18 +47,32 @@ def test_edges_fall_the_set_time_before_the_trip():
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def edge_run(trips, codes, glitches=()):
-    """Converter run with a fine ramp, and extra COMP pulses as (conversion, rise, fall) in periods."""
+CASES = [(2, 70e-9, "inward"), (3, 70e-9, "return"), (4, 30e-9, "full")]
+
+
+def rail(time, edges, level=3.3):
+    """VDDA with 1 ns edges, each given as (start, volts after it)."""
+    vdda = np.full_like(time, level)
+    for start, target in edges:
+        vdda = np.where(time >= start + 1e-9, target, np.where(time > start, level + (target - level) * (time - start) / 1e-9, vdda))
+        level = target
+    return vdda
+
+
+def edge_run(trips, codes, glitches=(), late=0.0, cases=None):
+    """Converter run with a fine ramp, extra COMP pulses as (conversion, rise, fall) in
+    periods, and VDDA's edges, up and down in turn, at the moments of cases (CASES
+    if none), late seconds after them."""
+    cases = CASES if cases is None else cases
     columns = converter_run(trips, codes, volts_per_period=FINE_LSB, resolution=0.25e-9)
     time, comp = columns["time"], columns["v(comp)"]
+    moments = [index * 300 * PERIOD + 340e-9 + trips[1] * PERIOD - before + late for index, before, _ in cases]
+    columns["v(vdda)"] = rail(time, zip(moments, [3.6, 3.3] * len(cases)))
     for index, rise, fall in glitches:
         base = index * 300 * PERIOD + 340e-9
         comp = np.where((time >= base + rise * PERIOD) & (time < base + fall * PERIOD), 1.2, comp)
     columns["v(comp)"] = comp
     return columns
-
-
-CASES = [(2, 70e-9, "inward"), (3, 70e-9, "return"), (4, 30e-9, "full")]
 
 
 def test_shift_is_read_from_the_edge_that_gave_the_code(tmp_path):
@@ -138,3 +152,37 @@ def test_ramp_kick_and_its_settling_against_the_reference(tmp_path):
     assert found["ramp_kick_mv"] == pytest.approx(-5, abs=0.01)
     assert found["ramp_settle_mv"] == pytest.approx(1.5, abs=0.01)
     assert found["full_ramp_settle_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("late", [0.0, 4e-9, -6e-9])
+def test_edge_start_is_read_from_the_rail(late):
+    time = np.arange(0, 400e-9, 0.05e-9)
+    vdda = rail(time, [(200e-9 + late, 3.0)])
+    assert measure.edge_start(time, vdda, 200e-9) == pytest.approx(200e-9 + late, abs=0.06e-9)
+
+
+def test_a_rail_without_an_edge_fails():
+    time = np.arange(0, 400e-9, 0.05e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_start(time, np.full_like(time, 3.3), 200e-9)
+
+
+@pytest.mark.parametrize("before", [70e-9, 10e-9])
+def test_ramp_figures_run_from_the_edge_the_rail_gives(tmp_path, before):
+    """A kick of 3 mV that decays over 12 ns from the actual edge, which comes 4 ns
+    after the moment that the reference trip gives: from 10 ns after the edge the
+    ramp is within 0.5 mV, but 6 ns after it, where the reference trip would put
+    the window, it is not. An edge 10 ns before the trip is read at 10 ns after
+    its start alone."""
+    trips, codes = [116.0, 116.3, 116.3, 116.3, 116.3], [116] * 5
+    cases = [(2, before, "inward"), (3, before, "return"), (4, 30e-9, "full")]
+    columns = edge_run(trips, codes, late=4e-9, cases=cases)
+    time, ramp = columns["time"], columns["v(xdut.ramp)"]
+    for index, before, _ in cases[:2]:
+        edge = index * 300 * PERIOD + 340e-9 + trips[1] * PERIOD - before + 4e-9
+        after = time - edge
+        ramp = ramp + np.where((after > 0) & (after < 12e-9), 3e-3 * (1 - after / 12e-9), 0.0)
+    columns["v(xdut.ramp)"] = ramp
+    found = measure.edge_figures(measure.read_table(write_table(tmp_path / "supply_edge.dat", columns)), cases, 0)
+    assert found["ramp_settle_mv"] == pytest.approx(0.5, abs=0.05)
+    assert abs(found["ramp_kick_mv"]) == pytest.approx(3.0, abs=0.1)
