@@ -137,8 +137,10 @@ def run_stamp(folder):
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise DatasheetError(f"git rev-parse failed in {folder}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
-                           capture_output=True, text=True).stdout.strip()
+    # doc/ holds what make temperature and make datasheet write, which no run reads
+    top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=folder, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           cwd=top.stdout.strip() or folder, capture_output=True, text=True).stdout.strip()
     stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     verdict = re.search(r'"verdict":\s*"(\w+)"', report.read_text())
     return {"commit": done.stdout.strip() + (" with local changes" if dirty else ""),
@@ -483,7 +485,7 @@ The stretch rows below are printed and gate nothing.
 The rows below are the project's own. They hold the code under 1 ns VDDA edges and the coarse range under the VDDA step, which the specification does not lock.
 
 {table(header, [row_cells(line) for line in own], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
-The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 70, 30 and 10 ns before the trip of 0.85 V, and once from 3.0 V to 3.6 V and back 70 ns before it. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the shift for the full-range edges, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge and after them, and the COMP glitches seen.
+The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 50 and 10 ns before the trip of 0.85 V, and once from 3.0 V to 3.6 V and back 70 ns before it. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the shift for the full-range edges, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge's start, as the run's VDDA gives it, and from then to the trip, and the COMP glitches seen.
 
 {table(["Corner", "Range", "Shift (LSB)", "Before trip (ns)", "Full range (LSB)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)", "Glitches"], edges)}
 The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fine range, is given below from the amplifier bench's runs without mismatch in {run}. 3.5 MHz is the band of a 100 ns step and 30 to 300 MHz that of a 1 ns edge.
@@ -491,7 +493,7 @@ The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fi
 {table(["Corner"] + [f"Gain at {label} (mV/V)" for _, label in SUPPLY_GAINS], gains)}
 .. figure:: datasheet_edge.png
 
-   The ramp less a clean conversion's under 300 mV, 1 ns VDDA edges 70 ns before the trip at tt, fine, before and after the repairs of the supply path (make edge_plot, whose legend names the commit of each run; the runs are outside CI). The shaded band is one fine LSB.
+   The ramp less a clean conversion's under 300 mV, 1 ns VDDA edges 150 ns before the trip at tt, fine, before and after the repairs of the supply path (commands/edge_plot.py, whose legend names the run of each curve: the bench's first version on the circuit before the repairs, outside CI, and the tt run of a CI sign-off run). The shaded band is one fine LSB.
 
 The gain holds over temperature. With the trim search's code at 27 C held, the span of the fine trip from 0.85 V to 1.05 V changes from its value at 27 C as the table below gives, from transistor conversions by make temperature on commit {drifts[0]} (doc/temperature.rst).
 

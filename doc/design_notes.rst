@@ -241,6 +241,9 @@ Each note below records one failure met while the blocks were designed, its caus
 2.15 Dummy ring missing from a layout that passed DRC and LVS
    The first drawn integrator passed DRC, LVS and extraction with only the tabs of the dummy ring in place and none of its 16 MIM units, because the script placed the units of C1 and C2 and not the dummies. LVS drops a capacitor whose plates are both on VSS, so it cannot see a missing dummy. The script now places a unit at every dummy position, and the GDS holds 29 MIM units (9 of C1 and C2, 16 dummies, COUT, CSTART, CGFINE and CGCOARSE), which was counted on the GDS after the change.
 
+2.16 The drawn integrator under 1 ns edges
+   The issue asked that supply_edge and supply_step keep their figures or better with the integrator extracted. The supply_edge bench of commit 2fb0811 (5.16) gave, in the fine range at tt, slow, slow_cold and fast, code shifts of 0.532, 0.631, 0.608 and 0.550 LSB on the schematic integrator (signoff sim on a copy of signoff/adc.toml without the integrator's layout, extracted amplifier, the tree of commit 2fb0811) and 0.511, 0.588, 0.584 and 0.529 LSB extracted (CI run of commit 5103fda). The full-range shifts went from 0.644, 0.293, 0.747 and 0.874 to 0.601, 0.271, 0.684 and 0.883 LSB, the kicks from 4.37, 4.53, 4.28 and 4.77 mV to 3.96, 4.14, 3.90 and 4.28 mV, and the settled ramp from 1.18, 1.05, 0.98 and 1.40 mV to 1.04, 1.10, 1.01 and 1.22 mV. So the drawn cell couples less, and only fast's full-range shift (by 0.009 LSB) and the settled ramp at slow and slow_cold (by 0.05 and 0.03 mV) came out worse. supply_step's worst went from 0.56 LSB (CI run of commit 82d18ee, before the repair of 1.15) to 0.41 LSB (tt, 1250 ns) extracted; it was not run on the schematic integrator at this commit.
+
 3. Front end and comparator
 ===========================
 
@@ -455,6 +458,172 @@ Each note below records one failure met while the blocks were designed, its caus
 
 5.14 Operating point of the supply-path deck
    The supply_path deck holds OUT at N plus 0.26 V with the amplifier bench's inductor servo, and at slow, slow_cold and fast its operating point failed gmin and source stepping in some runs, after which ngspice went on from a state with OUT near 2.5 V or near VSS. The AC shares of such a run were nonsense (CC alone near 100%). The deck now sets rshunt to 1 TOhm, which is far below every node's admittance at 1 MHz and gave the servo's level within 3 uV at every corner in both ranges, and the bench fails a run whose operating point misses the servo's level by more than 1 mV.
+
+5.15 CI over 30 minutes with the drawn integrator
+   With supply_edge and the integrator's configuration in it, the CI run of commit 638096f here (fresh clone, 8 cores, empty HOME, no lock beside it) took 1,905 s and 171 CPU minutes, and that of commit 8655989, with KLU on the transient and AC decks, 1,846 s and 134 CPU minutes. The workplace's CI run of commit 8655989 ended after 1,814 s with make's error from the signoff target; the part of its output on record shows the amplifier's and the integrator's configurations passing and make's error, not the converter's log, so what failed there was not seen, and the same commit passed here. make test now prints the verdicts and every failed or erroring item after the logs, so that the tail of a run names what failed.
+
+   The power run set the wall time. Its logic run, ramp_ctrl's 136 cells on transistors over one conversion, took 15 to 16 minutes beside the other runs, and 889 s in a scratch copy of its run folder with two other runs beside it. ngspice's rusage over the first 30 periods gave 84% of the time in loading the devices, about four Newton iterations a time point, and the whole run takes about 35 time points a clock period, most of them at the clock's breakpoints. Step control did not shorten it: a truncation tolerance of 20, vntol of 1e-5 with abstol of 1e-10, a charge tolerance of 1e-13, a relative tolerance of 2e-3, or all of them together took at most 15% off and moved the current by up to 1.8% from the present settings' 76.5 uA (gear at 1e-4: 74.9 uA), a 5 ns print step took nothing off, KLU took 11% off, and a clock with tanh edges and no breakpoints stopped with "timestep too small" in the logic (scratch decks over the first 60 periods at tt). The same scratch run on the gate netlist from before the confirmed trip of 4.8 took 180 s against 191 s, so the time is the logic's size, not that change.
+
+   Runs start in the order of the specification's rows, and power is the ninth, so in commit 8655989 it started 6.4 minutes in, behind 111 runs of convert, slope, supply_step, opamp and linearity and beside the 80 runs of the two short configurations, ran alone from 14 minutes on, and left the planted faults, which wait for the converter's table, to end the run 4.5 minutes after it. make test now starts the converter's configuration alone, runs the Python tests and layout/rules.py beside it, and starts the two short configurations once the converter's last bench has started, at a lower priority, on a third of the cores each; and the logic run resets in 40 ns rather than 500 ns. In the CI run of commit 5103fda (fresh clone, 8 cores, empty HOME, the lock beside it) power started 4.9 minutes in, and the run took 1,640 s and 139.6 CPU minutes: within both aims, by 2.7 minutes and 10 CPU minutes. A first run of that scheduling (commit bbf1fc2, the short configurations on one core each from the start) gave no figure for power, because its logic run was ended from this session by a name match meant for a scratch run; it took 1,449 s to its end and showed power starting 6.2 minutes in.
+
+   The table gives, for each bench and fault, the sum of its runs' times and its longest run in those two CI runs, and its time limit. Runs overlap beyond 8 cores, so the sums exceed the CPU time. The power run's limit is raised to 45 minutes, about three times its longest run, as the other limits are.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench or fault
+        - Runs
+        - Minutes, commit 8655989
+        - Longest (min)
+        - Minutes, commit 5103fda
+        - Longest (min)
+        - Limit (min)
+      * - power
+        - 1
+        - 16.2
+        - 16.17
+        - 15.7
+        - 15.68
+        - 45 (was 35)
+      * - supply_step
+        - 22
+        - 20.4
+        - 1.14
+        - 21.8
+        - 1.29
+        - 4
+      * - supply_edge
+        - 5
+        - 16.1
+        - 3.40
+        - 19.0
+        - 3.89
+        - 20
+      * - slope
+        - 40
+        - 15.5
+        - 1.30
+        - 8.1
+        - 0.44
+        - 3
+      * - convert
+        - 5
+        - 15.0
+        - 3.09
+        - 8.0
+        - 1.74
+        - 8
+      * - agreement
+        - 4
+        - 8.3
+        - 2.34
+        - 9.6
+        - 2.55
+        - 8
+      * - adc
+        - 10
+        - 7.0
+        - 0.82
+        - 7.3
+        - 0.80
+        - 3
+      * - linearity
+        - 2
+        - 5.1
+        - 2.55
+        - 6.0
+        - 3.01
+        - 15
+      * - opamp
+        - 44
+        - 4.8
+        - 0.70
+        - 6.9
+        - 1.09
+        - 3
+      * - startup
+        - 8
+        - 2.2
+        - 0.38
+        - 3.2
+        - 0.59
+        - 3
+      * - flow, noise, logic
+        - 6
+        - 3.0
+        - 1.68
+        - 3.6
+        - 1.81
+        - 6, 3, 2
+      * - ramp (integrator.toml)
+        - 40
+        - 15.4
+        - 0.86
+        - 13.0
+        - 1.21
+        - 4
+      * - amplifier (opamp.toml)
+        - 40
+        - 10.9
+        - 0.63
+        - 10.9
+        - 0.78
+        - 3
+      * - fault mrst_long (convert)
+        - 4
+        - 8.3
+        - 2.83
+        - 11.9
+        - 3.08
+        - 8
+      * - fault prebias_gate_swapped (linearity)
+        - 2
+        - 7.0
+        - 4.26
+        - 9.0
+        - 5.83
+        - 15
+      * - fault cstart_on_out (convert)
+        - 2
+        - 6.5
+        - 3.25
+        - 6.1
+        - 3.07
+        - 8
+      * - fault kick_gate_vss (startup)
+        - 8
+        - 5.1
+        - 0.68
+        - 5.5
+        - 0.77
+        - 3
+      * - faults logic_one_flop_sync, logic_first_high (logic)
+        - 2
+        - 0.1
+        - 0.06
+        - 0.1
+        - 0.06
+        - 2
+      * - fault c2_unit_plate (ramp, integrator.toml)
+        - 40
+        - 7.3
+        - 0.36
+        - 8.7
+        - 0.29
+        - 4
+      * - fault c2_unit_on_out, c3_plates_swapped (LVS)
+        - 
+        - seconds
+        - 
+        - seconds
+        - 
+        - 
+
+5.16 supply_edge read the settled ramp before 10 ns
+   Since commit 14452c5 the supply_edge bench places its edges from the trip of one conversion after power-up (5.13), while its measure took each edge's moment from the trip of the clean back-to-back conversion in the same run. At slow the two trips lie 3.7 ns apart, so the measure read the ramp from 6.3 ns after each edge, where the kick's tail is still 2.4 mV, and for the edges 10 ns before the trip its window ran backwards from there to the trip. The CI run of commit 5103fda printed 2.41 mV of settled ramp at slow, above the aim of one fine LSB, though the ramp was 1.10 mV off its clean waveform at 10 ns after the edge. The measure and the edge plot now take each edge's start from the run's own VDDA (its mid-level crossing less half the edge time), and read an edge 10 ns before the trip at 10 ns after it alone. From the waveforms of that CI run the settled ramp is then 1.04, 1.10, 1.01 and 1.22 mV at tt, slow, slow_cold and fast, and the code shifts and kicks are unchanged within 0.01 mV. The row's figure, the code shift, never depended on the edge's moment.
+
+5.17 make datasheet stopped in a fresh clone for want of the edge plot
+   In a fresh clone of commit 5103fda, after make test, make datasheet ran make temperature first as it should (M15), and then stopped with "doc/datasheet_edge.png is missing; run make edge_plot", because the plot had never been committed. It is committed now, drawn from that CI run's tt folder by commands/edge_plot.py, and make datasheet then wrote the datasheet in the same clone.
 
 6. Model
 ========

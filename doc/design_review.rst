@@ -144,7 +144,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - A 1 ns VDDA edge kicks the ramp by about 65 mV per volt, and ramp_ctrl keeps a false trip. At tt, 0.85 V fine, a 300 mV rise 30 ns before the trip gave code 113 against 116.
      - Serious
      - The entries were split by element with the supply_path bench (make supply_path), and the kick's tail traced to node 4 and vg12. M12, M12a and M20 at L = 1 um, C4 of 0.5 pF on node 4, CC of 4.2 pF, COUT of 2 pF on OUT, filtered range gates, OUT's track away from VDDA in the amplifier, and the pre-bias at 4/5 of the ramp current (design notes 1.15 to 1.18, 2.11, 2.12). ramp_ctrl takes a trip only after three high samples of COMP, at the count of the first (design note 4.8).
-     - CI: supply_edge (fine, every corner) and supply_edge_coarse (tt), 300 mV, 1 ns edges inward and back at 150, 70, 30 and 10 ns before the trip, at most 1 LSB, with full-range edges printed. Before the repairs 2.51 LSB (tt), after 0.66 LSB at worst (slow), and the ramp within 1.35 mV of its clean waveform from 10 ns after the edge (design note 1.15). The amplifier bench prints the VDDA-to-OUT gain at 30, 100 and 300 MHz (15.5, 20.4 and 10.5 mV/V at tt, against 68.4, 82.9 and 58.3). CI: the planted fault logic_first_high, the first high level again, fails logic_bench.
+     - CI: supply_edge (fine, every corner) and supply_edge_coarse (tt), 300 mV, 1 ns edges inward and back at 150, 50 and 10 ns before the trip, at most 1 LSB, with full-range edges 70 ns before it printed. Before the repairs 2.51 LSB (tt, the bench's first version, schematic integrator); in the CI run of commit 5103fda, with the amplifier and the integrator extracted, 0.59 LSB at worst (slow) and 0.32 LSB coarse, and the ramp within 1.22 mV of its clean waveform from 10 ns after the edge at every corner, read from that run's waveforms by the measure of commit 2fb0811 (design notes 1.15, 2.16, 5.16). The amplifier bench prints the VDDA-to-OUT gain at 30, 100 and 300 MHz: 14.5, 18.8 and 9.7 mV/V at tt in that run, against 68.4, 82.9 and 58.3 before. CI: the planted fault logic_first_high, the first high level again, fails logic_bench.
    * - M9
      - offset_sigma reads trip codes in clock periods and calls them LSB, which holds at tt only.
      - Minor
@@ -154,12 +154,12 @@ The plan was reviewed against the specification by working concrete cases throug
      - The reset pre-bias is 4/7 of the ramp current only at TRIM = 7.
      - Minor
      - The pre-bias string follows the trimmed R_int, with its own trim string on the slope trim's gates and MPRE above it (design note 2.8). It was 7/4 of R_int and is 5/4 since COUT came in (design note 2.11).
-     - The slope bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb from the 0.60 V crossing (nominal runs and the first sample of each corner in CI), and make linearity CORNER=slow gives 0.12 and 0.29 LSB from 0.6 V (signoff sim of the linearity bench on the tree of commit 087cba6). Every code from 1 to 255 is not yet present: below 0.6 V the model at slow misses 4 fine and 3 coarse codes after three recorded attempts (design note 6.4, signoff/pending bottom_codes).
+     - The slope bench prints fine_deviation_trim0_lsb, fine_deviation_trim7_lsb and fine_deviation_trim15_lsb from the 0.60 V crossing (nominal runs and the first sample of each corner in CI), and the linearity bench at slow gives 0.22 and 0.19 LSB from 0.6 V (fine, coarse; CI run of commit 5103fda). Every code from 1 to 255 is not yet present: below 0.6 V the model at slow misses 4 fine and 4 coarse codes in that run, and three recorded attempts on an earlier circuit did not cure it (design note 6.4, signoff/pending bottom_codes).
    * - M11
      - supply_step is judged in the fine range only, and in the coarse range the VDDA-level gates and wells on N add about 15 fF.
      - Minor
      - The supply_step bench takes the range, and the project's own row supply_step_coarse steps VDDA across the coarse trip.
-     - CI: supply_step_coarse at every corner with the step at 200, 700, 850 and 1000 ns, at most 1 LSB (0.017 LSB at worst at tt, signoff sim on the tree of commit c747c6c). CI: supply_edge_coarse at tt.
+     - CI: supply_step_coarse at tt with the step at 200 ns (in sampling) and 850 ns (across the coarse trip), at most 1 LSB: 0.027 LSB in the CI run of commit 5103fda. The fine range runs at every corner and five step times under supply_step. CI: supply_edge_coarse at tt.
    * - M12
      - A 0.12 V, 1 ns step on the 1.2 V rail moved the code 0.16 LSB at tt, likely through the trim switches, whose gates sit on VDD.
      - Minor
@@ -174,7 +174,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - In a fresh clone, make test and then make datasheet stopped because the temperature run was missing.
      - Minor
      - make datasheet runs the sign-off and make temperature first where their runs are missing, and prints a line saying so.
-     - make datasheet in the fresh clone of the last CI run, after make test.
+     - make datasheet in the fresh clone of the CI run of commit 5103fda, after make test: it ran make temperature first, then stopped for want of the edge plot, which was never committed (design note 5.17); with the plot it wrote the datasheet.
    * - L1
      - Layout needs of the integrator: a VSS shield over the capacitor array, no signal under C2, the strings over VSS-tied substrate, the 5/4 pre-bias ratio and the divider matched, MRST beside MRSTD, and the control lines away from N, X and VSTART.
      - Minor
