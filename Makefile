@@ -246,8 +246,9 @@ pytest: all
 # the converter's last bench has started (its run folder LAST_BENCH exists,
 # the converter's run has ended, or 900 checks a second apart have passed),
 # as the converter's other runs come to an end. They take a third of the
-# cores each (three of 8, one of 2) at a lower priority, so that the power
-# run keeps its core. The targets in ALONGSIDE run meanwhile. A failed one
+# cores each (three of 8, one of 2) at a lower priority (nice 10), so that
+# the power run keeps its core; their runs may wait meanwhile, so their time
+# limits allow for it. The targets in ALONGSIDE run meanwhile. A failed one
 # does not stop the others, and the verdicts and every failed item are
 # printed last.
 LONG_CONFIG := signoff/adc.toml
@@ -260,7 +261,7 @@ signoff: all layout
 	status=0; for target in $(ALONGSIDE); do $(MAKE) --no-print-directory $$target || status=1; done; \
 	for check in $$(seq 900); do [ -d $(LAST_BENCH) ] && break; kill -0 $$pids 2> /dev/null || break; sleep 1; done; \
 	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
-	    nice -n 5 signoff run $$config -j $$(( ($$(nproc) + 2) / 3 )) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    nice -n 10 signoff run $$config -j $$(( ($$(nproc) + 2) / 3 )) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \

@@ -80,6 +80,7 @@ The drawn amplifier's configuration, signoff/opamp.toml, and the drawn integrato
 | LVS | match | match |
 | Own row, extracted, 10 mismatch samples at 4 corners | psrr at 1 kHz: 86.1 dB worst (slow, sample 5), at least 60 dB | ramp, coarse-to-fine slope ratio driven by the amplifier: 1.9959 to 2.0007 (worst slow, sample 2), 1.98 to 2.02 |
 | Area, stretch (bounding box) | 40,344 um2 | 81,024 um2 |
+| Wiring capacitance, extracted (C only) | 1,153 fF | 1,253 fF |
 | layout/rules.py, LU.b and wide-metal spacing | 0 violations | 0 violations |
 
 Every planted fault was caught in that run. In the converter's configuration: a reset switch MRST of 6 um length leaves a residue on every ramp, so 0.65 V reads 0 at slow and the function row fails; the VSTART filter capacitor with its plate on OUT bends the ramp, so the coarse code span at tt fails function_typ; the pre-bias switch MPRE with its gate on RESET_B lets the ramp lag its line at the start, so the model's INL at slow passes 1 LSB in both ranges; the dummy stage's start-up kick with its gate on VSS leaves the amplifier dead after a VDDA ramp, so the startup row fails at every corner; a one-flop COMP synchroniser fails the logic testbench, and so does ramp_ctrl taken back to the first high COMP level (logic_first_high), which takes a one-period glitch as the trip. In the integrator's configuration, one of C2's units with its bottom plate on OUT in the layout alone fails LVS (c2_unit_on_out), and in both views it moves the slope ratio to about 1.6 (c2_unit_plate, ramp row). In the amplifier's configuration, C3 drawn with its plates swapped fails LVS.
