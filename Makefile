@@ -182,9 +182,14 @@ temperature: all layout
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them, so klayout runs that overlap, as
+# the planted faults' builds do, each get a temporary folder of their own.
 build/layout/%.gds build/layout/%.png: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
+	@tmp=$$(mktemp -d) && echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py" && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 layout_png: $(DRAWN:%=build/layout/%.png)
 	for cell in $(DRAWN); do cp build/layout/$$cell.png doc/$${cell}_layout.png; done

@@ -83,7 +83,7 @@ The drawn amplifier's configuration, signoff/opamp.toml, and the drawn integrato
 | Wiring capacitance, extracted (C only) | 1,153 fF | 1,253 fF |
 | layout/rules.py, LU.b and wide-metal spacing | 0 violations | 0 violations |
 
-Every planted fault was caught in that run. In the converter's configuration: a reset switch MRST of 6 um length leaves a residue on every ramp, so 0.65 V reads 0 at slow and the function row fails; the VSTART filter capacitor with its plate on OUT bends the ramp, so the coarse code span at tt fails function_typ; the pre-bias switch MPRE with its gate on RESET_B lets the ramp lag its line at the start, so the model's INL at slow passes 1 LSB in both ranges; the dummy stage's start-up kick with its gate on VSS leaves the amplifier dead after a VDDA ramp, so the startup row fails at every corner; a one-flop COMP synchroniser fails the logic testbench, and so does ramp_ctrl taken back to the first high COMP level (logic_first_high), which takes a one-period glitch as the trip. In the integrator's configuration, one of C2's units with its bottom plate on OUT in the layout alone fails LVS (c2_unit_on_out), and in both views it moves the slope ratio to about 1.6 (c2_unit_plate, ramp row). In the amplifier's configuration, C3 drawn with its plates swapped fails LVS.
+Every planted fault was caught in that run. In the converter's configuration: a reset switch MRST of 6 um length leaves a residue on every ramp, so 0.65 V reads 0 at slow and the function row fails; the VSTART filter capacitor with its plate on OUT bends the ramp, so the coarse code span at tt fails function_typ; the pre-bias switch MPRE with its gate on RESET_B lets the ramp lag its line at the start, so the model's INL at slow passes 1 LSB in both ranges; the dummy stage's start-up kick with its gate on VSS leaves the amplifier dead after a VDDA ramp, so the startup row fails at every corner; a one-flop COMP synchroniser fails the logic testbench, and so does ramp_ctrl taken back to the first high COMP level (logic_first_high), which takes a one-period glitch as the trip; and one of C2's units with its bottom plate on OUT in the integrator's layout and schematic alike (c2_unit_plate), which LVS passes, makes the coarse ramp integrate on one unit more, so the coarse code span at tt reads 25% long and function_typ fails. In the integrator's configuration, the same unit on OUT in the layout alone fails LVS (c2_unit_on_out). In the amplifier's configuration, C3 drawn with its plates swapped fails LVS.
 
 The benches print more than their rows read. In that run the agreement bench's fractional trip codes differed from the transistors' by at most 0.03 LSB (slow_cold). The linearity bench labels its row's figure "endpoint fit of transitions 1 to 255" taken from the first transition at or above 0.6 V, and prints beside it the INL and DNL over the transitions 1 to 255 and the missing codes: at slow, 2.21 LSB of INL and 4 missing codes in the fine range (first code at or above 0.6 V: 10), and 3.77 LSB and 4 missing codes in the coarse range (signoff/pending, bottom_codes). The start-up bench's final state matched its settled reference at every corner. The power bench gives 0.924 mW from the converter run and 0.091 mW from ramp_ctrl's gates on transistors. The trim search, run by make datasheet, finds codes 7, 1, 1 and 15 at tt, slow, slow_cold and fast.
 
