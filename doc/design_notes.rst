@@ -466,7 +466,9 @@ Each note below records one failure met while the blocks were designed, its caus
 
    Runs start in the order of the specification's rows, and power is the ninth, so in commit 8655989 it started 6.4 minutes in, behind 111 runs of convert, slope, supply_step, opamp and linearity and beside the 80 runs of the two short configurations, ran alone from 14 minutes on, and left the planted faults, which wait for the converter's table, to end the run 4.5 minutes after it. make test now starts the converter's configuration alone, runs the Python tests and layout/rules.py beside it, and starts the two short configurations once the converter's last bench has started, at a lower priority, on a third of the cores each; and the logic run resets in 40 ns rather than 500 ns. In the CI run of commit 5103fda (fresh clone, 8 cores, empty HOME, the lock beside it) power started 4.9 minutes in, and the run took 1,640 s and 139.6 CPU minutes: within both aims, by 2.7 minutes and 10 CPU minutes. A first run of that scheduling (commit bbf1fc2, the short configurations on one core each from the start) gave no figure for power, because its logic run was ended from this session by a name match meant for a scratch run; it took 1,449 s to its end and showed power starting 6.2 minutes in.
 
-   The table gives, for each bench and fault, the sum of its runs' times and its longest run in those two CI runs, and its time limit. Runs overlap beyond 8 cores, so the sums exceed the CPU time. The power run's limit is raised to 45 minutes, about three times its longest run, as the other limits are.
+   Three more CI runs followed here. Commit 53f5d21 (measure fix of 5.16) took 1,804 s and 151 CPU minutes with the same table line for line: the machine ran about a tenth slower than an hour before, and power's logic run took 18.6 minutes while the two short configurations' six runs shared the cores at nice 5. The short configurations now run at nice 10, with time limits of 12 and 9 minutes for the ramp and amplifier benches, since their runs may wait, and c2_unit_plate moved from the integrator's ramp row (40 runs) to the converter's function_typ (2 runs). Commit 9138dd4 then failed on a planted fault's build (5.18) after 1,751 s and 148.7 CPU minutes. Commit b5d508a took 1,596 s and 130.4 CPU minutes and passed, with power starting 4.2 minutes in and taking 15.0 minutes, and the faults the last 6.5 minutes.
+
+   The table gives, for each bench and fault, the sum of its runs' times and its longest run in the CI runs of commits 8655989 and b5d508a, and its time limit. Runs overlap beyond 8 cores, so the sums exceed the CPU time. The power run's limit is raised to 45 minutes, about three times its longest run, as the other limits are.
 
    .. list-table::
       :header-rows: 1
@@ -475,142 +477,149 @@ Each note below records one failure met while the blocks were designed, its caus
         - Runs
         - Minutes, commit 8655989
         - Longest (min)
-        - Minutes, commit 5103fda
+        - Minutes, commit b5d508a
         - Longest (min)
         - Limit (min)
       * - power
         - 1
         - 16.2
         - 16.17
-        - 15.7
-        - 15.68
+        - 15.0
+        - 15.02
         - 45 (was 35)
       * - supply_step
         - 22
         - 20.4
         - 1.14
-        - 21.8
-        - 1.29
+        - 19.3
+        - 1.05
         - 4
       * - supply_edge
         - 5
         - 16.1
         - 3.40
-        - 19.0
-        - 3.89
+        - 16.6
+        - 3.39
         - 20
       * - slope
         - 40
         - 15.5
         - 1.30
-        - 8.1
-        - 0.44
+        - 7.1
+        - 0.37
         - 3
       * - convert
         - 5
         - 15.0
         - 3.09
-        - 8.0
-        - 1.74
+        - 6.9
+        - 1.45
         - 8
       * - agreement
         - 4
         - 8.3
         - 2.34
-        - 9.6
-        - 2.55
+        - 8.4
+        - 2.26
         - 8
       * - adc
         - 10
         - 7.0
         - 0.82
         - 7.3
-        - 0.80
+        - 0.86
         - 3
       * - linearity
         - 2
         - 5.1
         - 2.55
-        - 6.0
-        - 3.01
+        - 5.5
+        - 2.79
         - 15
       * - opamp
         - 44
         - 4.8
         - 0.70
-        - 6.9
-        - 1.09
+        - 5.6
+        - 0.85
         - 3
       * - startup
         - 8
         - 2.2
         - 0.38
-        - 3.2
-        - 0.59
+        - 2.6
+        - 0.50
         - 3
       * - flow, noise, logic
         - 6
         - 3.0
         - 1.68
-        - 3.6
-        - 1.81
+        - 3.4
+        - 1.70
         - 6, 3, 2
       * - ramp (integrator.toml)
         - 40
         - 15.4
         - 0.86
-        - 13.0
-        - 1.21
-        - 4
+        - 12.2
+        - 1.73
+        - 12 (was 4)
       * - amplifier (opamp.toml)
         - 40
         - 10.9
         - 0.63
-        - 10.9
-        - 0.78
-        - 3
+        - 10.1
+        - 1.37
+        - 9 (was 3)
       * - fault mrst_long (convert)
         - 4
         - 8.3
         - 2.83
-        - 11.9
-        - 3.08
+        - 12.6
+        - 3.45
         - 8
       * - fault prebias_gate_swapped (linearity)
         - 2
         - 7.0
         - 4.26
-        - 9.0
-        - 5.83
+        - 9.9
+        - 6.47
         - 15
       * - fault cstart_on_out (convert)
         - 2
         - 6.5
         - 3.25
-        - 6.1
-        - 3.07
+        - 7.4
+        - 3.71
         - 8
       * - fault kick_gate_vss (startup)
         - 8
         - 5.1
         - 0.68
-        - 5.5
-        - 0.77
+        - 6.5
+        - 0.89
         - 3
       * - faults logic_one_flop_sync, logic_first_high (logic)
         - 2
         - 0.1
         - 0.06
         - 0.1
-        - 0.06
+        - 0.05
         - 2
       * - fault c2_unit_plate (ramp, integrator.toml)
         - 40
         - 7.3
         - 0.36
-        - 8.7
-        - 0.29
+        - moved to function_typ
+        - 
         - 4
+      * - fault c2_unit_plate (function_typ, adc.toml)
+        - 2
+        - new
+        - 
+        - 6.5
+        - 3.28
+        - 8
       * - fault c2_unit_on_out, c3_plates_swapped (LVS)
         - 
         - seconds
@@ -624,6 +633,9 @@ Each note below records one failure met while the blocks were designed, its caus
 
 5.17 make datasheet stopped in a fresh clone for want of the edge plot
    In a fresh clone of commit 5103fda, after make test, make datasheet ran make temperature first as it should (M15), and then stopped with "doc/datasheet_edge.png is missing; run make edge_plot", because the plot had never been committed. It is committed now, drawn from that CI run's tt folder by commands/edge_plot.py, and make datasheet then wrote the datasheet in the same clone.
+
+5.18 A planted fault's build failed in the kit's PCell library
+   The CI run of commit 9138dd4 here ended with SIGNOFF FAIL on the converter: the build of prebias_gate_swapped stopped in the kit's PCell library with "FileNotFoundError: /tmp/via_stack_code_pre.py", which signoff rightly counts as no catch. The library writes each preprocessed PCell module into the temporary folder under a fixed name, imports it and deletes it, and the planted faults' builds (make -B layout netlists, five of them at once) run klayout side by side, so one run deleted another's file. Six clones running make -B layout at once failed in 2 of 4 trials (bondpad_code_pre.py each time). Each klayout run of the layout rule now gets a temporary folder of its own (TMPDIR from mktemp -d, removed after it), and the same test passed in 5 of 5 trials. The workplace's CI run of commit 8655989, whose converter log is not on record (5.15), most likely failed the same way; the second drawn cell doubled the klayout runs in each build.
 
 6. Model
 ========

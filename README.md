@@ -44,7 +44,7 @@ The analog macro `tumble_ramp` has the ports below. Every logic signal is a 1.2 
 
 ## 2. Results
 
-Every figure below comes from the CI run of commit 5103fda in a fresh clone on 8 cores with the lock beside it (`.ci/run`, which calls `make test`), made on 2026-12-26. Later commits change only documents, the datasheet plot and the Makefile's share of cores for the two short configurations. Each figure is the worst over the corners and samples that the row names. In the converter's configuration the amplifier and the integrator are simulated from their extracted layouts (C only), and the bias, the sample-and-hold, the comparator, the level shifters and the kit buffers from their schematics; the amplifier's and the integrator's own configurations simulate their own extracted cell with the other blocks on schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). signoff prints "met on the schematic" for the converter's transistor rows because four blocks stay schematic. Their schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and they carry estimated wire loads (cap_cpara), while the extractions give the drawn cells' own junctions and wiring. Every row is judged before trim, at TRIM = 7. Every converter bench discards one warm-up conversion, so each figure comes from conversions run back to back. doc/datasheet.rst gives the same run in full, with its plots.
+Every figure below comes from the CI run of commit b5d508a in a fresh clone on 8 cores with the lock beside it (`.ci/run`, which calls `make test`), made on 2026-12-26; later commits change only documents. The CI runs of commits 5103fda and 53f5d21 gave the same table line for line. Each figure is the worst over the corners and samples that the row names. In the converter's configuration the amplifier and the integrator are simulated from their extracted layouts (C only), and the bias, the sample-and-hold, the comparator, the level shifters and the kit buffers from their schematics; the amplifier's and the integrator's own configurations simulate their own extracted cell with the other blocks on schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 110 C, res and cap wcs), slow_cold (ss, 3.0 V, -20 C, wcs) and fast (ff, 3.6 V, -20 C, bcs). signoff prints "met on the schematic" for the converter's transistor rows because four blocks stay schematic. Their schematics give no MOS junction areas, so the kit's model computes them from W and the finger count, and they carry estimated wire loads (cap_cpara), while the extractions give the drawn cells' own junctions and wiring. Every row is judged before trim, at TRIM = 7. Every converter bench discards one warm-up conversion, so each figure comes from conversions run back to back. doc/datasheet.rst gives the same run in full, with its plots.
 
 The converter's configuration, signoff/adc.toml, gave SIGNOFF PASS, with the rows in the table below.
 
@@ -70,7 +70,7 @@ The converter's configuration, signoff/adc.toml, gave SIGNOFF PASS, with the row
 | supply_edge_coarse (own row): the same in the coarse range | at most 1 LSB | 0.32 LSB | tt | supply_edge | transistors |
 | supply_step_coarse (own row): supply_step in the coarse range, the step in sampling and across the trip | at most 1 LSB | 0.03 LSB | tt, 200 ns | supply_step | transistors |
 
-The supply_edge bench also prints, at tt, slow, slow_cold and fast in the fine range: 0.60, 0.27, 0.68 and 0.88 LSB of code shift for edges over the whole range, 3.0 V to 3.6 V and back, 70 ns before the trip; a ramp kick of 3.96, 4.14, 3.90 and 4.28 mV within 10 ns of a 300 mV edge; and at most 1.04, 1.10, 1.01 and 1.22 mV of ramp less its clean waveform from 10 ns after a 300 mV edge on, within the aim of one fine LSB (2.34 mV), and 1.92, 1.50, 1.99 and 2.49 mV after a full-range edge. The ramp figures are those that the bench's measure of commit 2fb0811 reads from that run's waveforms: the run itself printed the same code shifts and kicks within 0.01 mV, but read the settled ramp from 10 ns after the moment that the reference trip gives, up to 3.7 ns before 10 ns after the edge's start (design note 5.16), so it printed 2.41 mV at slow (4.23 mV after a full-range edge). No run left a COMP glitch. Before the repair of the amplifier and the integrator (design note 1.15), the first version of the bench on the schematic integrator gave 2.51 LSB at tt with an 18.8 mV kick, and 6.56 LSB for full-range edges (commit 6eb6607). The amplifier bench prints the VDDA-to-OUT gain while ramping in the integrating connection, fine range: 14.5, 18.8 and 9.7 mV/V at 30, 100 and 300 MHz at tt, and at most 15.4, 20.6 and 10.8 mV/V over the four corners (fast at 100 and 300 MHz, slow at 30 MHz), against 68.4, 82.9 and 58.3 mV/V at tt before the repair (the supply_path bench of commit 540f269 on the netlists of commit da17713, design note 1.15).
+The supply_edge bench also prints, at tt, slow, slow_cold and fast in the fine range: 0.60, 0.27, 0.68 and 0.88 LSB of code shift for edges over the whole range, 3.0 V to 3.6 V and back, 70 ns before the trip; a ramp kick of 3.96, 4.14, 3.90 and 4.28 mV within 10 ns of a 300 mV edge; and at most 1.04, 1.10, 1.01 and 1.22 mV of ramp less its clean waveform from 10 ns after a 300 mV edge on, within the aim of one fine LSB (2.34 mV), and 1.92, 1.50, 1.99 and 2.49 mV after a full-range edge. The bench's measure before commit 2fb0811 read the settled ramp from a moment up to 3.7 ns too early and printed 2.41 mV at slow (design note 5.16). No run left a COMP glitch. Before the repair of the amplifier and the integrator (design note 1.15), the first version of the bench on the schematic integrator gave 2.51 LSB at tt with an 18.8 mV kick, and 6.56 LSB for full-range edges (commit 6eb6607). The amplifier bench prints the VDDA-to-OUT gain while ramping in the integrating connection, fine range: 14.5, 18.8 and 9.7 mV/V at 30, 100 and 300 MHz at tt, and at most 15.4, 20.6 and 10.8 mV/V over the four corners (fast at 100 and 300 MHz, slow at 30 MHz), against 68.4, 82.9 and 58.3 mV/V at tt before the repair (the supply_path bench of commit 540f269 on the netlists of commit da17713, design note 1.15).
 
 The drawn amplifier's configuration, signoff/opamp.toml, and the drawn integrator's, signoff/integrator.toml, gave SIGNOFF PASS, with the results in the table below.
 
@@ -126,7 +126,7 @@ make test
 
 It builds the Python environment, the netlists of the xschem leaf cells, the Icarus image and the gate netlist of ramp_ctrl (Yosys and OpenROAD's write_cdl), and draws the amplifier and the integrator. It then starts `signoff run` on the converter's configuration, signoff/adc.toml, and runs the Python tests and layout/rules.py on every drawn cell while it runs. Once the converter's last bench has started, it starts signoff/opamp.toml and signoff/integrator.toml, each on a third of the cores at a lower priority, and each configuration writes its own log. `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. make test prints every log, and last the verdicts with every failed item.
 
-The CI run of section 2 (commit 5103fda) took 1,640 s (27.3 minutes) on 8 cores and 139.6 CPU minutes (user and system time of .ci/run), against an aim of 30 minutes and 150 CPU minutes. Its longest single run is power: the converter run with ramp_ctrl in Icarus takes a minute, and the run of ramp_ctrl's 136 kit cells on transistors about 15 minutes, since ngspice spends most of it evaluating their 1,800 or so PSP transistors. It started 4.9 minutes in, once the runs of the rows before it had started, and the planted faults, which wait for the converter's table, took the last 6 minutes. design note 5.15 gives the minutes of each bench and fault. Each bench's time limit in signoff/*.toml is about three times its longest run.
+The CI run of section 2 (commit b5d508a) took 1,596 s (26.6 minutes) on 8 cores and 130.4 CPU minutes (user and system time of .ci/run), against an aim of 30 minutes and 150 CPU minutes. The same work varies by about 10% from run to run here: the run of commit 53f5d21, an hour earlier on the same machine, took 1,804 s and 151 CPU minutes. Its longest single run is power: the converter run with ramp_ctrl in Icarus takes a minute, and the run of ramp_ctrl's 136 kit cells on transistors about 15 minutes, since ngspice spends most of it evaluating their 1,800 or so PSP transistors. It started 4.2 minutes in, once the runs of the rows before it had started, and the planted faults, which wait for the converter's table, took the last 6.5 minutes. design note 5.15 gives the minutes of each bench and fault. Each bench's time limit in signoff/*.toml is about three times its longest run.
 
 ## 5. Tools
 
