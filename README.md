@@ -96,7 +96,7 @@ The runs outside CI gave the results below, each table naming its commit. make t
 | make hold_droop: VIN falls 0.5 V in 20 ns just after SAMPLE falls, tt and slow, 1.05 V fine and 1.55 V coarse | code equal to the held one in all four cases (15 codes low at slow before the repair), doc/hold_droop.rst |
 | make supply_path: VDDA to OUT from 3.5 to 300 MHz in the integrating connection, both ranges, each element's share of the current into the ramp | shares before and after the repair in design note 1.15 |
 
-Outside CI, make crossings ran every block's shortest bench at seven crossings of the specification's ranges (doc/crossings.rst, commit 5bafaba, before the trim and before the repairs of the second and third reviews). Every row that they bear on was met except follower_pm at ss, 110 C, 3.0 V with bcs passives (52.6 degrees), which stands in signoff/pending; it has not been run again on the present amplifier.
+Outside CI, make crossings ran every block's shortest bench at seven crossings of the specification's ranges (doc/crossings.rst, commit 5bafaba, before the trim and before the repairs of the second and third reviews). Every row that they bear on was met except follower_pm at ss, 110 C, 3.0 V with bcs passives (52.6 degrees). At that crossing the present amplifier gives 63.4 degrees, but supply_step misses there with 2.48 LSB, the step 30 ns before the fine trip, since the folding cascodes leave saturation (signoff sim of the opamp and supply_step benches at ss_bcs on the tree of commit 2fb0811; signoff/pending, crossing_ss_bcs). The other crossings have not been run again on the present circuit.
 
 ## 3. Commands
 
