@@ -75,14 +75,37 @@ def simulate(bench, corner, settings=()):
     return figures, source[1]
 
 
+def config_tables(config):
+    """A configuration's table and those of the files it includes, paths from the project's root."""
+    table = tomllib.loads(Path(config).read_text())
+    included = table.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        yield from config_tables(ROOT / path)
+    yield table
+
+
 def netlist_of(cell, config=None):
     """Whether signoff simulates the cell's schematic or its extracted layout: in a configuration of kind
     models, only a layout, extracted, parasitics or netlist key on the cell asks for the latter."""
-    table = tomllib.loads((config or ROOT / CONFIG).read_text())
     keys = {"layout", "extracted", "parasitics", "netlist"}
-    entries = [table.get("library", {})] + [entry for entry in table.get("cell", []) if entry.get("name") == cell]
+    entries = [entry for table in config_tables(config or ROOT / CONFIG)
+               for entry in [table.get("library", {})] + [one for one in table.get("cell", []) if one.get("name") == cell]]
     drawn = any(entry.get(key) for entry in entries for key in keys)
     return "extracted layout" if drawn else "schematic"
+
+
+# The drawn blocks, by cell and by the name that the printed source gives them
+DRAWN_BLOCKS = (("opamp", "amplifier"), ("integrator", "integrator"))
+
+
+def extracted_words(config=None):
+    """Which drawn blocks a configuration simulates from their extracted layouts, in words."""
+    names = [name for cell, name in DRAWN_BLOCKS if netlist_of(cell, config) == "extracted layout"]
+    if not names:
+        return "every block from its schematic"
+    if len(names) == 1:
+        return f"the {names[0]} from its extracted layout"
+    return "the " + " and the ".join(names) + " from their extracted layouts"
 
 
 def run_adc(arguments):
@@ -102,7 +125,7 @@ def run_adc(arguments):
         raise RuntimeError(f"the adc bench printed over = {figures['over']!r}") from None
     print(f"code {figures.get('code', 'none')}{over} (trip code {trip}) for VIN {vin:g} V, "
           f"{arguments.range} range, TRIM {trim}, corner {arguments.corner}")
-    print(f"source: transistors, the amplifier from its {netlist_of('opamp')} ({source})")
+    print(f"source: transistors, {extracted_words()} ({source})")
 
 
 def run_opamp(arguments):

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from commands.crossings import CrossingError, list_table, parse_lines, read_stamp, write_stamp
+from commands.make_targets import extracted_words
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "commands/review.toml"
@@ -139,7 +140,7 @@ def document(folder, commit):
            "=" * 34, "tumble-ramp codes over temperature", "=" * 34, "",
            "The trim search ran once at 27 C for each process, and its code was then held while one transistor "
            "conversion of 0.85 V and one of 1.05 V in the fine range (the adc bench, whole converter with ramp_ctrl "
-           f"in Icarus, the amplifier from its extracted layout) ran at -20, 27 and 110 C, on commit {commit}. "
+           f"in Icarus, {extracted_words(ROOT / CONFIG)}) ran at -20, 27 and 110 C, on commit {commit}. "
            "Each conversion follows a discarded warm-up conversion, as the adc bench runs it. The move is the code's "
            "change from 27 C, with the change of the fractional trip code in brackets, and the review's test "
            f"(finding R16) holds each move to {LIMIT_CODES} LSB or less. commands/review.toml defines the corners, "

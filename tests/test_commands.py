@@ -40,6 +40,16 @@ def test_source_follows_the_configuration(tmp_path):
     assert commands.netlist_of("opamp") == "extracted layout"
 
 
+def test_source_follows_included_configurations(tmp_path):
+    review = tmp_path / "review.toml"
+    review.write_text('include = "signoff/adc.toml"\n')
+    assert commands.netlist_of("integrator", review) == "extracted layout"
+    assert commands.extracted_words(review) == "the amplifier and the integrator from their extracted layouts"
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["opamp", "bias"]\nschematic = "build/xschem/{cell}.spice"\n')
+    assert commands.extracted_words(plain) == "every block from its schematic"
+
+
 def test_figures_drop_the_separators(monkeypatch):
     printed = "opamp fast: gain_db=146.42, pm_deg=69.243, psrr_1k_db=120.59\nNot a sign-off. Schematic of bias; runs in x\n"
     monkeypatch.setattr(commands.subprocess, "run", lambda *args, **keys: type("Done", (), {"returncode": 0, "stdout": printed, "stderr": ""})())
