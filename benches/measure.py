@@ -466,39 +466,55 @@ def edge_start(time, vdda, estimate, reach=20e-9, edge_time=1e-9):
 def edge_figures(table, cases, coarse):
     """Code and ramp figures of conversions that each take one VDDA edge.
 
-    cases lists (conversion, seconds before the reference trip, kind), kind being
-    inward or return for the 300 mV edges and full for the 3.0 V to 3.6 V ones.
-    Conversion 0 is the warm-up and 1 the clean reference. A glitch is a COMP
+    cases are supply_edge.Case entries: the conversion, the seconds before the
+    reference trip, the kind and the edge time. Conversion 0 is the warm-up and
+    1 the clean reference of the 300 mV edges (inward and return); the full
+    steps are read against the conversion of kind clean. A glitch is a COMP
     pulse that falls again while RESET is still low. The ramp figures run from
     each edge's start as the run's VDDA gives it, since the bench places its
     edges from another conversion's trip, up to a period away from this one's:
     the kick over the first 10 ns, and the settled ramp from 10 ns after the
-    edge to the reference trip, or at 10 ns alone where the trip comes sooner.
+    edge's start to the reference trip, or at 10 ns alone where the trip comes
+    sooner. A full step is placed by its middle.
     """
     time, comp, ramp, reset = (column(table, name) for name in ("time", "comp", "ramp", "reset"))
     vdda = column(table, "vdda")
     found = ramps(table)
     codes = [one["code"] for one in conversions(table)]
-    wanted = max(index for index, _, _ in cases)
+    wanted = max(case.conversion for case in cases)
     if len(codes) < wanted + 1:
         raise MeasureError(f"{len(codes)} conversions with a code in the run, not {wanted + 1}")
     reset_rises = crossings(time, reset, midway(reset))
     ends = [next((moment for moment in reset_rises if moment > one["start"]), time[-1]) for one in found]
 
-    reference = found[1]["start"]
-    reference_pulses = comp_pulses(time, comp, reference, ends[1])
-    if len(reference_pulses) != 1:
-        raise MeasureError(f"the clean reference has {len(reference_pulses)} COMP pulses, not 1")
-    trip = taken_edge(reference_pulses, reference, codes[1])
-    trip_time = trip * CLOCK_PERIOD
-    volts_per_code = ramp_slope(time, ramp, reference, *SPAN_LEVELS[coarse]) * CLOCK_PERIOD
+    def clean_trip(index):
+        pulses = comp_pulses(time, comp, found[index]["start"], ends[index])
+        if len(pulses) != 1:
+            raise MeasureError(f"the clean conversion {index} has {len(pulses)} COMP pulses, not 1")
+        return taken_edge(pulses, found[index]["start"], codes[index])
+
+    references = {"inward": 1, "return": 1}
+    clean = [case.conversion for case in cases if case.kind == "clean"]
+    if any(case.kind == "full" for case in cases):
+        if len(clean) != 1:
+            raise MeasureError(f"{len(clean)} clean conversions for the full steps, not 1")
+        references["full"] = clean[0]
+    trips = {index: clean_trip(index) for index in set(references.values())}
+    volts_per_code = ramp_slope(time, ramp, found[1]["start"], *SPAN_LEVELS[coarse]) * CLOCK_PERIOD
     lsb = lsb_volts(coarse)
 
-    figures = {"edge_shift_lsb": 0.0, "worst_before_ns": 0.0, "full_edge_shift_lsb": 0.0, "code_shift_codes": 0,
-               "ramp_kick_mv": 0.0, "ramp_settle_mv": 0.0, "full_ramp_settle_mv": 0.0,
-               "comp_glitches": 0, "glitch_max_periods": 0.0}
-    for index, before, kind in cases:
-        start, code = found[index]["start"], codes[index]
+    figures = {"edge_shift_lsb": 0.0, "worst_before_ns": 0.0, "code_shift_codes": 0,
+               "ramp_kick_mv": 0.0, "ramp_settle_mv": 0.0, "comp_glitches": 0, "glitch_max_periods": 0.0}
+    if "full" in references:
+        figures.update({"full_edge_shift_lsb": 0.0, "full_worst_before_ns": 0.0, "full_worst_edge_ns": 0.0,
+                        "full_ramp_kick_mv": 0.0, "full_ramp_settle_mv": 0.0, "full_code_shift_codes": 0})
+    for case in cases:
+        if case.kind == "clean":
+            continue
+        if case.kind not in references:
+            raise MeasureError(f"conversion {case.conversion} has an unknown kind {case.kind!r}")
+        index, reference = case.conversion, references[case.kind]
+        trip, start, code = trips[reference], found[case.conversion]["start"], codes[case.conversion]
         pulses = comp_pulses(time, comp, start, ends[index])
         shift = abs(taken_edge(pulses, start, code) - trip) * volts_per_code / lsb
         for rise, fall in pulses:
@@ -506,22 +522,26 @@ def edge_figures(table, cases, coarse):
                 figures["comp_glitches"] += 1
                 figures["glitch_max_periods"] = max(figures["glitch_max_periods"], (fall - rise) / CLOCK_PERIOD)
 
-        edge = edge_start(time, vdda, start + trip_time - before) - start
+        trip_time = trip * CLOCK_PERIOD
+        middle = case.edge / 2 if case.kind == "full" else 0.0
+        edge = edge_start(time, vdda, start + trip_time - case.before - middle, edge_time=case.edge) - start
         settled = edge + 10e-9
-        after = abs(ramp_error(time, ramp, start, reference, settled, max(settled, trip_time))) * 1e3
-        if kind == "full":
-            figures["full_edge_shift_lsb"] = max(figures["full_edge_shift_lsb"], shift)
-            figures["full_ramp_settle_mv"] = max(figures["full_ramp_settle_mv"], after)
-            continue
-        if shift > figures["edge_shift_lsb"]:
-            figures["edge_shift_lsb"], figures["worst_before_ns"] = shift, before * 1e9
-        during = ramp_error(time, ramp, start, reference, edge, edge + 10e-9) * 1e3
-        if abs(during) > abs(figures["ramp_kick_mv"]):
-            figures["ramp_kick_mv"] = during
-        figures["ramp_settle_mv"] = max(figures["ramp_settle_mv"], after)
-        figures["code_shift_codes"] = max(figures["code_shift_codes"], abs(code - codes[1]))
+        reference_start = found[reference]["start"]
+        after = abs(ramp_error(time, ramp, start, reference_start, settled, max(settled, trip_time))) * 1e3
+        during = ramp_error(time, ramp, start, reference_start, edge, edge + 10e-9) * 1e3
+        prefix = "full_" if case.kind == "full" else ""
+        if shift > figures[prefix + "edge_shift_lsb"]:
+            figures[prefix + "edge_shift_lsb"], figures[prefix + "worst_before_ns"] = shift, case.before * 1e9
+            if case.kind == "full":
+                figures["full_worst_edge_ns"] = case.edge * 1e9
+        if abs(during) > abs(figures[prefix + "ramp_kick_mv"]):
+            figures[prefix + "ramp_kick_mv"] = during
+        figures[prefix + "ramp_settle_mv"] = max(figures[prefix + "ramp_settle_mv"], after)
+        figures[prefix + "code_shift_codes"] = max(figures[prefix + "code_shift_codes"], abs(code - codes[reference]))
 
-    figures.update({"code_reference": codes[1], "trip_reference": trip})
+    figures.update({"code_reference": codes[1], "trip_reference": trips[1]})
+    if "full" in references:
+        figures.update({"full_code_reference": codes[references["full"]], "full_trip_reference": trips[references["full"]]})
     return figures
 
 

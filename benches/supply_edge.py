@@ -2,8 +2,8 @@
 # supply_edge.py  command bench of 1 ns VDDA edges before the trip
 # ============================================================================
 
-import os
 import sys
+from typing import NamedTuple
 
 from benches import measure
 from benches.command import ROOT, bench_main, fill, prepare, run_ngspice, write_harness
@@ -19,10 +19,23 @@ RAIL_LOW, RAIL_HIGH = 3.0, 3.6
 EDGE_VOLTS   = 0.3
 EDGE_TIME    = 1e-9
 BEFORE_TRIP  = (150e-9, 50e-9, 10e-9)
-FULL_BEFORE  = 70e-9
 AFTER_TRIP   = 400e-9
 FIRST_CYCLE  = 1.045e-6
 REFERENCE_IN = 2.2e-6
+
+# Steps over the whole rail, 3.0 V to 3.6 V, each placed by its middle and
+# returned to 3.0 V after the trip (seconds before the trip, edge time)
+FULL_STEPS   = ((15e-9, 1e-9), (20e-9, 1e-9), (25e-9, 1e-9), (30e-9, 1e-9), (35e-9, 1e-9), (30e-9, 10e-9))
+
+
+class Case(NamedTuple):
+    """A conversion of the run and the rail edge that it takes. kind is inward or
+    return for the 300 mV edges, full for the steps over the whole rail, and clean
+    for the conversion at 3.0 V that the full steps are read against."""
+    conversion: int
+    before: float
+    kind: str
+    edge: float = EDGE_TIME
 
 
 def inward(vdd):
@@ -30,41 +43,50 @@ def inward(vdd):
     return EDGE_VOLTS if vdd + EDGE_VOLTS <= RAIL_HIGH + 1e-9 else -EDGE_VOLTS
 
 
-def schedule(vdd, start, trip):
+def schedule(vdd, start, trip, low_trip=None):
     """The rail's edges as (time, volts) corners, and the conversions that take them.
 
-    start is the reference conversion's RESET fall and trip its COMP edge, in
-    clock periods after it.
-    Each moment gets a pair of conversions: the rail steps inward in the first and
-    returns in the second, so both edges are taken and the rail is back between
-    pairs. The full-range pair first moves the rail to 3.0 V after the trip of the
-    conversion before it, then steps to 3.6 V and back, and returns to the
-    corner's value after its last trip.
+    start is the reference conversion's RESET fall, trip its COMP edge in
+    clock periods after it, and low_trip the same edge of a clean conversion
+    at 3.0 V, from which the full steps are placed; without it the run takes
+    no full steps.
+    Each moment of the 300 mV edges gets a pair of conversions: the rail steps
+    inward in the first and returns in the second, so both edges are taken and
+    the rail is back between pairs. The full steps then move the rail to 3.0 V
+    after a trip, convert once clean there, and step to 3.6 V and back once a
+    conversion. Where the corner's VDDA is 3.0 V already, the reference
+    conversion is the clean one. The run ends at 3.0 V.
     """
     step = inward(vdd)
     cases, points, level, index = [], [], vdd, 2
 
-    def edge(moment, target):
+    def edge(moment, target, time=EDGE_TIME):
         nonlocal level
-        points.extend([(moment, level), (moment + EDGE_TIME, target)])
+        points.extend([(moment, level), (moment + time, target)])
         level = target
 
-    def at(conversion, before):
-        return start + (conversion - 1) * CONVERSION_TIME + trip - before
+    def at(conversion, before, reference=trip):
+        return start + (conversion - 1) * CONVERSION_TIME + reference - before
 
     for before in BEFORE_TRIP:
         edge(at(index, before), vdd + step)
         edge(at(index + 1, before), vdd)
-        cases += [(index, before, "inward"), (index + 1, before, "return")]
+        cases += [Case(index, before, "inward"), Case(index + 1, before, "return")]
         index += 2
+    if low_trip is None:
+        return points, cases
 
-    if vdd != RAIL_LOW:
+    if vdd == RAIL_LOW:
+        cases.append(Case(1, 0.0, "clean"))
+    else:
         edge(at(index - 1, -AFTER_TRIP), RAIL_LOW)
-    edge(at(index, FULL_BEFORE), RAIL_HIGH)
-    edge(at(index + 1, FULL_BEFORE), RAIL_LOW)
-    cases += [(index, FULL_BEFORE, "full"), (index + 1, FULL_BEFORE, "full")]
-    if vdd != RAIL_LOW:
-        edge(at(index + 1, -AFTER_TRIP), vdd)
+        cases.append(Case(index, 0.0, "clean"))
+        index += 1
+    for before, time in FULL_STEPS:
+        edge(at(index, before, low_trip) - time / 2, RAIL_HIGH, time)
+        edge(at(index, -AFTER_TRIP, low_trip), RAIL_LOW)
+        cases.append(Case(index, before, "full", time))
+        index += 1
     return points, cases
 
 
@@ -86,18 +108,26 @@ def run(folder, header, netlist, vdd):
     prepare(folder, header, netlist)
     write_harness(folder)
 
-    # One clean conversion places the edges. A conversion back to back trips
-    # within a period of the first after power-up, which is close enough here.
-    write_deck(folder, "reference.sp", coarse, [], FIRST_CYCLE + REFERENCE_IN)
+    # Clean conversions place the edges: the first after power-up at the
+    # corner's VDDA for the 300 mV edges, and in the fine range one at 3.0 V
+    # for the full steps, after the rail has moved there. A conversion back to
+    # back trips within a period of the first after power-up, which is close
+    # enough here. The coarse range takes no full steps, since its LSB is twice
+    # the fine one against the same kick.
+    full = coarse == 0
+    move = [] if vdd == RAIL_LOW or not full else [(FIRST_CYCLE + REFERENCE_IN, vdd), (FIRST_CYCLE + REFERENCE_IN + 100e-9, RAIL_LOW)]
+    stop = FIRST_CYCLE + REFERENCE_IN + (CONVERSION_TIME if move else 0.0)
+    write_deck(folder, "reference.sp", coarse, move, stop)
     run_ngspice(folder, "reference.sp", DONE_MARK)
     found = measure.ramps(measure.read_table(folder / "reference.dat"))
-    if len(found) != 1 or found[0]["trip_code"] != found[0]["trip_code"]:
-        raise MeasureError("the placing conversion gave no trip")
-    trip = found[0]["trip_code"] * CLOCK_PERIOD
+    trips = [one["trip_code"] * CLOCK_PERIOD for one in found]
+    if len(trips) != (2 if move else 1) or any(trip != trip for trip in trips):
+        raise MeasureError("a placing conversion gave no trip")
+    low_trip = trips[-1] if full else None
 
     # Edges, one a conversion
-    points, cases = schedule(vdd, found[0]["start"] + CONVERSION_TIME, trip)
-    last = max(index for index, _, _ in cases)
+    points, cases = schedule(vdd, found[0]["start"] + CONVERSION_TIME, trips[0], low_trip)
+    last = max(case.conversion for case in cases)
     stop = FIRST_CYCLE + (last + 1) * CONVERSION_TIME + 3 * CLOCK_PERIOD
     write_deck(folder, "supply_edge.sp", coarse, points, stop)
     run_ngspice(folder, "supply_edge.sp", DONE_MARK)

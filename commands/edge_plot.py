@@ -30,16 +30,16 @@ def kicks(folder, vdd):
         raise MeasureError(f"{folder} holds no reference conversion")
     trip = found[1]["trip_code"] * CLOCK_PERIOD
     _, cases = supply_edge.schedule(vdd, found[1]["start"], trip)
-    if len(found) < max(index for index, _, _ in cases) + 1:
+    if len(found) < max(case.conversion for case in cases) + 1:
         raise MeasureError(f"{folder} holds {len(found)} ramps, fewer than its schedule")
     moments = np.linspace(*WINDOW, 651)
     traces = {}
-    for index, before, kind in cases:
-        if before != BEFORE_TRIP or kind == "full":
+    for case in cases:
+        if case.before != BEFORE_TRIP:
             continue
-        start, reference_start = found[index]["start"], found[1]["start"]
-        edge = measure.edge_start(time, vdda, start + trip - before) - start
-        traces[kind] = (np.interp(start + edge + moments, time, ramp)
+        start, reference_start = found[case.conversion]["start"], found[1]["start"]
+        edge = measure.edge_start(time, vdda, start + trip - case.before) - start
+        traces[case.kind] = (np.interp(start + edge + moments, time, ramp)
                         - np.interp(reference_start + edge + moments, time, ramp))
     if set(traces) != {"inward", "return"}:
         raise MeasureError(f"{folder} has no pair of edges {BEFORE_TRIP * 1e9:.0f} ns before the trip")

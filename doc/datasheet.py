@@ -373,26 +373,34 @@ def supply_gain_lines(folder):
     return lines
 
 
-EDGE_FIGURES = ("edge_shift_lsb", "worst_before_ns", "full_edge_shift_lsb", "ramp_kick_mv", "ramp_settle_mv",
-                "comp_glitches")
+EDGE_FIGURES = ("edge_shift_lsb", "worst_before_ns", "ramp_kick_mv", "ramp_settle_mv", "comp_glitches")
+FULL_FIGURES = ("full_edge_shift_lsb", "full_worst_before_ns", "full_worst_edge_ns", "full_ramp_kick_mv",
+                "full_ramp_settle_mv")
 
 
 def edge_lines(folder):
-    """supply_edge figures of each run, fine at every corner and coarse where it ran."""
-    lines = []
+    """supply_edge figures of each run: the 300 mV edges, fine at every corner and
+    coarse where it ran, and the full steps of the fine runs."""
+    lines, full = [], []
     for name, values in sorted(bench_values(folder, "supply_edge", "").items()):
         found = re.fullmatch(r"(\w+?)_coarse_([01])(?:\.0)?", name)
         if not found or found[1] not in CORNERS:
             continue
-        if any(figure not in values for figure in EDGE_FIGURES):
+        fine = found[2] == "0"
+        if any(figure not in values for figure in EDGE_FIGURES + (FULL_FIGURES if fine else ())):
             raise DatasheetError(f"the supply_edge run {name} lacks a figure")
         lines.append([found[1], RANGE_NAMES[int(found[2])]] + [
-            f"{values['edge_shift_lsb']:.2f}", f"{values['worst_before_ns']:.0f}", f"{values['full_edge_shift_lsb']:.2f}",
-            f"{values['ramp_kick_mv']:+.1f}", f"{values['ramp_settle_mv']:.2f}", f"{values['comp_glitches']:.0f}"])
-    if not any(line[1] == "fine" for line in lines):
+            f"{values['edge_shift_lsb']:.2f}", f"{values['worst_before_ns']:.0f}", f"{values['ramp_kick_mv']:+.1f}",
+            f"{values['ramp_settle_mv']:.2f}", f"{values['comp_glitches']:.0f}"])
+        if fine:
+            full.append([found[1], f"{values['full_edge_shift_lsb']:.2f}", f"{values['full_worst_before_ns']:.0f}",
+                         f"{values['full_worst_edge_ns']:.0f}", f"{values['full_ramp_kick_mv']:+.1f}",
+                         f"{values['full_ramp_settle_mv']:.2f}"])
+    if not full:
         raise DatasheetError(f"no fine supply_edge run in {folder}/spec/supply_edge")
     lines.sort(key=lambda line: (line[1] != "fine", CORNERS.index(line[0])))
-    return lines
+    full.sort(key=lambda line: CORNERS.index(line[0]))
+    return lines, full
 
 
 def document(stamps, lines, own, trims, noises, drawn, gains, edges, pending, drifts):
@@ -482,12 +490,15 @@ The table below holds every row of the specification with its worst figure over 
 The stretch rows below are printed and gate nothing.
 
 {table(header, [row_cells(line) for line in stretch], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
-The rows below are the project's own. They hold the code under 1 ns VDDA edges and the coarse range under the VDDA step, which the specification does not lock.
+The rows below are the project's own. They hold the code under 1 ns VDDA edges of 300 mV and over the whole rail, and the coarse range under the VDDA step, which the specification does not lock.
 
 {table(header, [row_cells(line) for line in own], widths=[10, 24, 10, 10, 10, 8, 14, 14])}
-The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 50 and 10 ns before the trip of 0.85 V, and once from 3.0 V to 3.6 V and back 70 ns before it. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the shift for the full-range edges, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge's start, as the run's VDDA gives it, and from then to the trip, and the COMP glitches seen.
+The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 50 and 10 ns before the trip of 0.85 V. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge's start, as the run's VDDA gives it, and from then to the trip, and the COMP glitches seen in all of the run's conversions.
 
-{table(["Corner", "Range", "Shift (LSB)", "Before trip (ns)", "Full range (LSB)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)", "Glitches"], edges)}
+{table(["Corner", "Range", "Shift (LSB)", "Before trip (ns)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)", "Glitches"], edges[0])}
+In the fine range the bench then steps VDDA over the whole rail, from 3.0 V to 3.6 V, in 1 ns with the edge half done 15, 20, 25, 30 and 35 ns before the trip of a clean conversion at 3.0 V, and in 10 ns 30 ns before it, one step a conversion, and returns the rail to 3.0 V 400 ns after each trip. Those are the moments at which the ramp's kick can carry it past the held input ahead of its trip. The table below gives, for each fine run of {run}, the worst shift against the clean conversion at 3.0 V, the moment and edge time of that step, and the ramp figures as above.
+
+{table(["Corner", "Shift (LSB)", "Before trip (ns)", "Edge (ns)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)"], edges[1])}
 The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fine range, is given below from the amplifier bench's runs without mismatch in {run}. 3.5 MHz is the band of a 100 ns step and 30 to 300 MHz that of a 1 ns edge.
 
 {table(["Corner"] + [f"Gain at {label} (mV/V)" for _, label in SUPPLY_GAINS], gains)}

@@ -637,6 +637,9 @@ Each note below records one failure met while the blocks were designed, its caus
 5.18 A planted fault's build failed in the kit's PCell library
    The CI run of commit 9138dd4 here ended with SIGNOFF FAIL on the converter: the build of prebias_gate_swapped stopped in the kit's PCell library with "FileNotFoundError: /tmp/via_stack_code_pre.py", which signoff rightly counts as no catch. The library writes each preprocessed PCell module into the temporary folder under a fixed name, imports it and deletes it, and the planted faults' builds (make -B layout netlists, five of them at once) run klayout side by side, so one run deleted another's file. Six clones running make -B layout at once failed in 2 of 4 trials (bondpad_code_pre.py each time). Each klayout run of the layout rule now gets a temporary folder of its own (TMPDIR from mktemp -d, removed after it), and the same test passed in 5 of 5 trials. The workplace's CI run of commit 8655989, whose converter log is not on record (5.15), most likely failed the same way; the second drawn cell doubled the klayout runs in each build.
 
+5.19 supply_edge left the window of a full-rail step untested
+   A 1 ns step of VDDA from 3.0 V to 3.6 V, half done 25 ns before the trip of 0.85 V at tt, moved the fine code by 1.74 LSB with no COMP glitch, yet every supply row passed. supply_step steps the rail in 100 ns, which moves the code by about 0.2 LSB. supply_edge took 300 mV edges at 150, 50 and 10 ns before the trip, which kick the ramp half as far, and took its full-rail pair 70 ns before the trip only. None of them placed a full-rail 1 ns edge in the window of about 15 to 35 ns before the trip in which the kick carries the ramp past the held input. The bench now takes six full steps in the fine range, from 3.0 V to 3.6 V in 1 ns with the edge half done 15, 20, 25, 30 and 35 ns before the trip of a clean conversion at 3.0 V and in 10 ns 30 ns before it, each in a conversion of its own and read against a clean conversion at 3.0 V in the same run, and the row supply_edge_full holds them to 1 LSB at every corner. The full-rail pair at 70 ns is gone, and the coarse run takes no full steps, since its LSB is twice the fine one against the same kick. On the circuit of commit a17652a the row read 1.74, 1.71, 1.58 and 1.80 LSB at tt, slow, slow_cold and fast (worst 25, 35, 30 and 20 ns before the trip), with a kick of 7.8 to 8.7 mV within 10 ns of the step, and the 300 mV row gave its CI figures to 0.01 LSB (signoff sim of the supply_edge bench, amplifier and integrator extracted).
+
 6. Model
 ========
 

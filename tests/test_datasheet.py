@@ -105,28 +105,39 @@ def test_a_corner_without_runs_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Supply edges and gains
 # ----------------------------------------------------------------------------
-def edge_run(folder, name, shift, kick):
+def edge_run(folder, name, shift, kick, full=None):
     run = folder / "spec" / "supply_edge" / name
     run.mkdir(parents=True)
-    (run / "command.log").write_text(f"edge_shift_lsb = {shift}\nworst_before_ns = 30\nfull_edge_shift_lsb = 0.8\n"
-                                     f"ramp_kick_mv = {kick}\nramp_settle_mv = 1.2\ncomp_glitches = 0\n")
+    text = (f"edge_shift_lsb = {shift}\nworst_before_ns = 30\nramp_kick_mv = {kick}\nramp_settle_mv = 1.2\n"
+            "comp_glitches = 0\n")
+    if full is not None:
+        text += (f"full_edge_shift_lsb = {full}\nfull_worst_before_ns = 25\nfull_worst_edge_ns = 1\n"
+                 "full_ramp_kick_mv = 3.4\nfull_ramp_settle_mv = 1.9\n")
+    (run / "command.log").write_text(text)
 
 
 def test_edge_lines_list_fine_first_and_every_corner(tmp_path):
     edge_run(tmp_path, "tt_coarse_1.0", 0.35, 4.3)
-    edge_run(tmp_path, "slow_cold_coarse_0.0", 0.48, 4.1)
-    edge_run(tmp_path, "slow_coarse_0.0", 0.66, -4.4)
-    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2)
-    lines = datasheet.edge_lines(tmp_path)
+    edge_run(tmp_path, "slow_cold_coarse_0.0", 0.48, 4.1, full=0.61)
+    edge_run(tmp_path, "slow_coarse_0.0", 0.66, -4.4, full=0.65)
+    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2, full=0.72)
+    lines, full = datasheet.edge_lines(tmp_path)
     assert [line[:2] for line in lines] == [["tt", "fine"], ["slow", "fine"], ["slow_cold", "fine"], ["tt", "coarse"]]
-    assert lines[1][2] == "0.66" and lines[1][5] == "-4.4"
+    assert lines[1][2] == "0.66" and lines[1][4] == "-4.4"
+    assert [line[:2] for line in full] == [["tt", "0.72"], ["slow", "0.65"], ["slow_cold", "0.61"]]
 
 
 def test_an_edge_run_without_its_figures_fails(tmp_path):
-    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2)
+    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2, full=0.72)
     run = tmp_path / "spec" / "supply_edge" / "fast_coarse_0.0"
     run.mkdir(parents=True)
     (run / "command.log").write_text("edge_shift_lsb = 0.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.edge_lines(tmp_path)
+
+
+def test_a_fine_edge_run_without_full_steps_fails(tmp_path):
+    edge_run(tmp_path, "tt_coarse_0.0", 0.44, 4.2)
     with pytest.raises(datasheet.DatasheetError, match="lacks"):
         datasheet.edge_lines(tmp_path)
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import measure
+from benches.supply_edge import Case
 from benches.measure import MeasureError
 from commands import edge_plot
 from tests.test_measure import PERIOD, write_table
@@ -14,7 +15,7 @@ from tests.test_supply_edge import edge_run
 
 def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
     trips = [116.0, 116.3] + [116.3] * 10
-    columns = edge_run(trips, [116] * 12, cases=[(2, 150e-9, "inward"), (3, 150e-9, "return")])
+    columns = edge_run(trips, [116] * 12, cases=[Case(2, 150e-9, "inward"), Case(3, 150e-9, "return")])
     time, ramp = columns["time"], columns["v(xdut.ramp)"]
     start = 2 * 300 * PERIOD + 340e-9
     edge = start + 116.3 * PERIOD - 150e-9
@@ -28,7 +29,7 @@ def test_traces_are_the_ramp_less_its_reference_at_the_edges(tmp_path):
 
 
 def test_a_run_too_short_for_its_schedule_fails(tmp_path):
-    columns = edge_run([116.0, 116.3, 116.3], [116] * 3)
+    columns = edge_run([116.0, 116.3, 116.3], [116] * 3, cases=[Case(2, 150e-9, "inward")])
     write_table(tmp_path / "supply_edge.dat", columns)
     with pytest.raises(MeasureError):
         edge_plot.kicks(tmp_path, 3.3)
