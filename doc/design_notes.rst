@@ -191,6 +191,15 @@ Each note below records one failure met while the blocks were designed, its caus
 1.18 C4 beside CC coupled node 4 into OUT
    The first drawn C4 sat to the right of CC in one row of capacitors, so its Metal4 lines to the spines ran under CC's Metal5 bottom plate, which is OUT. The extraction gave 6.4 fF from OUT to node 4 and 12.3 fF from OUT to VDDA, and the kick's charge through OUT's wiring doubled. C4 now has a row of its own. The remaining 6.7 fF from OUT to VDDA came from OUT's Metal2 track in the output row, which ran beside the VDDA track for 35 um. The script now orders that row's tracks VDDA, node 5, vg12, OUT and vc13, and OUT's wiring to VDDA is 1.6 fF.
 
+1.19 A full-rail step 20 to 35 ns before the trip tripped the comparator early
+   A 1 ns step of VDDA from 3.0 V to 3.6 V moved the fine code of 0.85 V by up to 1.80 LSB (5.19). At tt with the step half done 25 ns before the trip, the ramp less its clean waveform read +8.1 mV 2.3 ns after the step, fell through zero at 8 ns, reached -1.9 mV at 17 ns and was still -1.5 mV at 25 ns. The ramp less the held input went from -4.5 mV to +3.9 mV, the comparator tripped 7.5 ns after the step, and its 3 mV of hysteresis held COMP high through the dip, so there was no glitch for ramp_ctrl to reject. Scratch decks of the converter without the logic (the macro with the kit buffers, amplifier and integrator extracted, at 3.0 V with one step a run) gave the same shift to 0.01 periods in that case, and the figures of the attempts below come from them, with the code taken as the logic would take it at the worst of 20 clock phases.
+
+   - Comparator alone, at tt. With the latch ratio taken from 1.12 to 0.8 or 0.6 and the pair ratio to 1, so that the decision stage has no hysteresis, COMP fell again after the kick and ramp_ctrl rejected it for steps 20 and 25 ns before the trip (0.75 to 0.82 periods); ratios of 1.05 and 1.0 did so only at 25 ns. None helped 15 ns before the trip (1.0 to 1.1 periods), where the kick lifts the ramp past the held input only about 7 ns ahead of the clean crossing, too close for a release. The clean delay rose from 6.8 ns to between 8.4 and 11.5 ns. Not kept.
+   - COUT from 2 pF to 8 pF alone. The kick fell to +3.1 mV and the dip to -0.5 mV, and the worst shift to 0.73 periods over tt, slow and fast, but the follower margin fell to 57 degrees at fast, and the ramp lagged its line by 1.8 LSB at 0.6 V, because the output stage must supply COUT's share of the ramp current after reset. CC of 5.2 and 6.0 pF brought the margin back to 62 and 65 degrees and left 1.2 and 0.9 LSB of lag, with the unity-gain frequency down to 2.4 MHz. Not kept.
+   - COUT of 8 pF with M12 to M15 doubled (1:8 dummy ratio). Margin 65.3 and 62.8 degrees at tt and fast, and no lag at the start, but the dip grew to -4.2 mV and the row read 1.38 to 1.68 LSB. With vg12 or n5a frozen in a scratch deck the dip was gone, so it came through the dummy path: node 4, on 0.5 pF to VDDA, follows an edge for tens of ns more slowly than node 3 on 8 pF, so the dummy current stays high as long, and the doubled M12 pulls OUT down longer than the doubled M15 pushes it up. The schematic, without the wiring of node 4 and n5a, showed only -0.5 mV. M12 to M15 at 1.25 and 1.5 times gave -1.4 and -2.3 mV, and the whole output section doubled, dummy and level shifters included, -3.4 mV. Not kept.
+
+   The kept repair, in the schematics and both layouts: COUT 8 pF; M12 to M15 at 1.5 times (dummy ratio 1:6); C3 from 8 pF to 4.5 pF, so node 3 follows an edge closer to the pace of node 4 and the dummy no longer over-corrects; CC from 4.2 pF to 4.5 pF for margin. The signoff sim runs on the tree of commit ba5b49f with these changes gave supply_edge_full 0.65, 0.65, 0.61 and 0.82 LSB at tt, slow, slow_cold and fast, with a kick of 3.2 to 3.8 mV; the follower margin 67.1, 68.0, 68.0 and 65.6 degrees, the loop at the gate of M15 67 to 70 degrees; the slope deviation 0.07 to 0.15 LSB fine and 0.34 to 0.46 LSB coarse and the ratio 1.9964 to 1.9994. The supply gain at 3.5 MHz rose from 3.5 to 6.9 mV/V at tt and from 7.4 to 14.4 mV/V at slow (CI run of commit b5d508a against these runs), and supply_step's worst from 0.41 LSB (tt, 1250 ns, that CI run) to 0.71 LSB (slow, 1650 ns); a C3 of 5.5 pF took the slow gain to 11.6 mV/V but the dip at fast to -1.8 mV, so C3 stays at 4.5 pF. The 300 mV row went from 0.59 to 0.70 LSB at worst (slow, 150 ns). M15 carries 68 uA against 46 uA before, so the amplifier draws 22 uA more from VDDA (operating point in reset, schematic, tt).
+
 2. Integrator
 =============
 

@@ -145,6 +145,11 @@ The plan was reviewed against the specification by working concrete cases throug
      - Serious
      - The entries were split by element with the supply_path bench (make supply_path), and the kick's tail traced to node 4 and vg12. M12, M12a and M20 at L = 1 um, C4 of 0.5 pF on node 4, CC of 4.2 pF, COUT of 2 pF on OUT, filtered range gates, OUT's track away from VDDA in the amplifier, and the pre-bias at 4/5 of the ramp current (design notes 1.15 to 1.18, 2.11, 2.12). ramp_ctrl takes a trip only after three high samples of COMP, at the count of the first (design note 4.8).
      - CI: supply_edge (fine, every corner) and supply_edge_coarse (tt), 300 mV, 1 ns edges inward and back at 150, 50 and 10 ns before the trip, at most 1 LSB, with full-range edges 70 ns before it printed. Before the repairs 2.51 LSB (tt, the bench's first version, schematic integrator); in the CI run of commit 5103fda, with the amplifier and the integrator extracted, 0.59 LSB at worst (slow) and 0.32 LSB coarse, and the ramp within 1.22 mV of its clean waveform from 10 ns after the edge at every corner, read from that run's waveforms by the measure of commit 2fb0811 (design notes 1.15, 2.16, 5.16). The amplifier bench prints the VDDA-to-OUT gain at 30, 100 and 300 MHz: 14.5, 18.8 and 9.7 mV/V at tt in that run, against 68.4, 82.9 and 58.3 before. CI: the planted fault logic_first_high, the first high level again, fails logic_bench.
+   * - R17a
+     - A full-rail 1 ns VDDA step 20 to 35 ns before the trip moved the fine code by up to 1.80 LSB.
+     - Serious
+     - COUT 8 pF, output stage 1.5 times, C3 and CC 4.5 pF (design note 1.19).
+     - CI: supply_edge_full at every corner.
    * - M9
      - offset_sigma reads trip codes in clock periods and calls them LSB, which holds at tt only.
      - Minor

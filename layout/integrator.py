@@ -97,7 +97,7 @@ CAPS = {
     "C1A": (28.8, "N", "OUT"), "C1B": (28.8, "N", "OUT"), "C1C": (28.8, "N", "OUT"), "C1D": (28.8, "N", "OUT"),
     "C2A": (28.8, "N", "X"),   "C2B": (28.8, "N", "X"),   "C2C": (28.8, "N", "X"),   "C2D": (28.8, "N", "X"),
     "C2E": (9.6,  "N", "X"),
-    "COUT":     (36.5,  "OUT",         "VSS"),
+    "COUT":     (73.0,  "OUT",         "VSS"),
     "CSTART":   (36.5,  "VSTART",      "VSS"),
     "CGFINE":   (18.26, "FINE_GATE",   "VSS"),
     "CGCOARSE": (18.26, "COARSE_GATE", "VSS"),

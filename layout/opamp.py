@@ -37,10 +37,10 @@ UNITS = {
     "MK2":       ("nmosHV", 1,  8,   "VSS st14",                              "vg12"),
     "MK3":       ("nmosHV", 1,  1,   "k14 vc14",                              "st14"),
     "M13a":      ("nmosHV", 1,  30,  "o12a vg12",                             "vc13"),
-    "M13":       ("nmosHV", 1,  30,  "o12 OUT o12 OUT o12 OUT o12 OUT o12",   "vc13"),
+    "M13":       ("nmosHV", 1,  30,  "o12 OUT o12 OUT o12 OUT o12 OUT o12 OUT o12 OUT o12", "vc13"),
     "M18":       ("nmosHV", 1,  30,  "s18 vc13 s18",                          "vc13"),
     "M21":       ("nmosHV", 1,  30,  "s20 vc14",                              "vc13"),
-    "M12/M12a":  ("nmosHV", 1,  10,  "o12a VSS o12 VSS o12 VSS o12 VSS o12 VSS o12a", "vg12"),
+    "M12/M12a":  ("nmosHV", 1,  10,  "o12a VSS o12 VSS o12 VSS o12 VSS o12 VSS o12 VSS o12 VSS o12a", "vg12"),
     "M20":       ("nmosHV", 1,  10,  "VSS s20",                               "vg12"),
     "M11":       ("pmosHV", 2,  10,  "VDDA tailc VDDA tailc",                 "PB",   "VDDA"),
     "M7/M8":     ("pmosHV", 2,  10,  "x4 VDDA x3 VDDA x4",                    "x4",   "VDDA"),
@@ -52,9 +52,9 @@ UNITS = {
     "M9":        ("pmosHV", 1,  10,  "x4 n4",                                 "n4",   "x4"),
     "M10":       ("pmosHV", 1,  10,  "n3 x3",                                 "n4",   "x3"),
     "M15a":      ("pmosHV", 1,  4,   "o15a VDDA",                             "n5a",  "VDDA"),
-    "M15":       ("pmosHV", 1,  4,   "VDDA o15 VDDA o15 VDDA",                "n5",   "VDDA"),
+    "M15":       ("pmosHV", 1,  4,   "VDDA o15 VDDA o15 VDDA o15 VDDA",       "n5",   "VDDA"),
     "M14a":      ("pmosHV", 1,  8,   "vg12 o15a",                             "vc14", "o15a"),
-    "M14":       ("pmosHV", 1,  8,   "o15 OUT o15 OUT o15",                   "vc14", "o15"),
+    "M14":       ("pmosHV", 1,  8,   "o15 OUT o15 OUT o15 OUT o15",           "vc14", "o15"),
     "M16":       ("pmosHV", 1,  8,   "VSS n5",                                "n3",   "n5"),
     "M16a":      ("pmosHV", 1,  8,   "vc13 n5a",                              "n4",   "n5a"),
     "M19":       ("pmosHV", 1,  4,   "vc14 s19",                              "vc14", "s19"),
@@ -70,7 +70,7 @@ RESISTORS = {
 }
 
 # cap_cmim: side, top plate net, bottom plate net
-CAPS = {"C3": (73.03, "n3", "VDDA"), "CC": (52.9, "f3", "OUT"), "C14": (25.82, "vc14", "VDDA"),
+CAPS = {"C3": (54.8, "n3", "VDDA"), "CC": (54.8, "f3", "OUT"), "C14": (25.82, "vc14", "VDDA"),
         "C4": (18.26, "n4", "VDDA")}
 
 PORTS = "VDDA VSS INP INN OUT NB NC PB PC".split()

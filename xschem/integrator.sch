@@ -158,12 +158,12 @@ between a range change and the ramp start.} 1160 -20 0 0 0.2 0.2 {}
 
 T {Output load} 1000 -420 0 0 0.3 0.3 {}
 T {Metal5 bottom plates of C1 on OUT and of C2 on X} 1040 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 -170 0 0 {name=COUT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -170 0 0 {name=COUT model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -200 0 0 {name=l518 lab=OUT}
 C {lab_pin.sym} 1020 -140 0 0 {name=l519 lab=VSS}
-T {2 pF, bottom plate on VSS. The integration capacitors float
-with N, so without it OUT and N held a VDDA edge's charge on
-about 0.1 pF, and the kick tripped the comparator early} 1060 -180 0 0 0.2 0.2 {}
+T {8 pF, bottom plate on VSS. The integration capacitors float
+with N, so a VDDA edge's charge lands on OUT and N together,
+and this capacitor sets how far the ramp is kicked} 1060 -180 0 0 0.2 0.2 {}
 
 T {Reset pre-bias} 1380 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -340 0 0 {name=RPRE1 w=1e-6 l=41.471e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}

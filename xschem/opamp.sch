@@ -102,11 +102,12 @@ C {lab_pin.sym} 1340 -1010 0 0 {name=l50 lab=n4}
 C {lab_pin.sym} 1380 -1040 0 1 {name=l51 lab=x3}
 C {lab_pin.sym} 1380 -1010 0 1 {name=l52 lab=x3}
 T {matches M9, drain is node 3} 1330 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 -820 0 0 {name=C3 model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -820 0 0 {name=C3 model=cap_cmim w=54.8u l=54.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -850 0 1 {name=l53 lab=n3}
 C {lab_pin.sym} 1360 -790 0 1 {name=l54 lab=VDDA}
-T {8 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped
-bottom plate on VDDA, so its parasitic stays off node 3} 1330 -778 0 0 0.2 0.2 {}
+T {4.5 pF, node 3 follows VDDA through the ramp band, and the Cc loop is damped.
+Larger, node 3 follows an edge faster than node 4, and the dummy over-corrects.
+Bottom plate on VDDA, so its parasitic stays off node 3} 1330 -778 0 0 0.2 0.2 {}
 T {level shifters
 ----------------------------------------} 1920 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -1200 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -143,32 +144,32 @@ C {sg13g2_pr/rppd.sym} 2600 -630 0 0 {name=R18 w=1u l=85u model=rppd body=VSS sp
 C {lab_pin.sym} 2600 -660 0 1 {name=l75 lab=s18}
 C {lab_pin.sym} 2600 -600 0 1 {name=l76 lab=VSS}
 T {22 kOhm, M12 drain about 0.22 V, OUT floor 0.43 V} 2570 -588 0 0 0.2 0.2 {}
-T {dummy output stage, 1:4
+T {dummy output stage, 1:6
 ----------------------------------------} 3160 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 -1200 0 0 {name=M15a l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -1170 0 1 {name=l77 lab=o15a}
 C {lab_pin.sym} 3200 -1200 0 0 {name=l78 lab=n5a}
 C {lab_pin.sym} 3240 -1230 0 1 {name=l79 lab=VDDA}
 C {lab_pin.sym} 3240 -1200 0 1 {name=l80 lab=VDDA}
-T {quarter of M15, about 11 uA} 3190 -1158 0 0 0.2 0.2 {}
+T {sixth of M15, about 11 uA} 3190 -1158 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 -1010 0 0 {name=M14a l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -980 0 1 {name=l81 lab=vg12}
 C {lab_pin.sym} 3200 -1010 0 0 {name=l82 lab=vc14}
 C {lab_pin.sym} 3240 -1040 0 1 {name=l83 lab=o15a}
 C {lab_pin.sym} 3240 -1010 0 1 {name=l84 lab=o15a}
-T {quarter of M14} 3190 -968 0 0 0.2 0.2 {}
+T {sixth of M14} 3190 -968 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -820 0 0 {name=M13a l=1u w=60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -850 0 1 {name=l85 lab=vg12}
 C {lab_pin.sym} 3200 -820 0 0 {name=l86 lab=vc13}
 C {lab_pin.sym} 3240 -790 0 1 {name=l87 lab=o12a}
 C {lab_pin.sym} 3240 -820 0 1 {name=l88 lab=VSS}
-T {quarter of M13} 3190 -778 0 0 0.2 0.2 {}
+T {sixth of M13} 3190 -778 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -630 0 0 {name=M12a l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -660 0 1 {name=l89 lab=o12a}
 C {lab_pin.sym} 3200 -630 0 0 {name=l90 lab=vg12}
 C {lab_pin.sym} 3240 -600 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3240 -630 0 1 {name=l92 lab=VSS}
-T {quarter of M12, diode through M13a} 3190 -588 0 0 0.2 0.2 {}
+T {sixth of M12, diode through M13a} 3190 -588 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3840 -1200 0 0 {name=R19 w=1u l=360u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3840 -1230 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 3840 -1170 0 1 {name=l94 lab=s19}
@@ -202,30 +203,32 @@ T {0.5 pF, so node 4 follows a VDDA edge closely enough that the
 mirror and the dummy stage pass little of it. More costs follower margin} 4120 -778 0 0 0.2 0.2 {}
 T {output stage
 ----------------------------------------} 4400 -1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1200 0 0 {name=M15 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1200 0 0 {name=M15 l=1u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 -1170 0 1 {name=l107 lab=o15}
 C {lab_pin.sym} 4440 -1200 0 0 {name=l108 lab=n5}
 C {lab_pin.sym} 4480 -1230 0 1 {name=l109 lab=VDDA}
 C {lab_pin.sym} 4480 -1200 0 1 {name=l110 lab=VDDA}
-T {gain device, 44 uA, L = 1 um keeps node 5 fast} 4430 -1158 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1010 0 0 {name=M14 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gain device, 68 uA for the gm that 8 pF on OUT needs. Wider
+still, the dummy's late pull on OUT outweighs its push after a
+VDDA edge. L = 1 um keeps node 5 fast} 4430 -1158 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -1010 0 0 {name=M14 l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 -980 0 1 {name=l111 lab=OUT}
 C {lab_pin.sym} 4440 -1010 0 0 {name=l112 lab=vc14}
 C {lab_pin.sym} 4480 -1040 0 1 {name=l113 lab=o15}
 C {lab_pin.sym} 4480 -1010 0 1 {name=l114 lab=o15}
-T {PMOS cascode, 4 x M14a} 4430 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -820 0 0 {name=M13 l=1u w=240u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {PMOS cascode, 6 x M14a} 4430 -968 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -820 0 0 {name=M13 l=1u w=360u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4480 -850 0 1 {name=l115 lab=OUT}
 C {lab_pin.sym} 4440 -820 0 0 {name=l116 lab=vc13}
 C {lab_pin.sym} 4480 -790 0 1 {name=l117 lab=o12}
 C {lab_pin.sym} 4480 -820 0 1 {name=l118 lab=VSS}
 T {NMOS cascode, wide for the 0.45 V floor} 4430 -778 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -630 0 0 {name=M12 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -630 0 0 {name=M12 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4480 -660 0 1 {name=l119 lab=o12}
 C {lab_pin.sym} 4440 -630 0 0 {name=l120 lab=vg12}
 C {lab_pin.sym} 4480 -600 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 4480 -630 0 1 {name=l122 lab=VSS}
-T {load, 4 x M12a, L = 1 um so vg12 settles within a few ns} 4430 -588 0 0 0.2 0.2 {}
+T {load, 6 x M12a, L = 1 um so vg12 settles within a few ns} 4430 -588 0 0 0.2 0.2 {}
 T {dummy stage start-up
 ----------------------------------------} 5640 -1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -1200 0 0 {name=MK1 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -254,7 +257,7 @@ C {lab_pin.sym} 5720 -630 0 1 {name=l215 lab=VSS}
 T {NB unit, 10 uA into vc14 while vg12 is low} 5670 -588 0 0 0.2 0.2 {}
 T {compensation
 ----------------------------------------} 5020 -1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=52.9u l=52.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -1200 0 0 {name=CC model=cap_cmim w=54.8u l=54.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -1230 0 1 {name=l123 lab=f3}
 C {lab_pin.sym} 5080 -1170 0 1 {name=l124 lab=OUT}
-T {4.2 pF into the folding node, bottom plate on OUT} 5050 -1158 0 0 0.2 0.2 {}
+T {4.5 pF into the folding node, bottom plate on OUT} 5050 -1158 0 0 0.2 0.2 {}
