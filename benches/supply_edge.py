@@ -115,8 +115,9 @@ def run(folder, header, netlist, vdd):
     # enough here. The coarse range takes no full steps, since its LSB is twice
     # the fine one against the same kick.
     full = coarse == 0
-    move = [] if vdd == RAIL_LOW or not full else [(FIRST_CYCLE + REFERENCE_IN, vdd), (FIRST_CYCLE + REFERENCE_IN + 100e-9, RAIL_LOW)]
-    stop = FIRST_CYCLE + REFERENCE_IN + (CONVERSION_TIME if move else 0.0)
+    moved = FIRST_CYCLE + REFERENCE_IN
+    move = [(moved, vdd), (moved + 100e-9, RAIL_LOW)] if full and vdd != RAIL_LOW else []
+    stop = moved + (CONVERSION_TIME if move else 0.0)
     write_deck(folder, "reference.sp", coarse, move, stop)
     run_ngspice(folder, "reference.sp", DONE_MARK)
     found = measure.ramps(measure.read_table(folder / "reference.dat"))
