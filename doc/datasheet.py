@@ -39,6 +39,12 @@ SOURCES = {
 }
 TRANSISTORS = "transistors, amplifier and integrator extracted"
 
+# What a row's condition leaves out and a reader needs, by row
+CONDITION_NOTES = {
+    "supply_step":        "the step's edge 100 ns long",
+    "supply_step_coarse": "the step's edge 100 ns long",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -322,6 +328,14 @@ def trim_lines():
     return lines
 
 
+def untrimmed_clips(trims):
+    """The lowest inputs that read 255 before trim, fine and coarse, over the slow corners."""
+    slow = [line[-1].split(" / ") for line in trims if line[0].startswith("slow")]
+    if not slow:
+        raise DatasheetError("the trim search has no slow corner")
+    return tuple(min((pair[k] for pair in slow), key=float) for k in (0, 1))
+
+
 def drift_lines(folder):
     """Gain change over temperature with one trim at 27 C, from the logs of make temperature."""
     stamp = folder / "commit"
@@ -413,9 +427,11 @@ def document(stamps, lines, own, trims, noises, drawn, gains, edges, pending, dr
     binding = [line for line in lines if not line["stretch"]]
     stretch = [line for line in lines if line["stretch"]]
     (opamp_area, opamp_wiring), (integrator_area, integrator_wiring), ramp_row = drawn
+    clips = untrimmed_clips(trims)
 
     def row_cells(line):
-        return [line["name"], line["about"], line["limit"], f"{line['worst']} {line['unit']}".strip(),
+        about = ", ".join(filter(None, (line["about"], CONDITION_NOTES.get(line["name"]))))
+        return [line["name"], about, line["limit"], f"{line['worst']} {line['unit']}".strip(),
                 line["where"], format_margin(line["margin"], line["unit"]), line["source"], line["status"]]
 
     header = ["Row", "Condition", "Limit", "Worst", "Corner", "Margin", "Source", "Status"]
@@ -431,7 +447,7 @@ tumble-ramp 8-bit single-slope supply monitor ADC
 1. Description
 ==============
 
-tumble-ramp converts a processor's supply rail into an 8-bit code on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp passes the held input. One conversion takes 300 clock cycles (3.00 us). The RANGE pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse). The integrator amplifier is a two-stage cascode op-amp with mirror biasing, so the ramp holds still when processor activity disturbs the shared 3.3 V analog rail. A 4-bit slope trim sets the integrator resistor, and the control logic (ramp_ctrl) is synthesised onto the kit's standard cells.
+tumble-ramp converts a processor's supply rail into an 8-bit code on IHP SG13G2. The input is sampled onto an 8 pF hold capacitor, a Miller integrator ramps up from VSTART, and a continuous-time comparator stops a 100 MHz counter when the ramp passes the held input. One conversion takes 300 clock cycles (3.00 us). The RANGE pin selects 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse), ranges that hold once the 4-bit slope trim of the integrator resistor is set for the part (section 6). The integrator amplifier is a two-stage cascode op-amp with mirror biasing, which keeps the ramp's supply gain low, and the code holds within 1 LSB under the VDDA steps that section 5 lists. The control logic (ramp_ctrl) is synthesised onto the kit's standard cells.
 
 2. Ports
 ========
@@ -442,7 +458,8 @@ The analog macro tumble_ramp has the ports below. Every logic signal is a 1.2 V 
     ["VDDA", "supply", "3.0 to 3.6 V analog rail"],
     ["VDD", "supply", "1.08 to 1.32 V logic rail"],
     ["VSS", "ground", "one ground for the whole IP"],
-    ["VIN", "in", "rail under test, 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse)"],
+    ["VIN", "in", "rail under test, 0.6 to 1.1 V (fine) or 0.6 to 1.6 V (coarse) once TRIM is set for the part; "
+                   f"untrimmed, a part at the slow corners reads 255 from {clips[0]} V (fine) and {clips[1]} V (coarse)"],
     ["VREF", "in", "1.20 V reference, 4 uA"],
     ["SAMPLE, RESET, COARSE", "in", "from ramp_ctrl, lifted to VDDA inside"],
     ["TRIM[3:0]", "in", "static slope trim, R_int = (0.79 + 0.03 TRIM) times nominal, nominal code 7"],
@@ -496,7 +513,7 @@ The rows below are the project's own. They hold the code under 1 ns VDDA edges o
 The supply_edge bench steps VDDA by 300 mV in 1 ns, inward from the corner's value in one conversion and back in the next, 150, 50 and 10 ns before the trip of 0.85 V. The table below gives its figures in each run of {run}: the worst shift of the trip that gave the code, in typical LSB, the moment of that edge, the ramp's largest deviation from a clean conversion's during the 10 ns from the edge's start, as the run's VDDA gives it, and from then to the trip, and the COMP glitches seen in all of the run's conversions.
 
 {table(["Corner", "Range", "Shift (LSB)", "Before trip (ns)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)", "Glitches"], edges[0])}
-In the fine range the bench then steps VDDA over the whole rail, from 3.0 V to 3.6 V, in 1 ns with the edge half done 15, 20, 25, 30 and 35 ns before the trip of a clean conversion at 3.0 V, and in 10 ns 30 ns before it, one step a conversion, and returns the rail to 3.0 V 400 ns after each trip. Those are the moments at which the ramp's kick can carry it past the held input ahead of its trip. The table below gives, for each fine run of {run}, the worst shift against the clean conversion at 3.0 V, the moment and edge time of that step, and the ramp figures as above.
+In the fine range the bench then steps VDDA over the whole rail, from 3.0 V to 3.6 V, in 1 ns with the edge half done 15, 20, 25, 30 and 35 ns before the trip of a clean conversion at 3.0 V, and in 10 ns 30 ns before it, one step a conversion, and returns the rail to 3.0 V 400 ns after each trip. Those are the moments at which the ramp's kick can carry it past the held input ahead of its trip. No row takes a full-rail fall before the trip, since each step returns only after it. The table below gives, for each fine run of {run}, the worst shift against the clean conversion at 3.0 V, the moment and edge time of that step, and the ramp figures as above.
 
 {table(["Corner", "Shift (LSB)", "Before trip (ns)", "Edge (ns)", "Ramp, first 10 ns (mV)", "Ramp, after (mV)"], edges[1])}
 The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fine range, is given below from the amplifier bench's runs without mismatch in {run}. 3.5 MHz is the band of a 100 ns step and 30 to 300 MHz that of a 1 ns edge.
@@ -504,7 +521,7 @@ The ramp's gain from VDDA while integrating, with OUT held near 0.85 V in the fi
 {table(["Corner"] + [f"Gain at {label} (mV/V)" for _, label in SUPPLY_GAINS], gains)}
 .. figure:: datasheet_edge.png
 
-   The ramp less a clean conversion's under 300 mV, 1 ns VDDA edges 150 ns before the trip at tt, fine, before and after the repairs of the supply path (commands/edge_plot.py, whose legend names the run of each curve: the bench's first version on the circuit before the repairs, outside CI, and the tt run of a CI sign-off run). The shaded band is one fine LSB.
+   The ramp less a clean conversion's under 300 mV, 1 ns VDDA edges 150 ns before the trip at tt, fine, before and after the output stage was resized for full-rail steps (commands/edge_plot.py, whose legend names the run of each curve: a supply_edge run outside CI on the circuit before the change, and the tt run of a CI sign-off run). The shaded band is one fine LSB. The larger load on OUT takes the kick from about 4 mV to under 2 mV, and the ramp drifts further over the next 60 ns, as the larger gain at 3.5 MHz gives.
 
 The gain holds over temperature. With the trim search's code at 27 C held, the span of the fine trip from 0.85 V to 1.05 V changes from its value at 27 C as the table below gives, from transistor conversions by make temperature on commit {drifts[0]} (doc/temperature.rst).
 
@@ -536,7 +553,7 @@ The drawn amplifier and integrator alone give the figures below, from {opamp_run
 6. Slope trim
 =============
 
-TRIM[3:0] shorts binary segments at the VSS end of R_int, so the slope moves by about 3% a step. Every segment, like the rest of R_int, is rppd in series with a 7.8% share of rhigh, whose temperature coefficient is opposite, so the gain holds over temperature at every code. The trim search finds the code whose fine slope is nearest the typical one at each corner, and gives the input ranges that read neither 0 nor 255 after trim, as the table below shows. The last column gives the first input that reads 255 before trim (TRIM = 7). These figures come from the trim bench, run at each corner without mismatch by make datasheet on commit {stamp['commit']}.
+TRIM[3:0] shorts binary segments at the VSS end of R_int, so the slope moves by about 3% a step. Every segment, like the rest of R_int, is rppd in series with a 7.8% share of rhigh, whose temperature coefficient is opposite, so the gain holds over temperature at every code. The trim search finds the code whose fine slope is nearest the typical one at each corner, and gives the input ranges that read neither 0 nor 255 after trim, as the table below shows. On a part, whose corner is unknown, TRIM is set to the code whose fine codes for two known inputs, 0.65 V and 1.05 V, lie nearest 170.7 codes apart (0.4 V at 2.344 mV a code), which is the same criterion. The last column gives the first input that reads 255 before trim (TRIM = 7). These figures come from the trim bench, run at each corner without mismatch by make datasheet on commit {stamp['commit']}.
 
 {table(["Corner", "Code", "Fine slope error (%)", "Fine range after trim (V)", "Coarse range after trim (V)", "255 before trim, fine / coarse (V)"], trims)}
 7. Noise

@@ -198,7 +198,7 @@ Each note below records one failure met while the blocks were designed, its caus
    - COUT from 2 pF to 8 pF alone. The kick fell to +3.1 mV and the dip to -0.5 mV, and the worst shift to 0.73 periods over tt, slow and fast, but the follower margin fell to 57 degrees at fast, and the ramp lagged its line by 1.8 LSB at 0.6 V, because the output stage must supply COUT's share of the ramp current after reset. CC of 5.2 and 6.0 pF brought the margin back to 62 and 65 degrees and left 1.2 and 0.9 LSB of lag, with the unity-gain frequency down to 2.4 MHz. Not kept.
    - COUT of 8 pF with M12 to M15 doubled (1:8 dummy ratio). Margin 65.3 and 62.8 degrees at tt and fast, and no lag at the start, but the dip grew to -4.2 mV and the row read 1.38 to 1.68 LSB. With vg12 or n5a frozen in a scratch deck the dip was gone, so it came through the dummy path: node 4, on 0.5 pF to VDDA, follows an edge for tens of ns more slowly than node 3 on 8 pF, so the dummy current stays high as long, and the doubled M12 pulls OUT down longer than the doubled M15 pushes it up. The schematic, without the wiring of node 4 and n5a, showed only -0.5 mV. M12 to M15 at 1.25 and 1.5 times gave -1.4 and -2.3 mV, and the whole output section doubled, dummy and level shifters included, -3.4 mV. Not kept.
 
-   The kept repair, in the schematics and both layouts: COUT 8 pF; M12 to M15 at 1.5 times (dummy ratio 1:6); C3 from 8 pF to 4.5 pF, so node 3 follows an edge closer to the pace of node 4 and the dummy no longer over-corrects; CC from 4.2 pF to 4.5 pF for margin. The signoff sim runs on the tree of commit ba5b49f with these changes gave supply_edge_full 0.65, 0.65, 0.61 and 0.82 LSB at tt, slow, slow_cold and fast, with a kick of 3.2 to 3.8 mV; the follower margin 67.1, 68.0, 68.0 and 65.6 degrees, the loop at the gate of M15 67 to 70 degrees; the slope deviation 0.07 to 0.15 LSB fine and 0.34 to 0.46 LSB coarse and the ratio 1.9964 to 1.9994. The supply gain at 3.5 MHz rose from 3.5 to 6.9 mV/V at tt and from 7.4 to 14.4 mV/V at slow (CI run of commit b5d508a against these runs), and supply_step's worst from 0.41 LSB (tt, 1250 ns, that CI run) to 0.71 LSB (slow, 1650 ns); a C3 of 5.5 pF took the slow gain to 11.6 mV/V but the dip at fast to -1.8 mV, so C3 stays at 4.5 pF. The 300 mV row went from 0.59 to 0.70 LSB at worst (slow, 150 ns). M15 carries 68 uA against 46 uA before, so the amplifier draws 22 uA more from VDDA (operating point in reset, schematic, tt).
+   The kept repair, in the schematics and both layouts: COUT 8 pF; M12 to M15 at 1.5 times (dummy ratio 1:6); C3 from 8 pF to 4.5 pF, so node 3 follows an edge closer to the pace of node 4 and the dummy no longer over-corrects; CC from 4.2 pF to 4.5 pF for margin. The signoff sim runs on the tree of commit ba5b49f with these changes gave supply_edge_full 0.65, 0.65, 0.61 and 0.82 LSB at tt, slow, slow_cold and fast, with a kick of 3.2 to 3.8 mV; the follower margin 67.1, 68.0, 68.0 and 65.6 degrees, the loop at the gate of M15 67 to 70 degrees; the slope deviation 0.07 to 0.15 LSB fine and 0.34 to 0.46 LSB coarse and the ratio 1.9964 to 1.9994. The supply gain at 3.5 MHz rose from 3.5 to 6.9 mV/V at tt and from 7.4 to 14.4 mV/V at slow (CI run of commit b5d508a against these runs), and supply_step's worst from 0.41 LSB (tt, 1250 ns, that CI run) to 0.71 LSB (slow, 1650 ns); a C3 of 5.5 pF took the slow gain to 11.6 mV/V but the dip at fast to -1.8 mV, so C3 stays at 4.5 pF. The 300 mV row went from 0.59 to 0.70 LSB at worst (slow, 150 ns). M15 carries 68 uA against 46 uA before, so the amplifier draws 22 uA more from VDDA (operating point in reset, schematic, tt). The CI run of commit 32c6130 gave the same supply_edge_full figures, and the agreement row 1 code at slow_cold, where the transistors' fractional trip of 142.85 and the model's 142.83 fall either side of the code rule's edge (0.014 LSB apart), against 0 codes before.
 
 2. Integrator
 =============
@@ -648,6 +648,9 @@ Each note below records one failure met while the blocks were designed, its caus
 
 5.19 supply_edge left the window of a full-rail step untested
    A 1 ns step of VDDA from 3.0 V to 3.6 V, half done 25 ns before the trip of 0.85 V at tt, moved the fine code by 1.74 LSB with no COMP glitch, yet every supply row passed. supply_step steps the rail in 100 ns, which moves the code by about 0.2 LSB. supply_edge took 300 mV edges at 150, 50 and 10 ns before the trip, which kick the ramp half as far, and took its full-rail pair 70 ns before the trip only. None of them placed a full-rail 1 ns edge in the window of about 15 to 35 ns before the trip in which the kick carries the ramp past the held input. The bench now takes six full steps in the fine range, from 3.0 V to 3.6 V in 1 ns with the edge half done 15, 20, 25, 30 and 35 ns before the trip of a clean conversion at 3.0 V and in 10 ns 30 ns before it, each in a conversion of its own and read against a clean conversion at 3.0 V in the same run, and the row supply_edge_full holds them to 1 LSB at every corner. The full-rail pair at 70 ns is gone, and the coarse run takes no full steps, since its LSB is twice the fine one against the same kick. On the circuit of commit a17652a the row read 1.74, 1.71, 1.58 and 1.80 LSB at tt, slow, slow_cold and fast (worst 25, 35, 30 and 20 ns before the trip), with a kick of 7.8 to 8.7 mV within 10 ns of the step, and the 300 mV row gave its CI figures to 0.01 LSB (signoff sim of the supply_edge bench, amplifier and integrator extracted).
+
+5.20 CI over its aims on a slower machine
+   The CI run of commit 32c6130 (fresh clone, 8 cores, empty HOME, no stdin, the lock beside it) took 2,199 s and 213.5 CPU minutes, past both aims, with SIGNOFF PASS on all three configurations. The CI run of commit a17652a, before the full-rail steps of 5.19 and the repair of 1.19, took 2,420 s and 211.7 CPU minutes on the same machine straight after it, against 1,596 to 1,804 s and 130 to 152 CPU minutes for the same work in the earlier runs of 5.15, so the machine ran about 1.4 to 1.6 times slower, and the change adds about 2 CPU minutes. The six full steps add five conversions to each fine supply_edge run, but the slow corners take their reference conversion as the clean one, the coarse run drops the old full-rail pair, and the supply_edge runs, 6.8 minutes at most here, end before the power run, which started 9.9 minutes in and took 18.1 minutes. The planted faults took the last 8.6 minutes. Nothing was changed for the machine's speed.
 
 6. Model
 ========

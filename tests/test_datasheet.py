@@ -150,3 +150,18 @@ def test_supply_gains_need_every_corner(tmp_path):
                                                  for name in ("3m5", "30m", "100m", "300m")))
     with pytest.raises(datasheet.DatasheetError, match="fast"):
         datasheet.supply_gain_lines(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Untrimmed range
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("slow, cold", [("1.068 / 1.540", "1.079 / 1.561"), ("1.079 / 1.561", "1.068 / 1.540")])
+def test_untrimmed_clips_take_the_lowest_slow_corner(slow, cold):
+    trims = [["tt", 7, "+0.00", "", "", "1.199 / 1.789"], ["slow", 1, "", "", "", slow],
+             ["slow_cold", 1, "", "", "", cold], ["fast", 15, "", "", "", "1.301 / 1.950"]]
+    assert datasheet.untrimmed_clips(trims) == ("1.068", "1.540")
+
+
+def test_untrimmed_clips_need_a_slow_corner():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.untrimmed_clips([["tt", 7, "", "", "", "1.199 / 1.789"]])
