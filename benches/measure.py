@@ -514,7 +514,7 @@ def edge_figures(table, cases, coarse):
         if case.kind not in references:
             raise MeasureError(f"conversion {case.conversion} has an unknown kind {case.kind!r}")
         index, reference = case.conversion, references[case.kind]
-        trip, start, code = trips[reference], found[case.conversion]["start"], codes[case.conversion]
+        trip, start, code = trips[reference], found[index]["start"], codes[index]
         pulses = comp_pulses(time, comp, start, ends[index])
         shift = abs(taken_edge(pulses, start, code) - trip) * volts_per_code / lsb
         for rise, fall in pulses:
