@@ -71,7 +71,7 @@ The converter's configuration, signoff/adc.toml, gave SIGNOFF PASS, with the row
 | supply_edge_coarse (own row): the 300 mV edges in the coarse range | at most 1 LSB | 0.18 LSB | tt | supply_edge | transistors |
 | supply_step_coarse (own row): supply_step in the coarse range, the step in sampling and across the trip | at most 1 LSB | 0.29 LSB | tt, 850 ns | supply_step | transistors |
 
-The supply_edge bench also prints, at tt, slow, slow_cold and fast in the fine range: a ramp kick of 1.70, 1.73, 1.67 and 1.89 mV within 10 ns of a 300 mV edge and 3.42, 3.25, 3.19 and 3.80 mV within 10 ns of a full-rail step, and at most 1.72, 2.13, 1.81 and 1.88 mV of ramp less its clean waveform from 10 ns after a 300 mV edge on, and 1.86, 2.25, 1.83 and 1.79 mV after a full-rail step, within the aim of one fine LSB (2.34 mV). No run left a COMP glitch. No row takes a full-rail fall before the trip, since each full-rail step returns only 400 ns after it, and the coarse range takes the 300 mV edges alone. Before the output stage was resized (design note 1.19), the full-rail steps moved the fine code by 1.74, 1.71, 1.58 and 1.80 LSB at the four corners with kicks of 7.8 to 8.7 mV (signoff sim of the supply_edge bench on the circuit of commit ba5b49f, outside CI), and the 300 mV row gave 0.59 LSB at worst. The amplifier bench prints the VDDA-to-OUT gain while ramping in the integrating connection, fine range: 6.9, 7.7, 7.3 and 3.2 mV/V at 3.5, 30, 100 and 300 MHz at tt, against 3.5, 14.5, 18.8 and 9.7 mV/V before; at slow the gain at 3.5 MHz, the band of the 100 ns step, is 14.4 mV/V (7.4 before), which sets supply_step's worst figure, and the worst over the corners at 30, 100 and 300 MHz is 8.7, 8.5 and 3.7 mV/V (fast).
+The supply_edge bench also prints, at tt, slow, slow_cold and fast in the fine range: a ramp kick of 1.70, 1.73, 1.67 and 1.89 mV within 10 ns of a 300 mV edge and 3.42, 3.25, 3.19 and 3.80 mV within 10 ns of a full-rail step, and at most 1.72, 2.13, 1.81 and 1.88 mV of ramp less its clean waveform from 10 ns after a 300 mV edge on, and 1.86, 2.25, 1.83 and 1.79 mV after a full-rail step, within the aim of one fine LSB (2.34 mV). No run left a COMP glitch. No row takes a full-rail fall before the trip, since each full-rail step returns only 400 ns after it, and the coarse range takes the 300 mV edges alone. Before the output stage was resized (design note 1.19), the full-rail steps moved the fine code by 1.74, 1.71, 1.58 and 1.80 LSB at the four corners with kicks of 7.8 to 8.7 mV (signoff sim of the supply_edge bench on the circuit of commit ba5b49f, outside CI), and the 300 mV row gave 0.59 LSB at worst (CI run of commit b5d508a). The amplifier bench prints the VDDA-to-OUT gain while ramping in the integrating connection, fine range: 6.9, 7.7, 7.3 and 3.2 mV/V at 3.5, 30, 100 and 300 MHz at tt, against 3.5, 14.5, 18.8 and 9.7 mV/V in the CI run of commit b5d508a; at slow the gain at 3.5 MHz, the band of the 100 ns step, is 14.4 mV/V (7.4 before), and supply_step's worst figure is at slow, and the worst over the corners at 30, 100 and 300 MHz is 8.7, 8.5 and 3.7 mV/V (fast).
 
 The drawn amplifier's configuration, signoff/opamp.toml, and the drawn integrator's, signoff/integrator.toml, gave SIGNOFF PASS, with the results in the table below.
 
